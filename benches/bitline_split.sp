@@ -1,0 +1,102 @@
+luzel bitline split with opposite and same backgrounds
+
+.include ../cells/luzel_column.sp
+.include ../cells/luzel.sp
+.include bitline_split_stimulus.inc
+* Stored data is set with .ic on the cell nodes: the read row alternates, columns 0 to 7 hold the
+* inverse in every other row and columns 8 to 15 the same value.
+.include bitline_split_state.inc
+.param vdd=1.8
+
+* SUPPLIES
+* The macro's source carries the macro alone, so its current is the macro's.
+VDDM vddm 0 {vdd}
+VDDIO vddio 0 {vdd}
+
+* INPUT DRIVERS
+* Kit buffers on their own supply; each pin wire slows the edge to about 100 ps.
+XBCLK clk_in 0 0 vddio vddio clk sky130_fd_sc_hd__buf_1
+XBCSB csb_in 0 0 vddio vddio csb sky130_fd_sc_hd__buf_1
+XBWEB web_in 0 0 vddio vddio web sky130_fd_sc_hd__buf_1
+XBADDR0 addr0_in 0 0 vddio vddio addr0 sky130_fd_sc_hd__buf_1
+XBADDR1 addr1_in 0 0 vddio vddio addr1 sky130_fd_sc_hd__buf_1
+XBADDR2 addr2_in 0 0 vddio vddio addr2 sky130_fd_sc_hd__buf_1
+XBADDR3 addr3_in 0 0 vddio vddio addr3 sky130_fd_sc_hd__buf_1
+CPINCLK clk 0 10f
+CPINCSB csb 0 10f
+CPINWEB web 0 10f
+CPINADDR0 addr0 0 10f
+CPINADDR1 addr1 0 10f
+CPINADDR2 addr2 0 10f
+CPINADDR3 addr3 0 10f
+.include input_drivers.inc
+
+* MACRO
+XMEM clk csb web addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vddm 0 luzel
+
+* OUTPUT FLIP-FLOPS
+.include output_flops.inc
+
+.control
+save v(xmem.sae) v(xmem.xcol0.rbl) v(xmem.xcol0.rblb) v(xmem.xcol1.rbl) v(xmem.xcol1.rblb) v(xmem.xcol2.rbl) v(xmem.xcol2.rblb) v(xmem.xcol3.rbl) v(xmem.xcol3.rblb) v(xmem.xcol4.rbl) v(xmem.xcol4.rblb) v(xmem.xcol5.rbl) v(xmem.xcol5.rblb) v(xmem.xcol6.rbl) v(xmem.xcol6.rblb) v(xmem.xcol7.rbl) v(xmem.xcol7.rblb) v(xmem.xcol8.rbl) v(xmem.xcol8.rblb) v(xmem.xcol9.rbl) v(xmem.xcol9.rblb) v(xmem.xcol10.rbl) v(xmem.xcol10.rblb) v(xmem.xcol11.rbl) v(xmem.xcol11.rblb) v(xmem.xcol12.rbl) v(xmem.xcol12.rblb) v(xmem.xcol13.rbl) v(xmem.xcol13.rblb) v(xmem.xcol14.rbl) v(xmem.xcol14.rblb) v(xmem.xcol15.rbl) v(xmem.xcol15.rblb) v(xmem.xcol0.xcell15.qb) v(xmem.xcol1.xcell15.q) v(xmem.xcol2.xcell15.qb) v(xmem.xcol3.xcell15.q) v(xmem.xcol4.xcell15.qb) v(xmem.xcol5.xcell15.q) v(xmem.xcol6.xcell15.qb) v(xmem.xcol7.xcell15.q) v(xmem.xcol8.xcell15.qb) v(xmem.xcol9.xcell15.q) v(xmem.xcol10.xcell15.qb) v(xmem.xcol11.xcell15.q) v(xmem.xcol12.xcell15.qb) v(xmem.xcol13.xcell15.q) v(xmem.xcol14.xcell15.qb) v(xmem.xcol15.xcell15.q)
+tran 50p 30n
+
+* BITLINES AT SAE AND THE READ CELLS' HIGH NODES
+set wr_singlescale
+set wr_vecnames
+let sae = v(xmem.sae)
+let rbl0 = v(xmem.xcol0.rbl)
+let rblb0 = v(xmem.xcol0.rblb)
+let high0 = v(xmem.xcol0.xcell15.qb)
+let rbl1 = v(xmem.xcol1.rbl)
+let rblb1 = v(xmem.xcol1.rblb)
+let high1 = v(xmem.xcol1.xcell15.q)
+let rbl2 = v(xmem.xcol2.rbl)
+let rblb2 = v(xmem.xcol2.rblb)
+let high2 = v(xmem.xcol2.xcell15.qb)
+let rbl3 = v(xmem.xcol3.rbl)
+let rblb3 = v(xmem.xcol3.rblb)
+let high3 = v(xmem.xcol3.xcell15.q)
+let rbl4 = v(xmem.xcol4.rbl)
+let rblb4 = v(xmem.xcol4.rblb)
+let high4 = v(xmem.xcol4.xcell15.qb)
+let rbl5 = v(xmem.xcol5.rbl)
+let rblb5 = v(xmem.xcol5.rblb)
+let high5 = v(xmem.xcol5.xcell15.q)
+let rbl6 = v(xmem.xcol6.rbl)
+let rblb6 = v(xmem.xcol6.rblb)
+let high6 = v(xmem.xcol6.xcell15.qb)
+let rbl7 = v(xmem.xcol7.rbl)
+let rblb7 = v(xmem.xcol7.rblb)
+let high7 = v(xmem.xcol7.xcell15.q)
+let rbl8 = v(xmem.xcol8.rbl)
+let rblb8 = v(xmem.xcol8.rblb)
+let high8 = v(xmem.xcol8.xcell15.qb)
+let rbl9 = v(xmem.xcol9.rbl)
+let rblb9 = v(xmem.xcol9.rblb)
+let high9 = v(xmem.xcol9.xcell15.q)
+let rbl10 = v(xmem.xcol10.rbl)
+let rblb10 = v(xmem.xcol10.rblb)
+let high10 = v(xmem.xcol10.xcell15.qb)
+let rbl11 = v(xmem.xcol11.rbl)
+let rblb11 = v(xmem.xcol11.rblb)
+let high11 = v(xmem.xcol11.xcell15.q)
+let rbl12 = v(xmem.xcol12.rbl)
+let rblb12 = v(xmem.xcol12.rblb)
+let high12 = v(xmem.xcol12.xcell15.qb)
+let rbl13 = v(xmem.xcol13.rbl)
+let rblb13 = v(xmem.xcol13.rblb)
+let high13 = v(xmem.xcol13.xcell15.q)
+let rbl14 = v(xmem.xcol14.rbl)
+let rblb14 = v(xmem.xcol14.rblb)
+let high14 = v(xmem.xcol14.xcell15.qb)
+let rbl15 = v(xmem.xcol15.rbl)
+let rblb15 = v(xmem.xcol15.rblb)
+let high15 = v(xmem.xcol15.xcell15.q)
+wrdata split.txt sae rbl0 rblb0 high0 rbl1 rblb1 high1 rbl2 rblb2 high2 rbl3 rblb3 high3 rbl4 rblb4 high4 rbl5 rblb5 high5 rbl6 rblb6 high6 rbl7 rblb7 high7 rbl8 rblb8 high8 rbl9 rblb9 high9 rbl10 rblb10 high10 rbl11 rblb11 high11 rbl12 rblb12 high12 rbl13 rblb13 high13 rbl14 rblb14 high14 rbl15 rblb15 high15
+.endc
+
+.end

@@ -1,0 +1,55 @@
+luzel checkerboard and inverse at 40 MHz
+
+.include ../cells/luzel_column.sp
+.include ../cells/luzel.sp
+.include checkerboard_stimulus.inc
+.param vdd=1.8
+
+* SUPPLIES
+* The macro's source carries the macro alone, so its current is the macro's.
+VDDM vddm 0 {vdd}
+VDDIO vddio 0 {vdd}
+
+* INPUT DRIVERS
+* Kit buffers on their own supply; each pin wire slows the edge to about 100 ps.
+XBCLK clk_in 0 0 vddio vddio clk sky130_fd_sc_hd__buf_1
+XBCSB csb_in 0 0 vddio vddio csb sky130_fd_sc_hd__buf_1
+XBWEB web_in 0 0 vddio vddio web sky130_fd_sc_hd__buf_1
+XBADDR0 addr0_in 0 0 vddio vddio addr0 sky130_fd_sc_hd__buf_1
+XBADDR1 addr1_in 0 0 vddio vddio addr1 sky130_fd_sc_hd__buf_1
+XBADDR2 addr2_in 0 0 vddio vddio addr2 sky130_fd_sc_hd__buf_1
+XBADDR3 addr3_in 0 0 vddio vddio addr3 sky130_fd_sc_hd__buf_1
+CPINCLK clk 0 10f
+CPINCSB csb 0 10f
+CPINWEB web 0 10f
+CPINADDR0 addr0 0 10f
+CPINADDR1 addr1 0 10f
+CPINADDR2 addr2 0 10f
+CPINADDR3 addr3 0 10f
+.include input_drivers.inc
+
+* MACRO
+XMEM clk csb web addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vddm 0 luzel
+
+* OUTPUT FLIP-FLOPS
+.include output_flops.inc
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vddm)
+tran 0.5n 1610n
+
+* SUPPLY CURRENT OVER THE ALTERNATING READS AND WRITES
+meas tran idd_avg avg i(vddm) from=405n to=1205n
+let idd_avg_ua = -idd_avg*1e6
+print idd_avg_ua
+
+* FLIP-FLOP OUTPUTS FOR THE BIT CHECK
+set wr_singlescale
+set wr_vecnames
+wrdata dout.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+
+.end

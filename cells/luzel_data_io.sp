@@ -1,0 +1,43 @@
+.subckt luzel_data_io LATEN DIN D OUTP OUTN DOUT VDD VSS
+
+* LATCH ENABLE COMPLEMENT
+* Every PMOS is 0.18 um long, because pfet_01v8 at 0.15 um leaks far more at ff, 85 C.
+* LATEN toggles every cycle in sixteen columns, so its gates here are kept near minimum.
+XMP0 latenb LATEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN0 latenb LATEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* DIN LATCH
+* Transparent only while LATEN is high, so DIN launched just after CLK falls cannot reach a row that is still being written.
+XMN1 DIN LATEN held VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 DIN latenb held VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 heldb held VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN2 heldb held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* feedback, weak and long so the pass gate wins while it hands over
+XMP3 feedp heldb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=0.72
+XMP4 held LATEN feedp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.063 pd=1.42 ps=0.72
+XMN3 feedn heldb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=0.72
+XMN4 held latenb feedn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=0.72
+
+* WRITE DATA DRIVER
+* D runs to three small gates in the write driver and the height of the array
+XMP5 D heldb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN5 D heldb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* OUTPUT SR LATCH
+* OUTN low sets, OUTP low resets; both high while the sense amplifier is reset, so the latch holds DOUT between reads.
+* Each sense amplifier output sees exactly one NAND input, in the same position, to keep its load balanced.
+XMP6 set OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP7 set reset VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN6 set OUTN setn VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.0975 pd=1.88 ps=0.95
+XMN7 setn reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.0975 as=0.1885 pd=0.95 ps=1.88
+XMP8 reset OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP9 reset set VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN8 reset OUTP resetn VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.0975 pd=1.88 ps=0.95
+XMN9 resetn set VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.0975 as=0.1885 pd=0.95 ps=1.88
+
+* DOUT DRIVER
+* one dfxtp_1 D input and the wire to it
+XMP10 DOUT reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN10 DOUT reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+.ends

@@ -1,0 +1,33 @@
+.subckt luzel_write_driver WEN D BL BLB VDD VSS
+
+* LOCAL INVERSES
+* WEN runs to sixteen columns, so each column loads it with one small inverter only.
+XMPW wenb WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNW wenb WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI db D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNI db D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PULL-DOWN GATES
+* pull BL low when WEN and not D, BLB low when WEN and D
+XMPL0 gl0 wenb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+XMPL1 gl D gl0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+XMNL0 gl wenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNL1 gl D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPR0 gr0 wenb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+XMPR1 gr db gr0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+XMNR0 gr wenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNR1 gr db VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PULL-DOWNS
+* One 3 um device a side matches the old stack of two 5 um devices, with less drain on the bitline and
+* a tenth of the gate on WEN.
+XMDL BL gl VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDR BLB gr VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* KEEPERS
+* The write bitlines have no precharge, so the keeper on the far line must restore a line left low by the
+* last write. 1.5 um brings it to 90 % in about 0.7 ns at fs, -40 C and still loses clearly to the pull-down.
+* Every PMOS here is 0.18 um long because pfet_01v8 at 0.15 um leaks about 100 nA a device at ff, 85 C.
+XMPL BL BLB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPR BLB BL VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends luzel_write_driver
