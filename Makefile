@@ -19,7 +19,10 @@ bench: check-generated
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # CI
-test: unit check-generated signoff pending
+# The pending list is printed whatever the verdict, and the verdict is the exit status.
+test: unit check-generated
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "UNMET FIGURES AND PARTS NOT BUILT (signoff/pending)"; cat signoff/pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,120 @@
+# luzel
+
+luzel is a 256-bit synchronous SRAM macro for the scratch RAM of a SKY130 microcontroller: sixteen 16-bit
+words, a 4-bit address and one read-write port at 40 MHz, over 1.62 to 1.98 V and -40 to 85 C. Every bit is
+an 8T cell. The 6T latch is written through WWL, and two read NMOS, gated by Q and QB, hang from RBL and
+RBLB with their sources on a row line RWLB. A read pulls one RWLB low, so one read bitline of each column
+falls while the other stays precharged, and a StrongARM latch per column compares the two. Unselected rows
+hold RWLB at VDD, so their read devices draw nothing from the bitlines. A row is a word, so there is no
+column multiplexer and no half-selected cell.
+
+The whole macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, with junction areas on every
+device and estimated wire loads as capacitors named after their wires. It is a first circuit, simulated as a
+schematic at the corners of the specification. Layout, the read-error model, the March C- self-test and the
+datasheet come later.
+
+## Block diagram
+
+```
+ CLK CSB WEB ADDR[3:0]                                         DIN[15:0]
+   |                                                               |
+ +------------------------+  RCLK   +-----------------+            |
+ | luzel_control          |-------->| luzel_sae_delay |            |
+ | latches, phase gates   |<--------| TAP, OUT        |            |
+ +------------------------+         +-----------------+            |
+   | A, AB     | WCLK, RCLKP     | PCHB, SAE, WEN      | LATEN      |
+   v           v                 v                     v            v
+ +----------------+   +---------------------------+   +--------------------+
+ | luzel_row_     |   | luzel_column  x16         |   | luzel_data_io  x16 |
+ | decoder        |==>|   16 x luzel_bitcell      |<--| DIN latch, D       |
+ | WWL[15:0]      |   |   luzel_precharge         |-->| SR latch on        |
+ | RWLB[15:0]     |   |   luzel_sense_amp         |   | OUTP/OUTN, DOUT    |
+ +----------------+   |   luzel_write_driver      |   +--------------------+
+                      +---------------------------+       | DOUT[15:0]
+                                                          v flip-flop
+```
+
+| block | file | content |
+|---|---|---|
+| 8T cell | cells/luzel_bitcell.sp | 6T latch, two read NMOS 0.42/1.3 um on RWLB |
+| precharge | cells/luzel_precharge.sp | two PMOS to VDD and one across, minimum size |
+| sense amplifier | cells/luzel_sense_amp.sp | StrongARM latch, NMOS input pair 2/0.5 um, buffered outputs |
+| write driver | cells/luzel_write_driver.sp | one 3 um pull-down a side, gated cross-coupled keepers |
+| column | cells/luzel_column.sp | 16 cells, precharge, sense amplifier, write driver, bitline wires (typed out by cells/make_array.py) |
+| data I/O | cells/luzel_data_io.sp | DIN latch on LATEN, NAND SR latch, DOUT driver |
+| row decoder | cells/luzel_row_decoder.sp | two 2-to-4 predecoders, 16 rows with separate WWL and RWLB drivers |
+| sense-enable delay | cells/luzel_sae_delay.sp | one NMOS-timed stage loaded by dummy read drains, TAP, release chain |
+| control | cells/luzel_control.sp | clock buffer, input latches, PCHB, LATEN, RCLK, RCLKP, SAE, WEN, WCLK |
+| macro | cells/luzel.sp | instances and wire loads (typed out by cells/make_array.py) |
+
+The cycle follows the architecture. CLK rising closes the input latches and raises PCHB, then the read or
+write clock starts. A read pulls RWLB of the row low until TAP, the inner tap of the sense-enable delay,
+ends the pulse, and SAE rises one release delay later, so the bitlines are still when they are sensed. A
+write turns the write drivers on (WEN) before WWL rises and releases them after WWL falls. The input
+latches, DIN included, are transparent only while CLK and PCHB are both low.
+
+## Results
+
+All figures below come from the schematic (no layout is drawn yet) in ngspice, from one run of
+`signoff run signoff/luzel.toml` on the circuit of this commit, which `make test` repeats. The corner is the
+one where the figure is worst. Mismatch rows use signoff's fixed seeds.
+
+| row | limit | figure | worst corner | source | status |
+|---|---|---|---|---|---|
+| read access, CLK to the last DOUT at 50 % (far word, far bit) | at most 5 ns | 2.42 ns | ss, -40 C (2.38 ns at 85 C) | schematic, the specification asks for extracted | met on the schematic |
+| RBL/RBLB split at SAE, opposite background | at least 120 mV | 247 mV (332 mV at ff) | ss | schematic, the specification asks for extracted | met on the schematic |
+| write within a 2 ns WWL pulse, 100 mismatch samples | 1 in every sample | 1 in all 100 | ss | schematic | met |
+| hold SNM, 100 mismatch samples a corner | at least 200 mV | 611 mV | sf | schematic | met |
+| sense amplifier offset sigma, 100 samples | at most 15 mV | 10.7 mV (mean 1.1 mV) | tt | schematic | met |
+| checkerboard and inverse, 512 bit reads, typical | 512 | 512 | tt | schematic | met |
+| checkerboard and inverse, 512 bit reads, every corner | 512 | 512 at tt, ss, ff, fs and sf | every corner | schematic | met |
+| average supply current at 40 MHz | at most 100 uA | 117.2 uA | tt | schematic | missed, pending |
+| model split against the extracted column | at most 15 % | none | | | not built, pending |
+| March C- bench, reset test, slack and routing | 0 errors, 0 unknowns, no negative slack, 0 violations | none | | | not built, pending |
+| standby current (stretch) | at most 250 nA | 9.06 uA | ff | schematic | missed, gates nothing |
+| read failure rate (stretch) | at most 1e-6 | none | | | not built |
+| swing at release, same background (project row) | at most 450 mV | 323 mV | tt | schematic | met |
+| storage-node dip, ss and fs (project row) | at most 150 mV | 97 mV | ss | schematic | met |
+| storage-node dip, every corner (project row) | at most 400 mV | 120 mV | ff | schematic | met |
+
+The standby current is dominated by the leakage of 0.15 um long pfet_01v8 devices at ff, 85 C, which the
+cell, write driver and data I/O already avoid with 0.18 um PMOS. The decoder, control and sense amplifier
+still use 0.15 um PMOS.
+
+What is not built yet is listed in signoff/pending: the drawn column slice and its analog configuration,
+the read-error model, the March C- controller and its flow, and the four planted faults. The drawn slice
+must run a VDD or VSS line along both of its edges, outside RBL and RBLB, so that no read bitline faces the
+neighbouring column's.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make sim` | the checkerboard at the typical corner, with its figures |
+| `make bench BENCH=bitline_split CORNER=ss` | one bench at one corner |
+| `make test` | the measurement tests, then `signoff run signoff/luzel.toml`, then the pending list |
+| `make generated` | types out the column, the macro and the bench stimuli again |
+
+The sign-off tool `signoff` is needed, with ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy
+and pytest. signoff is installed on the project's machines and is not part of this repository. It runs every
+bench at every corner of signoff/luzel.toml and holds each figure to the specification's limits. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list (signoff/pending), which `make test` prints after the run.
+
+## CPU time
+
+CPU time is user time of one ngspice thread, from `signoff sim signoff/luzel.toml BENCH --corner tt -j 1`
+on this machine, and includes signoff's own work. Mismatch benches were timed over two samples.
+
+| bench | runs at tt | CPU |
+|---|---|---|
+| checkerboard | 1 | 695 s |
+| read_access | 2 (-40 C and 85 C) | 274 s |
+| bitline_split | 1 | 230 s |
+| write | 2 samples | 31 s |
+| hold_snm | 2 samples | 1.6 s |
+| sense_offset | 2 samples | 60 s |
+| standby | 1 | 128 s |
+
+The checkerboard at ss took 13.0 minutes (wall time of one thread on a machine with no more runs than
+cores) in the full run above. The whole `signoff run` took 26 minutes on 8 cores and 167 CPU minutes.
