@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed against the specification before any circuit was designed, and again once the
-first circuit existed. Each finding below has the case that failed, how serious it is, what was changed,
-and the test or run in this project that covers it. Runs named here are signoff configurations and
-benches of this project; their latest figures are in the README results table.
+The plan was reviewed against the specification before any circuit was designed, and a second reading
+of the plan added finding 10. Each finding below has the case that failed, how serious it is, what was changed,
+and the test or run in this project that covers it. The runs named here are benches and rows of the
+sign-off configuration, and their latest figures are in the README results table.
 
 .. list-table::
    :header-rows: 1
