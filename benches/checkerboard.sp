@@ -11,21 +11,11 @@ VDDM vddm 0 {vdd}
 VDDIO vddio 0 {vdd}
 
 * INPUT DRIVERS
-* Kit buffers on their own supply; each pin wire slows the edge to about 100 ps.
+* CLK comes through a kit buffer on its own supply. Every other pin is driven by a dfxtp_1 clocked by CLK,
+* as a controller launches it on the rising edge, which is the tightest case for the hold time. The
+* flip-flops start holding the first cycle's levels, set with .ic as after a reset.
 XBCLK clk_in 0 0 vddio vddio clk sky130_fd_sc_hd__buf_1
-XBCSB csb_in 0 0 vddio vddio csb sky130_fd_sc_hd__buf_1
-XBWEB web_in 0 0 vddio vddio web sky130_fd_sc_hd__buf_1
-XBADDR0 addr0_in 0 0 vddio vddio addr0 sky130_fd_sc_hd__buf_1
-XBADDR1 addr1_in 0 0 vddio vddio addr1 sky130_fd_sc_hd__buf_1
-XBADDR2 addr2_in 0 0 vddio vddio addr2 sky130_fd_sc_hd__buf_1
-XBADDR3 addr3_in 0 0 vddio vddio addr3 sky130_fd_sc_hd__buf_1
 CPINCLK clk 0 10f
-CPINCSB csb 0 10f
-CPINWEB web 0 10f
-CPINADDR0 addr0 0 10f
-CPINADDR1 addr1 0 10f
-CPINADDR2 addr2 0 10f
-CPINADDR3 addr3 0 10f
 .include input_drivers.inc
 
 * MACRO
@@ -39,7 +29,7 @@ XMEM clk csb web addr0 addr1 addr2 addr3
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vddm)
-tran 0.5n 1610n
+tran 0.5n 1610n 0 0.1n
 
 * SUPPLY CURRENT OVER THE ALTERNATING READS AND WRITES
 meas tran idd_avg avg i(vddm) from=405n to=1205n

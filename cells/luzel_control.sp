@@ -1,5 +1,5 @@
 .subckt luzel_control CLK CSB WEB ADDR0 ADDR1 ADDR2 ADDR3 A0 A1 A2 A3 A0B A1B A2B A3B
-+ RCLK TAP DELAYED PCHB LATEN WCLK RCLKP SAE WEN VDD VSS
++ RCLK TAP DELAYED PCHB LATEN WCLK REL SAE WEN VDD VSS
 
 * CLOCK BUFFER
 XMP0 clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -8,14 +8,16 @@ XMP1 ck clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMN1 ck clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT LATCHES
-xcsb CSB LATEN latchb csl cslb VDD VSS luzel_control_latch
-xweb WEB LATEN latchb wel welb VDD VSS luzel_control_latch
-xaddr0 ADDR0 LATEN latchb A0 A0B VDD VSS luzel_control_latch
-xaddr1 ADDR1 LATEN latchb A1 A1B VDD VSS luzel_control_latch
-xaddr2 ADDR2 LATEN latchb A2 A2B VDD VSS luzel_control_latch
-xaddr3 ADDR3 LATEN latchb A3 A3B VDD VSS luzel_control_latch
+* Transparent while CLK and PCHB are both low. Each input reaches its latch later than CLK closes it.
+xcsb CSB latenc latchbc csl cslb selnext VDD VSS luzel_control_latch
+xweb WEB latenc latchbc wel welb wrnext VDD VSS luzel_control_latch
+xaddr0 ADDR0 latenc latchbc A0 A0B late0 VDD VSS luzel_control_latch
+xaddr1 ADDR1 latenc latchbc A1 A1B late1 VDD VSS luzel_control_latch
+xaddr2 ADDR2 latenc latchbc A2 A2B late2 VDD VSS luzel_control_latch
+xaddr3 ADDR3 latenc latchbc A3 A3B late3 VDD VSS luzel_control_latch
 
 * ACCESS DECODE
+* Minimum gates. Each output drives one clock gate and settles while CLK is low.
 * read enable = NOR(csl, welb)
 XMP2 rnor csl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 XMP3 rden welb rnor VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
@@ -29,10 +31,12 @@ XMN5 wren wel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * PRECHARGE CONTROL
 * PCHB = (ck AND cslb) OR RCLK OR SAE OR WEN, so precharge resumes only once the access has shut down
+* ckacc = NAND(ck, cslb); its wide NMOS pair starts PCHB rising promptly, ahead of RCLK and WCLK
 XMP6 ckacc ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP7 ckacc cslb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN6 ckacc ck s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
 XMN7 s0 cslb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+* busy = NOR(RCLK, SAE, WEN); wide series PMOS, so precharge starts soon after the access ends
 XMP8 s1 RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
 XMP9 s2 SAE s1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.189 pd=2.82 ps=2.82
 XMP10 busy WEN s2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82
@@ -46,15 +50,29 @@ XMN11 PCHB busy s3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58
 XMN12 s3 ckacc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
 
 * LATCH ENABLE
+* lnor = NOR(ck, PCHB); its falling edge closes every latch, so it is the fast one
 XMP13 lnor0 ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 XMP14 lnor PCHB lnor0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
 XMN13 lnor ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN14 lnor PCHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP15 latchb lnor VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMN15 latchb lnor VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* sixteen DIN latches, our own six and the wire
-XMP16 LATEN latchb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN16 LATEN latchb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* six control latches
+XMP15 latchbc lnor VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN15 latchbc lnor VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPLC latenc latchbc VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNLC latenc latchbc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* The DIN latches open only ahead of a selected write, LATEN = lnor AND selnext AND wrnext. selnext and
+* wrnext are the delayed inputs of the CSB and WEB latches, which settle long before PCHB falls and move only
+* after lnor has fallen, so LATEN cannot glitch. Through reads LATEN stays low and the DIN latches hold.
+XMPLD0 dlatb lnor VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPLD1 dlatb selnext VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPLD2 dlatb wrnext VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNLD0 dlatb lnor sd0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+XMNLD1 sd0 selnext sd1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
+XMNLD2 sd1 wrnext VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+* sixteen DIN latches and the wire
+XMP16 LATEN dlatb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN16 LATEN dlatb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * READ CLOCK
 * Gated by PCHB, so no RWLB can fall before the precharge is off.
@@ -67,33 +85,30 @@ XMN19 s5 rden VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 p
 XMP20 RCLK rclkb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN20 RCLK rclkb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* READ WORD LINE PULSE
-* RCLKP = NOR(rclkn, TAP), buffered. The pulse is as narrow as the development window, so the stages
-* taper by about 3 to carry it across the sixteen row gates without losing it at ss. Starting from RCLK
-* through one more inverter than TAP leaves the NMOS-timed stage of the delay as most of the window.
-XMP21 rclkn RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMN21 rclkn RCLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMP22 rpulse TAP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
-XMP23 rpn rclkn rpulse VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3
-XMN22 rpn rclkn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMN23 rpn TAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMP24 rpb rpn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN24 rpb rpn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sixteen row gates in the decoder
-XMP25 RCLKP rpb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN25 RCLKP rpb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* READ WORD LINE RELEASE
+* REL follows TAP as a full edge to the sixteen row drivers, where it ends the read that RCLK started.
+* relb0 falls on the release, so its NMOS is the wide one
+XMP22 relb0 TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN21 relb0 TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sixteen row inverters down the decoder
+XMP23 REL relb0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP24 REL relb0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP25 REL relb0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN22 REL relb0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SENSE ENABLE
 XMP26 saeb DELAYED VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP27 saeb RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN26 saeb DELAYED s7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3
-XMN27 s7 RCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
+XMN26 saeb DELAYED s7 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
+XMN27 s7 RCLK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
 * sixteen sense amplifier tails and resets, and the wire
 XMP28 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP29 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP21 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN28 SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WRITE CLOCK
+* wclk0 = ck AND PCHB AND wren; the NMOS stack is wide so that the write starts promptly
 XMP30 wclkb ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP31 wclkb PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP32 wclkb wren VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -104,7 +119,10 @@ XMP33 wclk0 wclkb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 XMN32 wclk0 wclkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * WEN HOLD DELAY
-* Long-channel inverters keep WEN on after wclk0 falls for longer than WCLK takes to bring WWL down.
+* Six long-channel inverters. On the way up they hold WCLK back until the write bitline that the keeper
+* restores is up, and on the way down they keep WEN on until WWL is down. At tt, WWL crosses 50 % 1.3 ns
+* after WEN, against 0.5 ns for the restore to 90 %, and WEN falls 0.9 ns after WWL (0.9, 0.35 and 0.6 ns
+* at ff, -40 C). The chain slows at the slow corners roughly as the keeper's restore does.
 XMP34 hold0 wclk0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN33 hold0 wclk0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP35 hold1 hold0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -113,34 +131,48 @@ XMP36 hold2 hold1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 XMN35 hold2 hold1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP37 hold3 hold2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN36 hold3 hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPH4 hold4 hold3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNH4 hold4 hold3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPH5 hold5 hold4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNH5 hold5 hold4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WRITE ENABLE
-* WEN = wclk0 OR hold3
-XMP38 wnor0 hold3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=3.66 ps=3.94
+* WEN = wclk0 OR hold5; the series PMOS are wide because WEN falling is the edge that waits
+XMP38 wnor0 hold5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=3.66 ps=3.94
 XMP39 wenb wclk0 wnor0 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=3.66
 XMN37 wenb wclk0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN38 wenb hold3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN38 wenb hold5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * sixteen write drivers and the wire
 XMP40 WEN wenb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN39 WEN wenb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DECODER WRITE CLOCK
-* WCLK = wclk0 AND WEN, so WWL can only rise after the write drivers are on.
-XMP41 wclkob WEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* WCLK = wclk0 AND WEN AND hold5. WEN keeps WWL behind the write drivers, and hold5 keeps it behind the
+* keeper's restore of the far bitline, so no selected cell sees both write bitlines low. It falls with wclk0.
+XMP41 wclkob WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP42 wclkob wclk0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMN40 wclkob WEN s10 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82
-XMN41 s10 wclk0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+XMPWC wclkob hold5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN40 wclkob WEN s10 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=3.66
+XMN41 s10 wclk0 s11 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=3.66 ps=3.66
+XMNWC s11 hold5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=3.66 ps=3.94
 * sixteen row gates in the decoder
 XMP43 WCLK wclkob VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN42 WCLK wclkob VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends luzel_control
 
 
-.subckt luzel_control_latch D LATEN LATENB Q QB VDD VSS
+.subckt luzel_control_latch D LATEN LATENB Q QB LATE VDD VSS
+
+* INPUT DELAY
+* A weak, long-channel inverter brings D to the pass gate later than CLK closes the latch at every corner,
+* which makes the hold time negative for inputs launched on CLK rising. LATE is the delayed, inverted input.
+* A rising D, passed by the NMOS, is the edge that sets the hold time, so the NMOS is the longer device.
+XMPD LATE D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND LATE D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PASS GATE
-XMN0 D LATEN held VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP0 D LATENB held VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN0 LATE LATEN held VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP0 LATE LATENB held VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * STORAGE
 XMP1 heldb held VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -152,8 +184,9 @@ XMN2 feedn heldb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218
 XMN3 held LATENB feedn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 
 * OUTPUTS
-XMP4 Q heldb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN4 Q heldb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5 QB held VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN5 QB held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* held is the inverse of D
+XMP4 Q held VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN4 Q held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5 QB heldb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN5 QB heldb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends luzel_control_latch

@@ -2,15 +2,23 @@
 
 * LATCH ENABLE COMPLEMENT
 * Every PMOS is 0.18 um long, because pfet_01v8 at 0.15 um leaks far more at ff, 85 C.
-* LATEN toggles every cycle in sixteen columns, so its gates here are kept near minimum.
+* LATEN runs to sixteen columns, so its gates here are kept near minimum.
 XMP0 latenb LATEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN0 latenb LATEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* DIN DELAY
+* A weak, long-channel inverter brings DIN to the latch later than CLK closes it at every corner, so DIN
+* launched by a flip-flop on the same CLK edge is not caught. dinb is the delayed, inverted DIN. A rising
+* DIN, passed by the NMOS, is the edge that sets the hold time, so the NMOS is the longer device.
+XMPD dinb DIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND dinb DIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * DIN LATCH
-* Transparent only while LATEN is high, so DIN launched just after CLK falls cannot reach a row that is still being written.
-XMN1 DIN LATEN held VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP1 DIN latenb held VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 heldb held VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Transparent only while LATEN is high, which is ahead of a write and never while a row is open.
+XMN1 dinb LATEN held VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 dinb latenb held VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* heldb only drives the feedback
+XMP2 heldb held VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 heldb held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * feedback, weak and long so the pass gate wins while it hands over
 XMP3 feedp heldb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=0.72
@@ -19,9 +27,9 @@ XMN3 feedn heldb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063
 XMN4 held latenb feedn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=0.72
 
 * WRITE DATA DRIVER
-* D runs to three small gates in the write driver and the height of the array
-XMP5 D heldb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN5 D heldb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* D = NOT held = DIN. D runs to the write driver's small gates and keeper gate and the height of the array.
+XMP5 D held VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN5 D held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT SR LATCH
 * OUTN low sets, OUTP low resets; both high while the sense amplifier is reset, so the latch holds DOUT between reads.

@@ -1,4 +1,4 @@
-.subckt luzel_row_decoder A0 A1 A2 A3 A0B A1B A2B A3B WCLK RCLKP
+.subckt luzel_row_decoder A0 A1 A2 A3 A0B A1B A2B A3B WCLK RCLK REL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + VDD VSS
@@ -7,34 +7,44 @@
 xlow A0 A1 A0B A1B p0 p1 p2 p3 VDD VSS luzel_row_decoder_predecode
 xhigh A2 A3 A2B A3B q0 q1 q2 q3 VDD VSS luzel_row_decoder_predecode
 
-* ROWS
-xrow0 p0 q0 WCLK RCLKP WWL0 RWLB0 VDD VSS luzel_row_decoder_row
-xrow1 p1 q0 WCLK RCLKP WWL1 RWLB1 VDD VSS luzel_row_decoder_row
-xrow2 p2 q0 WCLK RCLKP WWL2 RWLB2 VDD VSS luzel_row_decoder_row
-xrow3 p3 q0 WCLK RCLKP WWL3 RWLB3 VDD VSS luzel_row_decoder_row
-xrow4 p0 q1 WCLK RCLKP WWL4 RWLB4 VDD VSS luzel_row_decoder_row
-xrow5 p1 q1 WCLK RCLKP WWL5 RWLB5 VDD VSS luzel_row_decoder_row
-xrow6 p2 q1 WCLK RCLKP WWL6 RWLB6 VDD VSS luzel_row_decoder_row
-xrow7 p3 q1 WCLK RCLKP WWL7 RWLB7 VDD VSS luzel_row_decoder_row
-xrow8 p0 q2 WCLK RCLKP WWL8 RWLB8 VDD VSS luzel_row_decoder_row
-xrow9 p1 q2 WCLK RCLKP WWL9 RWLB9 VDD VSS luzel_row_decoder_row
-xrow10 p2 q2 WCLK RCLKP WWL10 RWLB10 VDD VSS luzel_row_decoder_row
-xrow11 p3 q2 WCLK RCLKP WWL11 RWLB11 VDD VSS luzel_row_decoder_row
-xrow12 p0 q3 WCLK RCLKP WWL12 RWLB12 VDD VSS luzel_row_decoder_row
-xrow13 p1 q3 WCLK RCLKP WWL13 RWLB13 VDD VSS luzel_row_decoder_row
-xrow14 p2 q3 WCLK RCLKP WWL14 RWLB14 VDD VSS luzel_row_decoder_row
-xrow15 p3 q3 WCLK RCLKP WWL15 RWLB15 VDD VSS luzel_row_decoder_row
+* READ CLOCK BUFFER
+* Two stages on the start path match the two that REL takes in the control, so the window stays close to
+* the NMOS-timed stage of the delay at every corner.
+XMP0 rclkn RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN0 rclkn RCLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sixteen row gates and the line down the rows
+XMP1 rowclk rclkn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 rowclk rclkn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PREDECODE LINE WIRES
-* each runs past the sixteen rows
-CP0 p0 VSS 6f
-CP1 p1 VSS 6f
-CP2 p2 VSS 6f
-CP3 p3 VSS 6f
-CQ0 q0 VSS 6f
-CQ1 q1 VSS 6f
-CQ2 q2 VSS 6f
-CQ3 q3 VSS 6f
+* ROWS
+xrow0 p0 q0 WCLK rowclk REL WWL0 RWLB0 VDD VSS luzel_row_decoder_row
+xrow1 p1 q0 WCLK rowclk REL WWL1 RWLB1 VDD VSS luzel_row_decoder_row
+xrow2 p2 q0 WCLK rowclk REL WWL2 RWLB2 VDD VSS luzel_row_decoder_row
+xrow3 p3 q0 WCLK rowclk REL WWL3 RWLB3 VDD VSS luzel_row_decoder_row
+xrow4 p0 q1 WCLK rowclk REL WWL4 RWLB4 VDD VSS luzel_row_decoder_row
+xrow5 p1 q1 WCLK rowclk REL WWL5 RWLB5 VDD VSS luzel_row_decoder_row
+xrow6 p2 q1 WCLK rowclk REL WWL6 RWLB6 VDD VSS luzel_row_decoder_row
+xrow7 p3 q1 WCLK rowclk REL WWL7 RWLB7 VDD VSS luzel_row_decoder_row
+xrow8 p0 q2 WCLK rowclk REL WWL8 RWLB8 VDD VSS luzel_row_decoder_row
+xrow9 p1 q2 WCLK rowclk REL WWL9 RWLB9 VDD VSS luzel_row_decoder_row
+xrow10 p2 q2 WCLK rowclk REL WWL10 RWLB10 VDD VSS luzel_row_decoder_row
+xrow11 p3 q2 WCLK rowclk REL WWL11 RWLB11 VDD VSS luzel_row_decoder_row
+xrow12 p0 q3 WCLK rowclk REL WWL12 RWLB12 VDD VSS luzel_row_decoder_row
+xrow13 p1 q3 WCLK rowclk REL WWL13 RWLB13 VDD VSS luzel_row_decoder_row
+xrow14 p2 q3 WCLK rowclk REL WWL14 RWLB14 VDD VSS luzel_row_decoder_row
+xrow15 p3 q3 WCLK rowclk REL WWL15 RWLB15 VDD VSS luzel_row_decoder_row
+
+* LINE WIRES
+* each runs down the sixteen rows, about 90 um like a bitline
+CROWCLK rowclk VSS 14f
+CP0 p0 VSS 14f
+CP1 p1 VSS 14f
+CP2 p2 VSS 14f
+CP3 p3 VSS 14f
+CQ0 q0 VSS 14f
+CQ1 q1 VSS 14f
+CQ2 q2 VSS 14f
+CQ3 q3 VSS 14f
 .ends luzel_row_decoder
 
 
@@ -75,7 +85,7 @@ XMN11 D3 d3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 .ends luzel_row_decoder_predecode
 
 
-.subckt luzel_row_decoder_row P Q WCLK RCLKP WWL RWLB VDD VSS
+.subckt luzel_row_decoder_row P Q WCLK RCLK REL WWL RWLB VDD VSS
 
 * ROW SELECT
 XMP0 selb P VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -96,23 +106,31 @@ XMP5 WWL wwlb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 XMN5 WWL wwlb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * READ WORD LINE
-* The RCLKP pulse is only as wide as the development window (about 0.25 ns at ss), so this path is
-* sized for fanouts near 4 to keep the pulse from shrinking on its way to RWLB.
-XMP6 readb RCLKP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP7 readb sel VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN6 readb RCLKP s2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
-XMN7 s2 sel VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
-XMP8 read readb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN8 read readb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* read = RCLK AND sel AND NOT REL, from full edges, so no pulse narrower than the clock phase passes the
+* decoder. The read starts through the series NMOS with the clock at the top, and ends through the relb PMOS.
+* The clock's own PMOS only holds readb between reads, so it is kept small to spare the clock line.
+* relb falls on the release, so its NMOS is the wide one
+XMP6 relb REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN6 relb REL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP7 readb RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP8 readb relb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP9 readb sel VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN7 readb RCLK s2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3
+XMN8 s2 relb s3 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.375 pd=5.3 ps=5.3
+XMN9 s3 sel VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58
+* 28 um of RWLB driver gates
+XMP10 read readb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN10 read readb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * RWLB DRIVER
 * The pull-down sinks the whole row's read current, about 0.9 mA at ff, 1.98 V, 85 C with 0.42 / 1.3 um
 * read devices, and 16 um keeps its own drop near 40 mV. Four fingers, each with its own mismatch draw.
-XMN9 RWLB read VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN10 RWLB read VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN11 RWLB read VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN12 RWLB read VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN13 RWLB read VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN14 RWLB read VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The rise ends bitline development, so the pull-up is kept strong.
-XMP9 RWLB read VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP10 RWLB read VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP11 RWLB read VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP12 RWLB read VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP13 RWLB read VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends luzel_row_decoder_row

@@ -26,11 +26,12 @@ XMDR BLB gr VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 
 * KEEPERS
 * The write bitlines have no precharge, so the keeper on the far line must restore a line left low by the
-* last write. Each keeper is cut off while its own line is pulled down, because an ungated keeper fought the
-* pull-down for about 0.5 ns on every write that changed the data, which cost more than the bitline itself.
+* last write. Each keeper is cut off by the data that pulls its own line down, not by the pull-down gate.
+* D settles while WEN is low and stays put until the access has shut down, so the keeper always breaks
+* before its pull-down makes. Gated by gl and gr they overlapped while the gate rose through the thresholds.
 * Every PMOS here is 0.18 um long because pfet_01v8 at 0.15 um leaks about 100 nA a device at ff, 85 C.
 XMPL BL BLB kl VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.3 pd=4.58 ps=4.3
-XMPLG kl gl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.3 as=0.58 pd=4.3 ps=4.58
+XMPLG kl db VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.3 as=0.58 pd=4.3 ps=4.58
 XMPR BLB BL kr VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.3 pd=4.58 ps=4.3
-XMPRG kr gr VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.3 as=0.58 pd=4.3 ps=4.58
+XMPRG kr D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.3 as=0.58 pd=4.3 ps=4.58
 .ends luzel_write_driver

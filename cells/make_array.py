@@ -8,12 +8,14 @@ COLUMNS = 16
 HERE = Path(__file__).resolve().parent
 
 # WIRE ESTIMATES (fF)
-# 90 um of narrow metal at about 0.15 fF/um, to ground and neighbours
-BITLINE_WIRE = 14
 # 16 columns of about 5 um, plus the run from the decoder
 ROW_WIRE = 13
 # control lines across the 16 columns and back to the control block
 CONTROL_WIRE = 16
+# control lines from the control block down the 16 rows of the decoder, about 90 um like a bitline
+DECODER_WIRE = 14
+# RCLK to the foot of the decoder and to the delay beside the control block
+FOOT_WIRE = 6
 DATA_WIRE = 3
 ADDRESS_WIRE = 6
 
@@ -37,12 +39,6 @@ def column():
         "xsense SAE rbl rblb OUTP OUTN VDD VSS luzel_sense_amp",
         "xwrite WEN D bl blb VDD VSS luzel_write_driver",
         "",
-        "* BITLINE WIRES",
-        f"CRBL rbl VSS {BITLINE_WIRE}f",
-        f"CRBLB rblb VSS {BITLINE_WIRE}f",
-        f"CBL bl VSS {BITLINE_WIRE}f",
-        f"CBLB blb VSS {BITLINE_WIRE}f",
-        "",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
@@ -55,11 +51,11 @@ def macro():
         f".subckt luzel CLK CSB WEB {address} {bus('DIN', COLUMNS)} {bus('DOUT', COLUMNS)} VDD VSS",
         "",
         "* CONTROL AND TIMING",
-        f"xcontrol CLK CSB WEB {address} a0 a1 a2 a3 a0b a1b a2b a3b rclk tap delayed pchb laten wclk rclkp sae wen VDD VSS luzel_control",
+        f"xcontrol CLK CSB WEB {address} a0 a1 a2 a3 a0b a1b a2b a3b rclk tap delayed pchb laten wclk rel sae wen VDD VSS luzel_control",
         "xdelay rclk tap delayed VDD VSS luzel_sae_delay",
         "",
         "* ROWS",
-        f"xdecoder a0 a1 a2 a3 a0b a1b a2b a3b wclk rclkp {bus('wwl', ROWS)} {bus('rwlb', ROWS)} VDD VSS luzel_row_decoder",
+        f"xdecoder a0 a1 a2 a3 a0b a1b a2b a3b wclk rclk rel {bus('wwl', ROWS)} {bus('rwlb', ROWS)} VDD VSS luzel_row_decoder",
         "",
         "* COLUMNS",
     ]
@@ -72,6 +68,8 @@ def macro():
     lines += [f"CRWLB{row} rwlb{row} VSS {ROW_WIRE}f" for row in range(ROWS)]
     lines += ["", "* CONTROL WIRES"]
     lines += [f"C{name.upper()} {name} VSS {CONTROL_WIRE}f" for name in ("pchb", "sae", "wen", "laten")]
+    lines += [f"C{name.upper()} {name} VSS {DECODER_WIRE}f" for name in ("rel", "wclk")]
+    lines += [f"CRCLK rclk VSS {FOOT_WIRE}f"]
     lines += [f"C{name.upper()} {name} VSS {ADDRESS_WIRE}f" for name in ("a0", "a1", "a2", "a3", "a0b", "a1b", "a2b", "a3b")]
     lines += ["", "* DATA WIRES"]
     lines += [f"CD{bit} d{bit} VSS {DATA_WIRE}f" for bit in range(COLUMNS)]

@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 The plan was reviewed against the specification before any circuit was designed, and a second reading
-of the plan added finding 10. Each finding below has the case that failed, how serious it is, what was changed,
+of the plan added finding 10. Findings 11 to 15 come from a review of the first circuit, whose benches
+were rerun at crossings outside the corner table, with one more wire estimate, and with inputs from
+flip-flops. Each finding below has the case that failed, how serious it is, what was changed,
 and the test or run in this project that covers it. The runs named here are benches and rows of the
 sign-off configuration, and their latest figures are in the README results table.
 
@@ -82,5 +84,51 @@ sign-off configuration, and their latest figures are in the README results table
      - serious
      - The drawn slice runs a VDD or VSS line along both edges, outside RBL and RBLB, so no read bitline
        faces the next column's. The slice is not drawn yet.
-     - Pending item ``column_edge_shield``. Once drawn, three abutted slices are extracted and the middle
-       one is read with all-ones data in its neighbours.
+     - The slice's edge lines are drawn (``layout/luzel_column.py``, checked by the DRC and LVS of
+       ``signoff/luzel_column.toml``). ``make edge-coupling`` extracts three abutted slices and reads
+       the middle one with all-ones data in its neighbours, outside CI. Its result is in the design notes.
+   * - 11
+     - At sf, 1.62 V, -40 C the read word-line pulse RCLKP was a 151 ps runt and RWLB15 stayed low for
+       68 ps, and with the 14 fF wire estimate of RCLKP RWLB only fell to 0.78 V and the split was 1.4 mV.
+       The pulse ended on an NMOS-timed edge, started through series PMOS and crossed five stages.
+     - serious
+     - RCLK and a release level REL, which rises with the delay's inner tap, run to every row driver as
+       full edges, and each RWLB driver combines them with its row select, starting through series NMOS.
+       Every control line across the array has its wire estimate, and the delay is set at sf, -40 C.
+     - Project rows ``split_cold``, ``dip_cold``, ``dip_cold_slow_limit``, ``rwlb_low_cold`` and
+       ``release_margin_cold`` (``bitline_split`` at sf and ff, -40 C), and ``rwlb_low`` and
+       ``release_margin`` at every corner. ``make margin`` reruns the split with one delay load fewer.
+   * - 12
+     - The supply current was 117.2 uA at tt against 100 uA. WWL rose while the write bitline that the
+       keeper restores was still at 0 V, so for about 0.5 ns the selected cells saw both write bitlines
+       low and their pull-ups drove current through the pass gates.
+     - serious
+     - WWL rises only once the restored line is up, and the keeper and pull-down break before they make.
+       The per-block supply split guides the rest. The row stays pending where it is still missed after
+       the third recorded attempt.
+     - Row ``supply_current`` (``checkerboard`` at tt) and ``make supply-split``. The attempts are in the
+       design notes.
+   * - 13
+     - With CSB, WEB, ADDR and DIN from dfxtp_1 flip-flops on CLK rising, a pattern test read 265 of 384
+       bits at tt and 197 of 384 at ff, 1.98 V, -40 C. The input latches stayed transparent for several
+       gate delays after CLK rose, longer than the flip-flops' clock-to-output.
+     - serious
+     - The inputs are captured on CLK rising with a hold time below a dfxtp_1's clock-to-output at every
+       corner, and held until the access has shut down.
+     - Every macro bench launches its inputs from dfxtp_1 flip-flops on CLK rising (rows
+       ``checkerboard_tt`` and ``checkerboard``, and the checkerboard at ff, -40 C in ``make crossings``).
+   * - 14
+     - The split was measured without its sign, so a read that pulled down the wrong bitline passed.
+     - serious
+     - The split is signed by the stored data, and a wrong-way split prints as negative.
+     - Measurement test with the bitlines swapped (``tests/test_split.py``).
+   * - 15
+     - A macro-level run holds about 3.1 GB, and a clean-clone CI on 8 cores lost its tt checkerboard to
+       the out-of-memory killer. The whole run cost 167 CPU minutes, which two cores could not finish in
+       120 minutes once the rest of the specification is built.
+     - serious
+     - ``make test`` gives ``signoff run`` at most six jobs, the offset search bisects instead of
+       stepping (about 3.5 s a sample instead of 30 s), and the write bench no longer caps its step at
+       5 ps (4 s a sample instead of 15 s).
+     - CPU minutes by bench, total CPU, peak memory and wall time, printed by ``.ci/run`` and recorded in
+       the README.

@@ -3,12 +3,13 @@ import os
 import sys
 
 FILE_NAME = "decisions.txt"
-COLUMNS = ("v(sae)", "v(outp)", "v(outn)", "v(vdiff)")
-SAE_HIGH = 0.9           # share of the SAE high level that counts as evaluating
-RESOLVED = 0.5           # share of the SAE high level that |OUTP - OUTN| must reach
-# Near the crossing the simulated decisions flip over up to 1.5 mV, even at reltol=1e-4.
+COLUMNS = ("first_mv", "first_outp", "first_outn", "test_mv", "outp", "outn", "vdd")
+RESOLVED = 0.5           # share of VDD that |OUTP - OUTN| must reach
+# Near the crossing the latch may still be resolving when the decision is read, and single decisions
+# flip over up to 1.5 mV even at reltol=1e-4.
 NOISE_BAND_MV = 2.0      # decisions may disagree within this much input of the crossing
-DIRECTION_GAP_MV = 2.0   # most that the rising and falling sweeps may differ
+DIRECTION_GAP_MV = 2.0   # most that the searches after a 0 and after a 1 may differ
+LEAST_DECISIONS = 4      # for each previous decision
 
 
 class OffsetError(Exception):
@@ -29,7 +30,7 @@ def read_table(path):
     if missing:
         raise OffsetError(f"{path} lacks columns {', '.join(missing)}")
 
-    table = {name: [] for name in COLUMNS}
+    rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(header):
             raise OffsetError(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
@@ -39,51 +40,47 @@ def read_table(path):
             raise OffsetError(f"{path} line {number}: not a number")
         if not all(math.isfinite(value) for value in values):
             raise OffsetError(f"{path} line {number}: not finite")
-        for name in COLUMNS:
-            table[name].append(values[header.index(name)])
-    return table
+        rows.append({name: values[header.index(name)] for name in COLUMNS})
+    return rows
 
 
-def decisions(table):
-    """One (input in mV, decision) a SAE pulse; the decision is None where the outputs did not split."""
-    sae = table["v(sae)"]
-    sae_high = max(sae)
-    if sae_high <= 0:
-        raise OffsetError("SAE never rises")
-    threshold = SAE_HIGH * sae_high
-
-    result = []
-    for index in range(len(sae) - 1):
-        if sae[index] >= threshold and sae[index + 1] < threshold:
-            split = table["v(outp)"][index] - table["v(outn)"][index]
-            decision = None
-            if abs(split) >= RESOLVED * sae_high:
-                decision = 1 if split > 0 else 0
-            result.append((1000.0 * table["v(vdiff)"][index], decision))
-    if len(result) < 4:
-        raise OffsetError(f"only {len(result)} decisions found")
-    return result
+def decide(outp, outn, vdd):
+    """(lean, resolved): lean is 1 where OUTN is below OUTP (input above the offset), as the bench's search
+    steps; resolved is False where the outputs had not split by the time they were read."""
+    if vdd <= 0:
+        raise OffsetError("VDD is not positive")
+    split = outp - outn
+    return (1 if split > 0 else 0), abs(split) >= RESOLVED * vdd
 
 
-def split_sweeps(points):
-    """The rising and the falling sweep, each a list of (input, decision)."""
-    inputs = [point[0] for point in points]
-    turn = inputs.index(max(inputs))
-    rising = points[:turn + 1]
-    falling = points[turn:]
-    for sweep, sign in ((rising, 1), (falling, -1)):
-        steps = [sign * (after[0] - before[0]) for before, after in zip(sweep, sweep[1:])]
-        if len(sweep) < 2 or any(step < 0 for step in steps):
-            raise OffsetError("the input is not one rising sweep followed by one falling sweep")
-    return rising, falling
+def searches(rows):
+    """The test decisions as (input in mV, lean, resolved), grouped by the decision taken just before them."""
+    grouped = {0: [], 1: []}
+    for row in rows:
+        previous, resolved = decide(row["first_outp"], row["first_outn"], row["vdd"])
+        if not resolved:
+            raise OffsetError(f"the first decision at {row['first_mv']:.2f} mV did not resolve")
+        if (previous == 1) != (row["first_mv"] > 0):
+            raise OffsetError(f"the first decision at {row['first_mv']:.2f} mV went the wrong way")
+        grouped[previous].append((row["test_mv"], *decide(row["outp"], row["outn"], row["vdd"])))
+    for previous, points in grouped.items():
+        if len(points) < LEAST_DECISIONS:
+            raise OffsetError(f"only {len(points)} decisions follow a {previous}")
+    return grouped[0], grouped[1]
 
 
-def crossing(sweep):
-    """Input in mV at which the decision goes from 0 (OUTP low) to 1 (OUTN low)."""
-    lowest = min(point[0] for point in sweep)
-    highest = max(point[0] for point in sweep)
-    zeros = [value for value, decision in sweep if decision == 0]
-    ones = [value for value, decision in sweep if decision == 1]
+def crossing(points):
+    """Input in mV at which the decision goes from 0 (OUTP low) to 1 (OUTN low).
+
+    A latch that is still resolving when it is read decides by its lean, as the search did, and must lie
+    within the noise band of the crossing. Both ends of the range must be resolved decisions.
+    """
+    lowest = min(points, key=lambda point: point[0])
+    highest = max(points, key=lambda point: point[0])
+    if not (lowest[2] and highest[2]):
+        raise OffsetError("a decision at the end of the range did not resolve")
+    zeros = [value for value, lean, _ in points if lean == 0]
+    ones = [value for value, lean, _ in points if lean == 1]
     if not zeros or not ones:
         raise OffsetError("the decision never changes over the range")
 
@@ -94,20 +91,20 @@ def crossing(sweep):
             f"the decision changes back and forth from {lowest_one:.2f} to {highest_zero:.2f} mV")
     middle = 0.5 * (highest_zero + lowest_one)
 
-    unresolved = [value for value, decision in sweep if decision is None]
+    unresolved = [value for value, _, resolved in points if not resolved]
     if any(abs(value - middle) > NOISE_BAND_MV for value in unresolved):
         raise OffsetError("an unresolved decision lies away from the crossing")
-    if lowest_one - lowest <= NOISE_BAND_MV or highest - highest_zero <= NOISE_BAND_MV:
+    if lowest_one - lowest[0] <= NOISE_BAND_MV or highest[0] - highest_zero <= NOISE_BAND_MV:
         raise OffsetError(f"the crossing at {middle:.2f} mV lies at the end of the range")
     return middle
 
 
-def offset(table):
-    rising, falling = split_sweeps(decisions(table))
-    up = crossing(rising)
-    down = crossing(falling)
+def offset(rows):
+    after_zero, after_one = searches(rows)
+    up = crossing(after_zero)
+    down = crossing(after_one)
     if abs(up - down) > DIRECTION_GAP_MV:
-        raise OffsetError(f"rising sweep gives {up:.2f} mV, falling sweep {down:.2f} mV")
+        raise OffsetError(f"after a 0 the crossing is {up:.2f} mV, after a 1 {down:.2f} mV")
     return 0.5 * (up + down), up, down
 
 
@@ -116,7 +113,7 @@ def main():
     if not folder:
         raise OffsetError("SIGNOFF_DIR is not set")
     mean, up, down = offset(read_table(os.path.join(folder, FILE_NAME)))
-    print(f"rising sweep {up:.3f} mV, falling sweep {down:.3f} mV")
+    print(f"after a 0 {up:.3f} mV, after a 1 {down:.3f} mV")
     print(f"offset_mv = {mean:.3f}")
 
 

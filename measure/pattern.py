@@ -7,7 +7,7 @@ BITS = 16
 PERIOD_NS = 25.0          # 40 MHz
 HIGH_NS = 12.5
 FIRST_RISE_NS = 5.0
-LAUNCH_NS = 0.2           # inputs move this long after CLK falls, as the March C- controller launches them
+LAUNCH_NS = 0.2           # the input flip-flops' D inputs move this long after CLK falls
 CAPTURE_NS = 3.0          # flip-flop output read this long after the CLK edge that captured DOUT
 CHECKERBOARD = 0x5555
 
@@ -27,8 +27,12 @@ def rise_ns(cycle):
 
 
 def launch_ns(cycle):
-    """When the inputs of this cycle are applied: just after the previous CLK fall, or at the start."""
-    return LAUNCH_NS if cycle == 0 else rise_ns(cycle - 1) + HIGH_NS + LAUNCH_NS
+    """When this cycle's inputs reach the D inputs of the bench's input flip-flops.
+
+    The flip-flops launch them on the CLK edge before the cycle's own, as a controller does, so D takes them
+    just after the CLK fall before that edge. Cycle 0 is the flip-flops' initial state, and cycle 1 is on D from
+    the start."""
+    return 0.0 if cycle <= 1 else rise_ns(cycle - 2) + HIGH_NS + LAUNCH_NS
 
 
 def capture_ns(cycle):

@@ -1,36 +1,70 @@
-"""Bitline split at sense enable, and the dip of the read cell's high node, from the bitline_split bench."""
+"""Bitline split at sense enable, the read row's RWLB and the dip of the read cell's high node, from the bitline_split bench."""
 
 import sys
 
 from . import pattern
 from .waves import MeasureError, at, column, crossing, read_table, run_folder, supply
 
-DIP_WINDOW_NS = 4.0        # from the CLK edge of the read, longer than the RWLB pulse
+DIP_WINDOW_NS = 4.0        # from the CLK edge of the read, longer than the read word-line pulse
+RELEASED = 0.9             # RWLB back at this share of VDD ends bitline development
 
 
-def splits(table, vdd):
-    """{bit: volts} of |RBL - RBLB| when SAE crosses half VDD."""
-    time = column(table, "time")
-    strobe = crossing(time, column(table, "sae"), vdd / 2, "rise", pattern.rise_ns(0) * 1e-9)
-    if strobe > pattern.rise_ns(1) * 1e-9:
-        raise MeasureError("SAE rose after the next CLK edge")
-    return {bit: abs(at(time, column(table, f"rbl{bit}"), strobe) - at(time, column(table, f"rblb{bit}"), strobe))
-            for bit in range(pattern.BITS)}
+def read_cycles():
+    return [index for index, _ in pattern.reads(pattern.split_bench())]
 
 
-def dips(table, vdd):
-    """{bit: volts} that the high node of the read cell falls below VDD during the read."""
-    time = column(table, "time")
-    start = pattern.rise_ns(0) * 1e-9
+def window(time, cycle):
+    start = pattern.rise_ns(cycle) * 1e-9
     stop = start + DIP_WINDOW_NS * 1e-9
     if time[-1] < stop:
-        raise MeasureError("the run ends inside the dip window")
+        raise MeasureError("the run ends inside the read window")
+    return start, stop
+
+
+def strobe(table, vdd, cycle):
+    """Time at which SAE rises through half VDD in this read's cycle."""
+    time = column(table, "time")
+    moment = crossing(time, column(table, "sae"), vdd / 2, "rise", pattern.rise_ns(cycle) * 1e-9)
+    if moment > pattern.rise_ns(cycle + 1) * 1e-9:
+        raise MeasureError("SAE rose after the next CLK edge")
+    return moment
+
+
+def splits(table, vdd, cycle):
+    """{bit: volts} of the split at SAE, positive when the bitline of the stored value's read device fell.
+
+    A stored 1 turns on the read device under RBLB, so RBL - RBLB is positive, and a stored 0 pulls RBL down.
+    """
+    time = column(table, "time")
+    moment = strobe(table, vdd, cycle)
+    found = {}
+    for bit in range(pattern.BITS):
+        difference = at(time, column(table, f"rbl{bit}"), moment) - at(time, column(table, f"rblb{bit}"), moment)
+        found[bit] = difference if pattern.split_state(pattern.SPLIT_ROW, bit) else -difference
+    return found
+
+
+def dips(table, vdd, cycle):
+    """{bit: volts} that the high node of the read cell falls below VDD during the read."""
+    time = column(table, "time")
+    start, stop = window(time, cycle)
     found = {}
     for bit in range(pattern.BITS):
         node = column(table, f"high{bit}")
-        lowest = min(value for moment, value in zip(time, node) if start <= moment <= stop)
-        found[bit] = vdd - lowest
+        found[bit] = vdd - min(value for moment, value in zip(time, node) if start <= moment <= stop)
     return found
+
+
+def word_line(table, vdd, cycle):
+    """(lowest RWLB of the read row as a share of VDD, SAE 50 % minus RWLB back at 90 % in seconds)."""
+    time = column(table, "time")
+    rwlb = column(table, "rwlb")
+    start, stop = window(time, cycle)
+    lowest, bottom = min((value, moment) for moment, value in zip(time, rwlb) if start <= moment <= stop)
+    if lowest > RELEASED * vdd:
+        raise MeasureError(f"RWLB only falls to {lowest:.3f} V, so it has no release")
+    released = crossing(time, rwlb, RELEASED * vdd, "rise", bottom)
+    return lowest / vdd, strobe(table, vdd, cycle) - released
 
 
 def smallest(values, bits):
@@ -41,16 +75,33 @@ def largest(values, bits):
     return max(values[bit] for bit in bits)
 
 
+def figures(table, vdd):
+    """The printed figures, each the worst over the bench's reads and the columns that it names."""
+    found = {"split_mv": [], "split_same_mv": [], "dip_mv": [], "rwlb_low_pct": [], "release_margin_ps": []}
+    cycles = read_cycles()
+    if not cycles:
+        raise MeasureError("the bench schedule holds no read")
+    for cycle in cycles:
+        split = splits(table, vdd, cycle)
+        swing = {bit: abs(value) for bit, value in split.items()}
+        low, margin = word_line(table, vdd, cycle)
+        found["split_mv"].append(smallest(split, pattern.OPPOSITE_COLUMNS) * 1e3)
+        found["split_same_mv"].append(largest(swing, pattern.SAME_COLUMNS) * 1e3)
+        found["dip_mv"].append(largest(dips(table, vdd, cycle), range(pattern.BITS)) * 1e3)
+        found["rwlb_low_pct"].append(low * 100)
+        found["release_margin_ps"].append(margin * 1e12)
+    worst = {"split_mv": min, "split_same_mv": max, "dip_mv": max, "rwlb_low_pct": max, "release_margin_ps": min}
+    return {name: worst[name](values) for name, values in found.items()}
+
+
 def main():
     try:
-        table, vdd = read_table(run_folder() / "split.txt"), supply()
-        split, dip = splits(table, vdd), dips(table, vdd)
+        result = figures(read_table(run_folder() / "split.txt"), supply())
     except MeasureError as error:
         print(f"split: {error}", file=sys.stderr)
         return 1
-    print(f"split_mv = {smallest(split, pattern.OPPOSITE_COLUMNS) * 1e3:.2f}")
-    print(f"split_same_mv = {largest(split, pattern.SAME_COLUMNS) * 1e3:.2f}")
-    print(f"dip_mv = {largest(dip, range(pattern.BITS)) * 1e3:.2f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.2f}")
     return 0
 
 

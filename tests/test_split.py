@@ -1,73 +1,142 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from measure import pattern, split
-from measure.waves import MeasureError
+from measure.waves import MeasureError, read_table
 
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 VDD = 1.8
-NS = 1e-9
+
+specification = importlib.util.spec_from_file_location("split_cases", CASES / "split_cases.py")
+cases = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(cases)
 
 
-def table(falls, dips, strobe_ns=2.0):
-    """RBL or RBLB of each column falls linearly from the read's CLK edge; SAE rises strobe_ns later."""
-    start = pattern.rise_ns(0) * NS
-    times = [0.0, start] + [start + step * 0.1 * NS for step in range(1, 60)] + [40 * NS]
-    strobe = start + strobe_ns * NS
-    waves = {"time": times, "sae": [VDD if moment > strobe else 0.0 for moment in times]}
+def case(name):
+    return read_table(CASES / f"split_{name}.txt")
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, "-m", "measure.split"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+# KNOWN ANSWERS
+
+def test_known_figures():
+    found = split.figures(case("known"), VDD)
+    assert found["split_mv"] == pytest.approx(200, abs=0.5)
+    assert found["split_same_mv"] == pytest.approx(200, abs=0.5)
+    assert found["dip_mv"] == pytest.approx(80, abs=0.5)
+    assert found["rwlb_low_pct"] == pytest.approx(5, abs=0.01)
+    assert found["release_margin_ps"] == pytest.approx(135.5, abs=0.2)
+
+
+def test_swapped_bitlines_give_negative_split():
+    found = split.figures(case("swapped"), VDD)
+    assert found["split_mv"] == pytest.approx(-200, abs=0.5)
+
+
+def test_sign_follows_each_column():
+    measured = split.splits(case("known"), VDD, 0)
+    swapped = split.splits(case("swapped"), VDD, 0)
     for bit in range(pattern.BITS):
-        slope = falls[bit] / (strobe_ns * NS)
-        falling = [VDD - max(0.0, min(moment - start, strobe_ns * NS)) * slope for moment in times]
-        high = [VDD] * len(times)
-        odd = bit % 2
-        waves[f"rbl{bit}"], waves[f"rblb{bit}"] = (high, falling) if odd else (falling, high)
-        waves[f"high{bit}"] = [VDD - dips[bit] if start < moment < start + 1 * NS else VDD for moment in times]
-    return waves
+        assert measured[bit] == pytest.approx(0.2, abs=1e-3)
+        assert swapped[bit] == pytest.approx(-0.2, abs=1e-3)
 
 
-def uniform(value):
-    return {bit: value for bit in range(pattern.BITS)}
+def test_sae_before_release_gives_negative_margin():
+    found = split.figures(case("sae_early"), VDD)
+    assert found["release_margin_ps"] == pytest.approx(-114.5, abs=0.2)
 
 
-def test_known_split_at_strobe():
-    waves = table(uniform(0.2), uniform(0.05))
-    measured = split.splits(waves, VDD)
-    assert all(value == pytest.approx(0.2, abs=0.01) for value in measured.values())
-
+# WORST COLUMN, IN EITHER ORDER
 
 @pytest.mark.parametrize("weak", [0, 7])
 def test_smallest_opposite_column(weak):
-    falls = uniform(0.25)
+    falls = cases.uniform(0.25)
     falls[weak] = 0.13
     falls[12] = 0.05      # a same-data column is not in the locked figure
-    measured = split.splits(table(falls, uniform(0.0)), VDD)
-    assert split.smallest(measured, pattern.OPPOSITE_COLUMNS) == pytest.approx(0.13, abs=0.01)
+    found = split.figures(cases.waves(falls, cases.uniform(0.0)), VDD)
+    assert found["split_mv"] == pytest.approx(130, abs=0.5)
+
+
+@pytest.mark.parametrize("wrong", [1, 6])
+def test_one_wrong_way_column_sets_the_split(wrong):
+    table = cases.waves(cases.uniform(0.25), cases.uniform(0.0))
+    table[f"rbl{wrong}"], table[f"rblb{wrong}"] = table[f"rblb{wrong}"], table[f"rbl{wrong}"]
+    assert split.figures(table, VDD)["split_mv"] == pytest.approx(-250, abs=0.5)
 
 
 @pytest.mark.parametrize("strong", [8, 15])
 def test_largest_same_column(strong):
-    falls = uniform(0.2)
+    falls = cases.uniform(0.2)
     falls[strong] = 0.42
     falls[3] = 0.6        # an opposite-data column is not in the swing figure
-    measured = split.splits(table(falls, uniform(0.0)), VDD)
-    assert split.largest(measured, pattern.SAME_COLUMNS) == pytest.approx(0.42, abs=0.01)
+    found = split.figures(cases.waves(falls, cases.uniform(0.0)), VDD)
+    assert found["split_same_mv"] == pytest.approx(420, abs=0.5)
 
 
 @pytest.mark.parametrize("deep", [0, 15])
 def test_largest_dip(deep):
-    dips = uniform(0.03)
+    dips = cases.uniform(0.03)
     dips[deep] = 0.12
-    measured = split.dips(table(uniform(0.2), dips), VDD)
-    assert split.largest(measured, range(pattern.BITS)) == pytest.approx(0.12, abs=1e-6)
+    found = split.figures(cases.waves(cases.uniform(0.2), dips), VDD)
+    assert found["dip_mv"] == pytest.approx(120, abs=1e-3)
 
+
+def test_post_prints_every_figure(tmp_path):
+    (tmp_path / "split.txt").write_text((CASES / "split_known.txt").read_text())
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["split_mv"]) == pytest.approx(200, abs=0.5)
+    assert float(printed["rwlb_low_pct"]) == pytest.approx(5, abs=0.01)
+    assert float(printed["release_margin_ps"]) == pytest.approx(135.5, abs=0.2)
+    assert set(printed) == {"split_mv", "split_same_mv", "dip_mv", "rwlb_low_pct", "release_margin_ps"}
+
+
+# INPUTS THAT CANNOT GIVE A FIGURE
 
 def test_no_strobe_fails():
-    waves = table(uniform(0.2), uniform(0.0))
-    waves["sae"] = [0.0] * len(waves["time"])
+    table = case("known")
+    table["sae"] = [0.0] * len(table["time"])
     with pytest.raises(MeasureError):
-        split.splits(waves, VDD)
+        split.figures(table, VDD)
 
 
 def test_missing_bitline_fails():
-    waves = table(uniform(0.2), uniform(0.0))
-    del waves["rblb4"]
+    table = case("known")
+    del table["rblb4"]
     with pytest.raises(MeasureError):
-        split.splits(waves, VDD)
+        split.figures(table, VDD)
+
+
+def test_missing_word_line_fails():
+    table = case("known")
+    del table["rwlb"]
+    with pytest.raises(MeasureError):
+        split.figures(table, VDD)
+
+
+def test_word_line_that_never_falls_fails():
+    with pytest.raises(MeasureError):
+        split.figures(case("no_release"), VDD)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        case("garbled")
+
+
+def test_post_fails_without_file(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""

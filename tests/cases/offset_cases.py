@@ -2,64 +2,81 @@ from pathlib import Path
 
 FOLDER = Path(__file__).parent
 VDD = 1.8
-HEADER = " time v(sae) v(outp) v(outn) v(vdiff)\n"
+SPAN_MV = 60.0
+HALVINGS = 8
+HEADER = "first_mv first_outp first_outn test_mv outp outn vdd\n"
 
 
-def rows(inputs_mv, decide):
-    time = 0.0
-    lines = []
-    for index, input_mv in enumerate(inputs_mv):
-        decision = decide(index, input_mv)
-        if decision is None:
-            outp = outn = 0.5 * VDD
-        else:
-            outp = VDD if decision else 0.0
-            outn = VDD - outp
-        for sae, (p, n) in ((0.0, (VDD, VDD)), (VDD, (outp, outn)), (0.0, (VDD, VDD))):
-            lines.append(f" {time:.4e} {sae:.4e} {p:.4e} {n:.4e} {input_mv / 1000:.4e}\n")
-            time += 1e-9
-    return lines
+def outputs(decision):
+    # unresolved: both outputs low as in a latch caught mid-decision, leaning to 1 (None) or to 0 (-1)
+    if decision is None:
+        return 0.2 * VDD, 0.1 * VDD
+    if decision == -1:
+        return 0.1 * VDD, 0.2 * VDD
+    return (VDD, 0.0) if decision else (0.0, VDD)
 
 
-def sweep(low, high, step):
-    count = round((high - low) / step) + 1
-    rising = [low + step * index for index in range(count)]
-    return rising + rising[::-1][1:]
+def search(previous, decide):
+    """Rows of one search as the bench runs it: both ends, then halvings, an unresolved decision read as 0."""
+    first_mv = SPAN_MV if previous else -SPAN_MV
+    first_outp, first_outn = outputs(previous)
+    low, high = -SPAN_MV, SPAN_MV
+    rows = []
+    for step in range(HALVINGS + 2):
+        test_mv = (low, high)[step] if step < 2 else 0.5 * (low + high)
+        decision = decide(previous, test_mv)
+        outp, outn = outputs(decision)
+        rows.append(f"{first_mv:g} {first_outp:g} {first_outn:g} {test_mv:.6g} {outp:g} {outn:g} {VDD:g}\n")
+        if step >= 2:
+            if outp > outn:
+                high = test_mv
+            else:
+                low = test_mv
+    return rows
+
+
+def both(decide, one_first=False):
+    order = (1, 0) if one_first else (0, 1)
+    return [row for previous in order for row in search(previous, decide)]
+
+
+def threshold(after_zero_mv, after_one_mv):
+    def decide(previous, input_mv):
+        return int(input_mv > (after_one_mv if previous else after_zero_mv))
+    return decide
 
 
 def near(value, target):
     return abs(value - target) < 1e-6
 
 
-def threshold(rising_mv, falling_mv, count):
-    def decide(index, input_mv):
-        edge = rising_mv if index < count else falling_mv
-        return 1 if input_mv > edge else 0
-    return decide
-
-
-def write(name, lines, header=HEADER):
-    (FOLDER / f"offset_{name}.txt").write_text(header + "".join(lines))
+def write(name, rows, header=HEADER):
+    (FOLDER / f"offset_{name}.txt").write_text(header + "".join(rows))
 
 
 def main():
-    # half-step offset grid, so every crossing lies on a multiple of 0.5 mV
-    inputs = sweep(-20.25, 20.25, 0.5)
-    count = len(inputs) // 2 + 1
-    write("plus7", rows(inputs, threshold(7, 7, count)))
-    write("minus7", rows(inputs, threshold(-7, -7, count)))
-    write("rising_low", rows(inputs, threshold(6.5, 7.5, count)))
-    write("rising_high", rows(inputs, threshold(7.5, 6.5, count)))
-    write("direction_gap", rows(inputs, threshold(4, 8, count)))
-    write("never_changes", rows(inputs, lambda index, input_mv: 0))
-    write("range_end", rows(inputs, threshold(-20, -20, count)))
-    write("swapped", rows(inputs, lambda index, input_mv: int(input_mv < 7)))
-    write("chatter", rows(inputs, lambda index, input_mv: int(input_mv > 7 or near(input_mv, -3.25))))
-    write("unresolved_far", rows(inputs, lambda index, input_mv: None if near(input_mv, -12.25) else int(input_mv > 7)))
-    write("unresolved_near", rows(inputs, lambda index, input_mv: None if near(input_mv, 7.25) else int(input_mv > 7)))
-    write("no_vdiff", rows(inputs, threshold(7, 7, count)), header=" time v(sae) v(outp) v(outn) v(other)\n")
-    garbled = rows(inputs, threshold(7, 7, count))
-    garbled[40] = " 4.0000e-08 1.8000e+00 nan 0.0000e+00\n"
+    write("plus7", both(threshold(7, 7)))
+    write("minus7", both(threshold(-7, -7)))
+    write("zero_first_low", both(threshold(6.5, 7.5)))
+    write("one_first_low", both(threshold(6.5, 7.5), one_first=True))
+    write("zero_first_high", both(threshold(7.5, 6.5)))
+    write("direction_gap", both(threshold(4, 8)))
+    write("never_changes", both(lambda previous, input_mv: 0))
+    write("range_end", both(threshold(-59, -59)))
+    write("swapped", both(lambda previous, input_mv: int(input_mv < 7)))
+    # a single decision flipped far from the crossing in one search only; a bisection follows it off course
+    write("chatter", both(lambda previous, input_mv: int(input_mv > 7) ^ int(previous == 0 and near(input_mv, 30))))
+    write("unresolved_far", both(lambda previous, input_mv: -1 if near(input_mv, 0) else int(input_mv > 7)))
+    write("unresolved_end", both(lambda previous, input_mv: None if near(input_mv, 60) else int(input_mv > 7)))
+    write("unresolved_near", both(lambda previous, input_mv: None if near(input_mv, 7.03125) else int(input_mv > 7)))
+
+    rows = both(threshold(7, 7))
+    write("first_unresolved", [rows[0].replace("-60 0 1.8 ", "-60 0.9 0.9 ", 1)] + rows[1:])
+    write("first_wrong_way", [row.replace("-60 0 1.8 ", "-60 1.8 0 ") for row in rows])
+    write("few_decisions", rows[:3] + rows[10:])
+    write("no_vdd", rows, header=HEADER.replace(" vdd", " supply"))
+    garbled = list(rows)
+    garbled[5] = "-60 0 1.8 nan 0 1.8 1.8\n"
     write("garbled", garbled)
 
 

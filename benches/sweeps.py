@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Runs a named set of benches outside CI through signoff sim and writes their tables to doc/NAME.md.
+
+Usage: python3 benches/sweeps.py crossings|timestep|read_mismatch [--jobs N]
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/luzel.toml"
+
+# CROSSINGS
+# Slow and cold, fast and hot at low supply, and the skewed corners at the other temperature.
+CROSSING_POINTS = [
+    ("ss, 85 C", "ss", ["--at", "temp=85"]),
+    ("ff, -40 C", "ff", ["--at", "temp=-40"]),
+    ("fs, 85 C", "fs", ["--at", "temp=85"]),
+    ("sf, -40 C", "sf", ["--at", "temp=-40"]),
+    ("ss, 1.98 V", "ss", ["--at", "vdd=1.98"]),
+    ("ff, 1.62 V", "ff", ["--at", "vdd=1.62"]),
+]
+CROSSINGS = (
+    [(f"bitline_split at {title}", "bitline_split", corner, at) for title, corner, at in CROSSING_POINTS]
+    + [(f"write, 20 samples, at {title}", "write", corner, at + ["--samples", "20"]) for title, corner, at in CROSSING_POINTS]
+    + [(f"hold_snm, 100 samples, at {title}", "hold_snm", corner, at + ["--samples", "100"]) for title, corner, at in CROSSING_POINTS]
+    + [("checkerboard at sf, -40 C", "checkerboard", "sf", ["--at", "temp=-40"]),
+       ("checkerboard at ff, -40 C", "checkerboard", "ff", ["--at", "temp=-40"])]
+)
+
+# TIME STEP
+# Runs in a copy of the project whose transients are capped at 20 ps, with reltol 1e-4.
+TIMESTEP = [
+    ("checkerboard at ss", "checkerboard", "ss", []),
+    ("bitline_split at sf, -40 C", "bitline_split", "sf", ["--at", "temp=-40"]),
+]
+
+# READ MISMATCH
+READ_MISMATCH = [
+    ("bitline_split, 30 samples, at sf, -40 C", "bitline_split", "sf", ["--at", "temp=-40", "--samples", "30"]),
+    ("bitline_split, 30 samples, at ss", "bitline_split", "ss", ["--samples", "30"]),
+]
+
+SETS = {
+    "crossings": ("Crossings outside the corner table", CROSSINGS, False),
+    "timestep": ("Time step of 20 ps and reltol 1e-4", TIMESTEP, True),
+    "read_mismatch": ("Read bitline split over mismatch", READ_MISMATCH, False),
+}
+
+
+def fine_copy(folder):
+    """A copy of the project whose transient statements carry a 20 ps maximum step."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns("build", ".git"))
+    for deck in (folder / "benches").glob("*.sp"):
+        text = re.sub(r"^(\s*)tran (\S+) (\S+)\s*$", r"\1tran \2 \3 0 20p", deck.read_text(), flags=re.M)
+        deck.write_text(text)
+    config = folder / CONFIG
+    config.write_text(re.sub(r'^options = "klu"$', 'options = "klu reltol=1e-4"', config.read_text(), flags=re.M))
+    return folder
+
+
+def run(root, out, name, case):
+    title, bench, corner, extra = case
+    folder = out / re.sub(r"\W+", "_", title).strip("_")
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)] + extra
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    table = folder / "spec" / "table.md"
+    body = table.read_text().strip() if table.exists() else "No table was written."
+    lines = [f"## {title}", "", f"`{' '.join(command[:-2 - len(extra)] + extra)}` exited with {result.returncode}.", "", body, ""]
+    failed = [line for line in result.stdout.splitlines() if "failed" in line or "not measured" in line]
+    if failed:
+        lines += ["Runs that gave no figure:", ""] + [f"- {line}" for line in failed] + [""]
+    (folder / "stdout.txt").write_text(result.stdout + result.stderr)
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("name", choices=sorted(SETS))
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args()
+    heading, cases, fine = SETS[arguments.name]
+
+    out = ROOT / "build" / "sweeps" / arguments.name
+    out.mkdir(parents=True, exist_ok=True)
+    root = fine_copy(out / "project") if fine else ROOT
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        sections = list(pool.map(lambda case: run(root, out, arguments.name, case), cases))
+
+    text = "\n".join([f"# {heading}", "",
+                      f"Written by `make {arguments.name.replace('_', '-')}` (benches/sweeps.py) from runs of signoff sim on "
+                      f"{CONFIG}. Each section is the table that signoff printed for one run, and its status column "
+                      "says whether the figure comes from the schematic or the extracted slice.", ""] + sections)
+    (ROOT / "doc" / f"{arguments.name}.md").write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,9 +9,10 @@ hold RWLB at VDD, so their read devices draw nothing from the bitlines. A row is
 column multiplexer and no half-selected cell.
 
 The whole macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, with junction areas on every
-device and estimated wire loads as capacitors named after their wires. It is a first circuit, simulated as a
-schematic at the corners of the specification. Layout, the read-error model, the March C- self-test and the
-datasheet come later.
+device and estimated wire loads as capacitors named after their wires. The column slice (sixteen cells,
+precharge, sense amplifier and write driver) is drawn by a klayout.db script, checked by DRC and LVS, and
+every macro bench simulates its extraction in all sixteen columns. The decoder, control, delay and data I/O
+stay schematic. The read-error model, the March C- self-test and the datasheet come later.
 
 ## Block diagram
 
@@ -20,13 +21,14 @@ datasheet come later.
    |                                                               |
  +------------------------+  RCLK   +-----------------+            |
  | luzel_control          |-------->| luzel_sae_delay |            |
- | latches, phase gates   |<--------| TAP, OUT        |            |
- +------------------------+         +-----------------+            |
-   | A, AB     | WCLK, RCLKP     | PCHB, SAE, WEN      | LATEN      |
+ | input delays, latches, |<--------| TAP, OUT        |            |
+ | phase gates            |         +-----------------+            |
+ +------------------------+                                        |
+   | A, AB     | WCLK, RCLK, REL | PCHB, SAE, WEN      | LATEN      |
    v           v                 v                     v            v
  +----------------+   +---------------------------+   +--------------------+
- | luzel_row_     |   | luzel_column  x16         |   | luzel_data_io  x16 |
- | decoder        |==>|   16 x luzel_bitcell      |<--| DIN latch, D       |
+ | luzel_row_     |   | luzel_column  x16 (drawn) |   | luzel_data_io  x16 |
+ | decoder        |==>|   16 x luzel_bitcell      |<--| DIN delay, latch   |
  | WWL[15:0]      |   |   luzel_precharge         |-->| SR latch on        |
  | RWLB[15:0]     |   |   luzel_sense_amp         |   | OUTP/OUTN, DOUT    |
  +----------------+   |   luzel_write_driver      |   +--------------------+
@@ -39,19 +41,29 @@ datasheet come later.
 | 8T cell | cells/luzel_bitcell.sp | 6T latch, two read NMOS 0.42/1.3 um on RWLB |
 | precharge | cells/luzel_precharge.sp | two PMOS to VDD and one across, minimum size |
 | sense amplifier | cells/luzel_sense_amp.sp | StrongARM latch, NMOS input pair 2/0.5 um, buffered outputs |
-| write driver | cells/luzel_write_driver.sp | one 3 um pull-down a side, gated cross-coupled keepers |
-| column | cells/luzel_column.sp | 16 cells, precharge, sense amplifier, write driver, bitline wires (typed out by cells/make_array.py) |
-| data I/O | cells/luzel_data_io.sp | DIN latch on LATEN, NAND SR latch, DOUT driver |
-| row decoder | cells/luzel_row_decoder.sp | two 2-to-4 predecoders, 16 rows with separate WWL and RWLB drivers |
+| write driver | cells/luzel_write_driver.sp | one 3 um pull-down a side, keepers gated by the data |
+| column | cells/luzel_column.sp | 16 cells, precharge, sense amplifier, write driver (typed out by cells/make_array.py) |
+| column layout | layout/luzel_column.py | the slice, 9.8 x 101.7 um, cells mirrored in pairs, VSS lines along both edges |
+| data I/O | cells/luzel_data_io.sp | DIN input delay and latch on LATEN, NAND SR latch, DOUT driver |
+| row decoder | cells/luzel_row_decoder.sp | two 2-to-4 predecoders, 16 rows with separate WWL and RWLB drivers, RCLK AND NOT REL per row |
 | sense-enable delay | cells/luzel_sae_delay.sp | one NMOS-timed stage loaded by dummy read drains, TAP, release chain |
-| control | cells/luzel_control.sp | clock buffer, input latches, PCHB, LATEN, RCLK, RCLKP, SAE, WEN, WCLK |
+| control | cells/luzel_control.sp | clock buffer, delayed input latches, PCHB, LATEN, RCLK, REL, SAE, WEN, WCLK |
 | macro | cells/luzel.sp | instances and wire loads (typed out by cells/make_array.py) |
 
 The cycle follows the architecture. CLK rising closes the input latches and raises PCHB, then the read or
-write clock starts. A read pulls RWLB of the row low until TAP, the inner tap of the sense-enable delay,
-ends the pulse, and SAE rises one release delay later, so the bitlines are still when they are sensed. A
-write turns the write drivers on (WEN) before WWL rises and releases them after WWL falls. The input
-latches, DIN included, are transparent only while CLK and PCHB are both low.
+write clock starts. Each input passes a weak long-channel inverter before its latch, so it is captured on
+CLK rising with a negative hold time, and the latches stay closed until the access has shut down. A read
+raises RCLK, and the selected row's RWLB falls through a NAND of RCLK, NOT REL and its row select. REL rises
+with TAP, the inner tap of the sense-enable delay, so the development window is the skew between two full
+edges. SAE rises one release delay later, when the bitlines are still. A write turns the write drivers on
+(WEN), and WWL rises only after a delay that lets the keeper restore the far write bitline. WWL falls
+before WEN releases the bitlines.
+
+Setup and hold are taken against CLK rising at the pins. The hold time of a rising input is negative
+(-368 ps for ADDR and -328 ps for DIN at ff, 1.98 V, -40 C, where a dfxtp_1 takes 256 ps from clock to
+output), and a falling input must arrive about 2 ns before CLK at ss. Both come from a scratch deck of the
+control block, the delay and the data I/O on the schematic. The hold was measured on the final circuit at
+ff, -40 C only.
 
 ## Results
 

@@ -1,7 +1,7 @@
 # Design notes
 
-Each entry is a design failure met while building the first circuit, with its cause and the fix. Figures are
-from the schematic in ngspice unless an entry says otherwise.
+Each entry is a design failure met while building and drawing the circuit, with its cause and the fix.
+Figures are from the schematic in ngspice unless an entry says otherwise.
 
 ## Periphery
 
@@ -18,6 +18,43 @@ from the schematic in ngspice unless an entry says otherwise.
 - **Storage-node dip.** While SAE still fired with RWLB low, the dip of the read cell's high node reached
   330 mV at ss and 440 mV at ff. With SAE after the release it is 135 mV at ss and 177 mV at ff.
 - **Junction areas swapped.** AD and AS were exchanged on some series PMOS in the control block. Fixed.
+- **Read word-line pulse lost at sf, -40 C.** RCLKP ended on the NMOS-timed edge, started through series
+  PMOS and crossed five stages as a narrow pulse, so at fast NMOS, slow PMOS and cold it arrived as a
+  runt, and with its wire estimate RWLB only fell to 0.78 V. RCLK and REL now run to the rows as full edges,
+  and each row's NAND3 (RCLK at the top of the stack, then NOT REL and the row select) starts the read
+  through series NMOS. The window is the skew between the two edges.
+- **Full-edge window too long.** The first full-edge version gave a 560 ps window and an 899 mV split at
+  sf, -40 C, because after TAP the release crossed seven untimed stages, four of them PMOS edges, against
+  three on the start path. The release stages were made faster, the decoder's start path got two more
+  inverters so that both paths have the same stage count, and the window is now set by the width of the
+  timed pull-down in the delay (0.5/1.3 um). With the extracted column the shortest windows are 140 ps at
+  ff, -40 C and 200 ps at sf, -40 C.
+- **Delay margin.** One XMD load fewer lowers the split by 14.9 mV at sf, -40 C (220.9 to 205.9 mV) and by
+  17.1 mV at ss (208.3 to 191.3 mV), so a load is only about 5 % of the timed node and the split does not
+  collapse. These runs used the extracted column with the cell-state names fixed by hand in a copy.
+
+## Input capture
+
+- **Writes corrupted by inputs from flip-flops.** With CSB, WEB, ADDR and DIN launched from dfxtp_1 on CLK
+  rising, the input latches closed after the flip-flops' clock-to-output, so a word took the AND of its own
+  data and the next. Each latch now has a weak long-channel inverter in front of it (NMOS 0.42/3 um, PMOS
+  0.42/1 um), which delays the input by more than CLK takes to close the latch. At ff, 1.98 V, -40 C the
+  hold time of a rising input is -368 ps (ADDR) and -328 ps (DIN) against a dfxtp_1 clock-to-output of
+  256 ps, from a scratch deck of the control block, the delay and the sixteen data I/O blocks. The hold
+  was not measured on the final design at the other corners. The price is setup time, about 2 ns for a
+  falling input at ss.
+- **DIN latches toggled on reads.** LATEN now opens the DIN latches only ahead of a selected write.
+
+## Write path
+
+- **Keeper overlapping its pull-down.** A keeper gated by its pull-down's own gate signal conducted while
+  that gate rose. The keepers are now gated by the data (D and its inverse), which settles before WEN
+  rises, so each keeper is off before its pull-down turns on. In a block deck at tt a write cost 119 fC a
+  column instead of 135 fC.
+- **Both write bitlines low under an open word line.** WWL rose before the keeper had restored the far write
+  bitline. WCLK is now also gated by the end of a six-stage long-channel delay after WEN, so WWL crosses
+  50 % 1.3 ns after WEN at tt against 0.5 ns for the restore (0.9 and 0.35 ns at ff, -40 C). The cells'
+  share of the supply current fell from 17.0 to 8.4 uA.
 
 ## Cell and write driver
 
@@ -63,6 +100,7 @@ specification's 100 uA at tt. Each attempt is one checkerboard run at tt (`signo
 | first circuit | | 123.2 uA |
 | 1 | write driver with one 3 um pull-down a side behind a local NOR, smaller LATEN and D gates in the data I/O | 119.2 uA |
 | 2 | write driver keepers cut off while their own line is pulled down | 117.2 uA |
+| 3 | WWL waits for the restored write bitline, keepers gated by the data, DIN latches closed on reads | 119.9 uA (schematic with 14 fF bitline estimates, blocks on separate supplies) |
 
 A run of the first circuit with each block on its own supply source, over two read and write pairs in
 which every column's data changes (cycles 20 to 23), split the 126.7 uA as follows: write drivers 41.4 uA,
@@ -70,9 +108,58 @@ control 32.6 uA, sense amplifiers 19.8 uA, data I/O 13.4 uA, cells 7.7 uA, decod
 and the sense-enable delay 1.1 uA. In the control block the drivers of WEN, LATEN, PCHB, SAE and RCLKP drew
 6.3, 4.5, 3.9, 3.8 and 2.1 uA, and about 16 uA went into its own gates and latches. The write bitlines
 alone (about 36 fF a line) account for roughly half of the write drivers' share, and we have not yet found
-where the rest goes. The row stays pending with its figure. The next attempt should measure the write
-driver and the sense amplifier on their own before changing them, since the sense amplifier's 119 fJ a
-decision (its own bench, tt) is set by the latch devices that also set its offset.
+where the rest goes. The next attempt should measure the write driver and the sense amplifier on their own
+before changing them, since the sense amplifier's 119 fJ a decision (its own bench, tt) is set by the latch
+devices that also set its offset.
+
+The third attempt was split by `make supply-split` (the schematic, with the 14 fF bitline estimates put
+back, tt), over the whole 32 alternating cycles:
+
+| block | first circuit | third attempt |
+|---|---|---|
+| write drivers | 32.4 uA | 31.9 uA |
+| control | 27.1 uA | 28.7 uA |
+| sense amplifiers | 20.1 uA | 19.8 uA |
+| cells | 17.0 uA | 8.4 uA |
+| data I/O | 10.3 uA | 11.1 uA |
+| decoder | 6.7 uA | 15.1 uA |
+| precharge | 2.1 uA | 3.5 uA |
+| sense-enable delay | 1.1 uA | 1.4 uA |
+| total | 117.2 uA | 119.9 uA |
+
+Waiting for the restored bitline saved the 8.6 uA that the cells lost, but the full-edge read word line
+raised the decoder's share by 8.4 uA, because RCLK and REL now swing across all sixteen row drivers on every
+read. The input delay inverters and the longer write-clock chain added about 2.4 uA to the control and the
+data I/O. After three recorded attempts the row stays pending with its best figure. The largest shares left
+are the write drivers (the write bitlines alone are about half of theirs), the control block and the
+sense amplifiers.
+
+## Layout
+
+- **Rule slips in the first drawing.** Magic's full rules and KLayout's deck found, in turn: a diffusion
+  step 0.225 um from the pull-down gate (poly.7, moved to 0.35 um), an n-tap 0.255 um from the pull-up
+  diffusion (difftap.3), a word-line poly contact whose li1 lacked end enclosure and area (li.5, li.6), PMOS
+  gate contacts 0.19 um from p+ diffusion where 0.235 um is needed (licon.9, psdm.5a), a one-row PMOS band
+  whose well was 0.78 um high (nwell.1), a met1 notch where a 0.30 um line met a 0.26 um via pad (m1.2),
+  and rows that a computed shift put off the 5 nm grid.
+- **Ideal capacitors in LVS.** The column netlist's bitline wire capacitors have no layout, so LVS refused
+  them. They were removed, and the extraction now carries the bitline wiring (RBL 16.4 fF, RBLB 15.8 fF, BL
+  22.1 fF, BLB 20.3 fF of wire, from `signoff run signoff/luzel_column.toml`).
+- **RWLB beside WWL.** The two met2 row lines, 0.19 um apart, coupled 1.05 fF a cell. WWL was moved away,
+  and the split at ss barely changed (126.5 to 125.9 mV in the column bench of that time).
+- **Unbalanced sense amplifier.** A one-sided placement left the latch nodes at 10.9 and 13.6 fF. Its rows
+  are now mirror images and the input pair is drawn ABBA, which gives 11.3 and 11.5 fF. The internal nodes
+  sn and sp (10.7 and 9.4 fF) and the outputs (7.3 and 6.0 fF) are still uneven.
+- **PCHB coupling.** PCHB couples about 0.8 fF into each read bitline, so RBL sits about 80 mV above VDD at
+  ss before a read. It is common to both lines and costs no split.
+- **Flat node names.** The extraction is flat, so the cell node `xcol0.xcell15.q` of the schematic is
+  `xcol0.xcell15_q`, and the kit cells' internal nodes lose their `#`. The benches' stored states use the
+  extracted names, and the column bench drives fixed inputs through buffers instead of setting flip-flops.
+- **Neighbour coupling.** With the VSS lines along both slice edges, the middle one of three abutted slices
+  reading a 1 beside neighbours that hold all ones loses 7.0 mV of split at tt (282.4 against 289.4 mV for a
+  lone slice in the same run), 5.9 mV at ss and 7.2 mV at ff (`make edge-coupling`, extracted). With all
+  zeros in the neighbours the loss at tt is 4.8 mV, so only about 2.3 mV depends on their data. These runs
+  used the control block and the layout of an hour before the final ones.
 
 ## Benches
 
@@ -80,3 +167,30 @@ decision (its own bench, tt) is set by the latch devices that also set its offse
   used its default sparse solver, and a TSTEP of 20 ps also capped the internal step at 20 ps through the
   whole idle part of each cycle. With KLU (in the sign-off configuration's spice options) and a TSTEP of
   0.1 ns the same run took under one minute, and the access time moved by 1.3 %.
+- **Offset search too costly for CI.** The staircase of 241 decisions up and down took 30 s of CPU a
+  sample, 50 CPU minutes for the 100 samples of the offset row. The bench now bisects. Each transient
+  holds two decisions, a large input of known sign and then the input under test, so that every test
+  decision follows a known previous one. Ten decisions after a 0 and ten after a 1 (both ends of the
+  60 mV range, then eight halvings to 0.47 mV) take about 3.5 s a sample. Over the same 100 seeds at tt
+  (`signoff sim signoff/luzel.toml sense_offset --corner tt --samples 100`, schematic) the sigma is
+  10.67 mV and the mean 1.12 mV, against 10.7 mV and 1.1 mV from the staircase, and no sample shows a gap
+  of over 2 mV between the two searches.
+- **Latch still resolving when read.** In the first bisection runs 5 of 100 samples failed, because a
+  decision within about 1 mV of the crossing had not split by the time it was read, and the measurement
+  dropped it from the bracket that the search had built on its lean. Such a decision now counts by its
+  lean, as the search took it, and must lie within 2 mV of the crossing. Both ends of the range must be
+  resolved decisions.
+- **Write bench step.** A TSTEP of 5 ps capped the internal step through the whole 11 ns transient, at
+  15 s of CPU a sample. With 50 ps the slowest flip time of two samples at ss moved from 0.250 ns to
+  0.249 ns and a sample takes 4 s, so the 100 samples of the write row cost about 7 CPU minutes instead
+  of 25.
+- **Split overstated by coarse steps.** With 50 ps steps the split at ss was 176 mV, against 150 mV at
+  10 ps and at 4 ps. The split bench now steps at 10 ps, and so does the column bench.
+- **Operating point stuck at ff, -40 C.** The macro's operating point was still in gmin stepping after
+  13 minutes. The split benches start from the stored cell states with `uic`, which lands within 5 mV of an
+  operating-point start at ss and runs 3.3 times faster.
+- **Reads lost by the checkerboard's step.** Once the read window became the skew between two full edges
+  (140 to 200 ps at the fast corners), the checkerboard's 0.5 ns TSTEP let ngspice step about 200 ps at a
+  time across a read and never pull RWLB down, so every read returned ones (264 of 512 bits at tt). A
+  four-cycle deck read correctly at 0.2 ns and finer and failed at 0.5 ns. The checkerboard now caps its
+  step at 0.1 ns, as the read access bench does.
