@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Runs a named set of benches outside CI through signoff sim and writes their tables to doc/NAME.md.
 
-Usage: python3 benches/sweeps.py crossings|timestep|read_mismatch [--jobs N]
+Usage: python3 benches/sweeps.py crossings|timestep|read_mismatch [--jobs N] [--only BENCH ...]
 """
 
 import argparse
@@ -86,8 +86,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("name", choices=sorted(SETS))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", nargs="+", metavar="BENCH", help="run only these benches of the set")
     arguments = parser.parse_args()
     heading, cases, fine = SETS[arguments.name]
+    if arguments.only:
+        cases = [case for case in cases if case[1] in arguments.only]
+        if not cases:
+            parser.error("no case of the set runs those benches")
 
     out = ROOT / "build" / "sweeps" / arguments.name
     out.mkdir(parents=True, exist_ok=True)
@@ -95,10 +100,12 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         sections = list(pool.map(lambda case: run(root, out, arguments.name, case), cases))
 
+    left_out = sorted({case[1] for case in SETS[arguments.name][1]} - {case[1] for case in cases})
+    note = [f"Only {', '.join(sorted({case[1] for case in cases}))} ran; {', '.join(left_out)} did not.", ""] if left_out else []
     text = "\n".join([f"# {heading}", "",
                       f"Written by `make {arguments.name.replace('_', '-')}` (benches/sweeps.py) from runs of signoff sim on "
                       f"{CONFIG}. Each section is the table that signoff printed for one run, and its status column "
-                      "says whether the figure comes from the schematic or the extracted slice.", ""] + sections)
+                      "says whether the figure comes from the schematic or the extracted slice.", ""] + note + sections)
     (ROOT / "doc" / f"{arguments.name}.md").write_text(text)
     print(text)
 

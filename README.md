@@ -102,16 +102,30 @@ neighbouring column's.
 
 | command | what it does |
 |---|---|
-| `make sim` | the checkerboard at the typical corner, with its figures |
+| `make sim` | the checkerboard at the typical corner, with its figures; a missed row is named, and the verdict is left to `make test` |
 | `make bench BENCH=bitline_split CORNER=ss` | one bench at one corner |
-| `make test` | the measurement tests, then `signoff run signoff/luzel.toml`, then the pending list |
+| `make test` | the measurement tests, the layout, then `signoff run` on signoff/luzel.toml and signoff/luzel_column.toml, then the pending list |
+| `make layout` | draws the column slice into build/layout/luzel_column.gds |
 | `make generated` | types out the column, the macro and the bench stimuli again |
 
-The sign-off tool `signoff` is needed, with ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy
-and pytest. signoff is installed on the project's machines and is not part of this repository. It runs every
-bench at every corner of signoff/luzel.toml and holds each figure to the specification's limits. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list (signoff/pending), which `make test` prints after the run.
+Runs outside CI, each with its result in doc/ or the design notes:
+
+| command | what it does |
+|---|---|
+| `make crossings` | bitline_split, write (20 samples) and hold_snm (100 samples) at ss 85 C, ff -40 C, fs 85 C, sf -40 C, ss 1.98 V and ff 1.62 V, and the checkerboard at sf and ff, -40 C, into doc/crossings.md |
+| `make timestep` | the checkerboard at ss and bitline_split at sf, -40 C with a 20 ps maximum step and reltol 1e-4, into doc/timestep.md |
+| `make read-mismatch` | bitline_split over 30 mismatch samples at sf, -40 C and at ss, into doc/read_mismatch.md |
+| `make margin` | the split at sf, -40 C and at ss, again with one delay load fewer |
+| `make supply-split` | the checkerboard at tt with every block on its own supply (schematic column with its bitline estimates) |
+| `make edge-coupling` | three abutted slices extracted together, the middle one read beside neighbours that hold all ones |
+| `make layout-picture` | doc/luzel_column.png |
+
+The sign-off tool `signoff` is needed, with ngspice, Magic, netgen, KLayout's Python module, the SKY130 kit
+under `$PDK_ROOT`, and Python 3 with NumPy and pytest. signoff is installed on the project's machines and is
+not part of this repository. It runs every bench at every corner of the configurations in signoff/ and holds
+each figure to the specification's limits, and for the drawn slice it also runs DRC, LVS and extraction. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list (signoff/pending), which `make test` prints after the run.
 
 ## CPU time
 
