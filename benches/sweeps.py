@@ -26,12 +26,13 @@ CROSSING_POINTS = [
     ("ss, 1.98 V", "ss", ["--at", "vdd=1.98"]),
     ("ff, 1.62 V", "ff", ["--at", "vdd=1.62"]),
 ]
+# The two checkerboards take longest, so they start first.
 CROSSINGS = (
-    [(f"bitline_split at {title}", "bitline_split", corner, at) for title, corner, at in CROSSING_POINTS]
+    [("checkerboard at sf, -40 C", "checkerboard", "sf", ["--at", "temp=-40"]),
+     ("checkerboard at ff, -40 C", "checkerboard", "ff", ["--at", "temp=-40"])]
+    + [(f"bitline_split at {title}", "bitline_split", corner, at) for title, corner, at in CROSSING_POINTS]
     + [(f"write, 20 samples, at {title}", "write", corner, at + ["--samples", "20"]) for title, corner, at in CROSSING_POINTS]
     + [(f"hold_snm, 100 samples, at {title}", "hold_snm", corner, at + ["--samples", "100"]) for title, corner, at in CROSSING_POINTS]
-    + [("checkerboard at sf, -40 C", "checkerboard", "sf", ["--at", "temp=-40"]),
-       ("checkerboard at ff, -40 C", "checkerboard", "ff", ["--at", "temp=-40"])]
 )
 
 # TIME STEP
@@ -54,16 +55,48 @@ SETS = {
 }
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+FINE_STEP = 20e-12
+
+
+def seconds(text):
+    """A SPICE time such as 0.5n or 12n in seconds."""
+    match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)s?", text.lower())
+    if not match:
+        raise ValueError(f"cannot read the time {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def fine_tran(line):
+    """A tran statement whose maximum step is at most 20 ps; ngspice's own cap is the smaller of the print
+    step and a fiftieth of the span, so a bench already finer than 20 ps keeps its step."""
+    indent, words = re.match(r"(\s*)", line).group(1), line.split()
+    uic = [word for word in words[1:] if word.lower() == "uic"]
+    times = [word for word in words[1:] if word.lower() != "uic"]
+    step, stop = seconds(times[0]), seconds(times[1])
+    start = times[2] if len(times) > 2 else "0"
+    cap = seconds(times[3]) if len(times) > 3 else min(step, (stop - seconds(start)) / 50)
+    if cap <= FINE_STEP:
+        return line
+    return indent + " ".join(["tran", times[0], times[1], start, "20p"] + uic)
+
+
 def fine_copy(folder):
-    """A copy of the project whose transient statements carry a 20 ps maximum step."""
+    """A copy of the project whose transient statements carry at most a 20 ps step, with reltol 1e-4."""
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns("build", ".git"))
     for deck in (folder / "benches").glob("*.sp"):
-        text = re.sub(r"^(\s*)tran (\S+) (\S+)\s*$", r"\1tran \2 \3 0 20p", deck.read_text(), flags=re.M)
-        deck.write_text(text)
+        lines = [fine_tran(line) if re.match(r"\s*tran\s", line) else line for line in deck.read_text().splitlines()]
+        deck.write_text("\n".join(lines) + "\n")
     config = folder / CONFIG
-    config.write_text(re.sub(r'^options = "klu"$', 'options = "klu reltol=1e-4"', config.read_text(), flags=re.M))
+    text = config.read_text()
+    finer = re.sub(r'^options = "klu"$', 'options = "klu reltol=1e-4"', text, flags=re.M)
+    if finer == text:
+        raise SystemExit(f"{CONFIG} has no options line to add reltol to")
+    config.write_text(finer)
+    if (ROOT / "build" / "layout").is_dir():
+        shutil.copytree(ROOT / "build" / "layout", folder / "build" / "layout")
     return folder
 
 

@@ -1,15 +1,13 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import post
 
 from measure import column
 from measure.waves import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
-ROOT = Path(__file__).parent.parent
 VDD = 1.8
 
 
@@ -18,9 +16,7 @@ def case(name):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, "-m", "measure.column"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return post.run_post("column", folder, VDD)
 
 
 # KNOWN ANSWERS

@@ -1,15 +1,13 @@
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import post
+
 from measure import offset
 
 CASES = Path(__file__).parent / "cases"
-ROOT = Path(__file__).parent.parent
 
 
 def measure_case(name):
@@ -17,9 +15,7 @@ def measure_case(name):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.offset"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return post.run_post("offset", folder)
 
 
 # KNOWN ANSWERS

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import post
+
 from measure import snm
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,9 +19,7 @@ def figure(case):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.snm"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return post.run_post("snm", folder)
 
 
 # KNOWN ANSWERS

@@ -1,16 +1,14 @@
 import importlib.util
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import post
 
 from measure import pattern, split
 from measure.waves import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
-ROOT = Path(__file__).parent.parent
 VDD = 1.8
 
 specification = importlib.util.spec_from_file_location("split_cases", CASES / "split_cases.py")
@@ -23,9 +21,7 @@ def case(name):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, "-m", "measure.split"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return post.run_post("split", folder, VDD)
 
 
 # KNOWN ANSWERS

@@ -3,21 +3,15 @@ from pathlib import Path
 
 FOLDER = Path(__file__).parent
 sys.path.insert(0, str(FOLDER.parents[1]))
+sys.path.insert(0, str(FOLDER))
 from measure import pattern  # noqa: E402
+from split_cases import ramp, text  # noqa: E402  the split cases' waveform helpers
 
 VDD = 1.8
 NS = 1e-9
 READ_NS = pattern.rise_ns(0)
 FALL_NS = (0.0, 2.0)          # after the read's CLK edge
 SAE_NS = (2.2, 2.25)          # SAE through 50 % at 2.225 ns, after the bitlines stop
-
-
-def ramp(moment, start, stop, before, after):
-    if moment <= start:
-        return before
-    if moment >= stop:
-        return after
-    return before + (after - before) * (moment - start) / (stop - start)
 
 
 def waves(falls, swapped=False, sae=True):
@@ -33,14 +27,6 @@ def waves(falls, swapped=False, sae=True):
         pulls_rblb = pattern.split_state(pattern.SPLIT_ROW, bit) != swapped
         table[f"rbl{bit}"], table[f"rblb{bit}"] = (high, falling) if pulls_rblb else (falling, high)
     return table
-
-
-def text(table):
-    names = list(table)
-    lines = [" " + " ".join(names)]
-    for row in zip(*(table[name] for name in names)):
-        lines.append(" " + " ".join(f"{value:.6e}" for value in row))
-    return "\n".join(lines) + "\n"
 
 
 def write(name, table):
