@@ -56,8 +56,9 @@ signoff:
 crossings timestep:
 	$(PYTHON) benches/sweeps.py $@ --jobs $(JOBS)
 
+# The two cases run one after the other, each with its samples on every job.
 read-mismatch:
-	$(PYTHON) benches/sweeps.py read_mismatch --jobs $(JOBS)
+	$(PYTHON) benches/sweeps.py read_mismatch --jobs 1 --sample-jobs $(JOBS)
 
 pending:
 	@echo "UNMET FIGURES AND PARTS NOT BUILT (signoff/pending)"

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Runs a named set of benches outside CI through signoff sim and writes their tables to doc/NAME.md.
 
-Usage: python3 benches/sweeps.py crossings|timestep|read_mismatch [--jobs N] [--only BENCH ...]
+Usage: python3 benches/sweeps.py crossings|timestep|read_mismatch [--jobs N] [--sample-jobs N] [--only BENCH ...]
+
+--jobs runs that many cases at once, and --sample-jobs gives each case that many cores for its mismatch samples.
 """
 
 import argparse
@@ -100,10 +102,10 @@ def fine_copy(folder):
     return folder
 
 
-def run(root, out, name, case):
+def run(root, out, case, sample_jobs=1):
     title, bench, corner, extra = case
     folder = out / re.sub(r"\W+", "_", title).strip("_")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)] + extra
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(sample_jobs), "--out", str(folder)] + extra
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     table = folder / "spec" / "table.md"
     body = table.read_text().strip() if table.exists() else "No table was written."
@@ -119,6 +121,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("name", choices=sorted(SETS))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--sample-jobs", type=int, default=1)
     parser.add_argument("--only", nargs="+", metavar="BENCH", help="run only these benches of the set")
     arguments = parser.parse_args()
     heading, cases, fine = SETS[arguments.name]
@@ -131,7 +134,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     root = fine_copy(out / "project") if fine else ROOT
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        sections = list(pool.map(lambda case: run(root, out, arguments.name, case), cases))
+        sections = list(pool.map(lambda case: run(root, out, case, arguments.sample_jobs), cases))
 
     left_out = sorted({case[1] for case in SETS[arguments.name][1]} - {case[1] for case in cases})
     note = [f"Only {', '.join(sorted({case[1] for case in cases}))} ran; {', '.join(left_out)} did not.", ""] if left_out else []
