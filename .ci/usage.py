@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Watches the processes that run in build/ during CI and prints their CPU time by bench, with peak memory.
+"""Watches the processes that run in build/ during CI and prints their CPU time by bench, with peak memory:
+the machine's memory in use, and the resident memory of the watched processes alone, which other work on
+the machine does not change.
 
     usage.py watch FILE   samples until it is stopped, writing FILE as it goes
     usage.py report FILE  prints the table
@@ -24,7 +26,12 @@ def memory_used_mb():
     return (int(fields["MemTotal"].split()[0]) - int(fields["MemAvailable"].split()[0])) / 1024
 
 
+PAGE_KB = os.sysconf("SC_PAGE_SIZE") / 1024
+
+
 def sample(processes):
+    """Adds each watched process's CPU seconds to processes and returns their resident memory in MB."""
+    resident_kb = 0.0
     for entry in os.scandir("/proc"):
         if not entry.name.isdigit():
             continue
@@ -36,19 +43,22 @@ def sample(processes):
             start = int(stat.rsplit(")", 1)[1].split()[19])
             fields = stat.rsplit(")", 1)[1].split()
             seconds = (int(fields[11]) + int(fields[12])) / TICK
+            resident_kb += int(Path(f"/proc/{entry.name}/statm").read_text().split()[1]) * PAGE_KB
         except (OSError, IndexError, ValueError):
             continue
         key = f"{entry.name}:{start}"
         processes[key] = [folder[len(BUILD):], max(seconds, processes.get(key, ["", 0])[1])]
+    return resident_kb / 1024
 
 
 def watch(path):
-    state = {"baseline_mb": memory_used_mb(), "peak_mb": 0.0, "processes": {}, "started": time.time()}
+    state = {"baseline_mb": memory_used_mb(), "peak_mb": 0.0, "peak_resident_mb": 0.0, "processes": {}, "started": time.time()}
     stop = []
     signal.signal(signal.SIGTERM, lambda *_: stop.append(1))
     last_write = 0
     while not stop:
-        sample(state["processes"])
+        resident = sample(state["processes"])
+        state["peak_resident_mb"] = max(state["peak_resident_mb"], resident)
         state["peak_mb"] = max(state["peak_mb"], memory_used_mb())
         if time.time() - last_write > 10:
             Path(path).write_text(json.dumps(state))
@@ -81,6 +91,7 @@ def report(path):
     print(f"{'sampled in all':<48} {sum(counts.values()):>9} {sum(totals.values()) / 60:>8.1f}")
     print(f"peak memory in use above the start: {(state['peak_mb'] - state['baseline_mb']) / 1024:.1f} GiB "
           f"(peak {state['peak_mb'] / 1024:.1f} GiB)")
+    print(f"peak resident memory of the watched processes together: {state['peak_resident_mb'] / 1024:.1f} GiB")
 
 
 if __name__ == "__main__":

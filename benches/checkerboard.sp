@@ -29,7 +29,8 @@ XMEM clk csb web addr0 addr1 addr2 addr3
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vddm)
-tran 0.5n 1610n 0 0.1n
+* The stimulus's step marks hold the step at 100 ps through each read; elsewhere it may reach 0.5 ns.
+tran 0.5n 1610n
 
 * SUPPLY CURRENT OVER THE ALTERNATING READS AND WRITES
 meas tran idd_avg avg i(vddm) from=405n to=1205n

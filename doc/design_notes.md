@@ -134,6 +134,15 @@ data I/O. After three recorded attempts the row stays pending with its best figu
 are the write drivers (the write bitlines alone are about half of theirs), the control block and the
 sense amplifiers.
 
+On the extracted slice the same row reads 193.95 uA at tt in the clean-clone CI run whose checkerboard
+capped its step at 0.1 ns, and 191.6 uA with the step marks. The extraction gives 22 and 20 fF of wire on
+the write bitlines and 16 fF on each read bitline of a slice, near the 14 fF estimates that the schematic
+runs used, so those lines do not explain the 72 uA. The row lines carry both their 13 fF estimates and
+about 2.3 fF of extracted wire in each of the sixteen slices, which counts their wire twice, but one row
+line swinging each cycle is worth only about 1 uA. The per-block split has been run only on the schematic,
+so where the extracted macro's extra current goes is not known yet; the split on the extracted macro is
+the next step. The row stays pending.
+
 ## Layout
 
 - **Rule slips in the first drawing.** Magic's full rules and KLayout's deck found, in turn: a diffusion
@@ -192,5 +201,27 @@ sense amplifiers.
 - **Reads lost by the checkerboard's step.** Once the read window became the skew between two full edges
   (140 to 200 ps at the fast corners), the checkerboard's 0.5 ns TSTEP let ngspice step about 200 ps at a
   time across a read and never pull RWLB down, so every read returned ones (264 of 512 bits at tt). A
-  four-cycle deck read correctly at 0.2 ns and finer and failed at 0.5 ns. The checkerboard now caps its
+  four-cycle deck read correctly at 0.2 ns and finer and failed at 0.5 ns. The checkerboard then capped its
   step at 0.1 ns, as the read access bench does.
+- **Checkerboard too costly for CI.** With that cap and the extracted slice, a checkerboard run took about
+  35 CPU minutes, and in one clean-clone CI run the five corners took 174 of its 237 CPU minutes, against
+  180 for the whole of CI. The first four cycles took 1159 time points with the cap and 479 without it, so
+  most of the cap's points fell where nothing moves. The cap is needed only through the reads, so the
+  stimulus now carries step marks: a source on a node of its own with a PWL corner every 100 ps from 1.0
+  to 4.0 ns after each read's CLK edge (RWLB falls 1.2 ns after it at ff, -40 C, and SAE rises 3.4 ns after
+  it at ss), where ngspice must land a time point; elsewhere the step may reach 0.5 ns. With the marks
+  (`signoff sim signoff/luzel.toml checkerboard`, extracted slice, one thread) tt read 512 bits at
+  191.6 uA in 22 CPU minutes (193.95 uA with the cap), ss 512 bits at 163.1 uA in 22 minutes, and sf,
+  -40 C 512 bits at 162.1 uA in 31 minutes (162.7 uA with the cap).
+
+## Planted faults
+
+- **No single-device slip that the hold bench sees.** The circuit fault was meant to be caught by the
+  short hold_snm bench. Four slips in the cell were tried at tt with four mismatch samples each
+  (`signoff sim signoff/luzel.toml hold_snm --corner tt --samples 4`, schematic cell): a pull-up whose gate
+  is typed as its own drain left 363 mV of hold SNM, a pull-down typed the same way 272 mV, a pull-down
+  1.5 um long 709 mV, and the left pass gate's gate typed as VDD 347 mV (284 mV at sf). All stay above the
+  specification's 200 mV, because each slip still leaves two cross-coupled stages that invert with some
+  gain, which is all that the hold SNM asks. The circuit fault therefore stays the left pass gate typed 1.5 um long, which the write row
+  at ss catches. Its 100 samples cost 10.7 CPU minutes in the clean-clone CI run, against the 10 minutes
+  meant for a short bench.
