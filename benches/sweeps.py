@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Runs a named set of benches outside CI through signoff sim and writes their tables to doc/NAME.md.
 
-Usage: python3 benches/sweeps.py crossings|timestep|read_mismatch [--jobs N] [--sample-jobs N] [--only BENCH ...]
+Usage: python3 benches/sweeps.py crossings|timestep|read_mismatch [--jobs N] [--sample-jobs N] [--only BENCH ...] [--collect]
 
 --jobs runs that many cases at once, and --sample-jobs gives each case that many cores for its mismatch samples.
+--only runs some benches of the set, and --collect runs nothing; either way the table covers every case of the
+set, from the runs kept in build/sweeps/NAME, and says which have not run.
 """
 
 import argparse
@@ -12,6 +14,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -50,10 +53,11 @@ READ_MISMATCH = [
     ("bitline_split, 30 samples, at ss", "bitline_split", "ss", ["--samples", "30"]),
 ]
 
+# heading, cases, whether the runs use the fine copy, whether each sample's figures are listed
 SETS = {
-    "crossings": ("Crossings outside the corner table", CROSSINGS, False),
-    "timestep": ("Time step of 20 ps and reltol 1e-4", TIMESTEP, True),
-    "read_mismatch": ("Read bitline split over mismatch", READ_MISMATCH, False),
+    "crossings": ("Crossings outside the corner table", CROSSINGS, False, False),
+    "timestep": ("Time step of 20 ps and reltol 1e-4", TIMESTEP, True, False),
+    "read_mismatch": ("Read bitline split over mismatch", READ_MISMATCH, False, True),
 }
 
 
@@ -96,24 +100,82 @@ def fine_copy(folder):
     finer = re.sub(r'^options = "klu"$', 'options = "klu reltol=1e-4"', text, flags=re.M)
     if finer == text:
         raise SystemExit(f"{CONFIG} has no options line to add reltol to")
+    # Up to 25 times as many time points, so every bench gets ten times its time-out.
+    finer = re.sub(r"^minutes = (\d+)$", lambda match: f"minutes = {int(match.group(1)) * 10}", finer, flags=re.M)
     config.write_text(finer)
     if (ROOT / "build" / "layout").is_dir():
         shutil.copytree(ROOT / "build" / "layout", folder / "build" / "layout")
     return folder
 
 
-def run(root, out, case, sample_jobs=1):
+def folder_of(out, case):
+    return out / re.sub(r"\W+", "_", case[0]).strip("_")
+
+
+def command_of(case, sample_jobs):
     title, bench, corner, extra = case
-    folder = out / re.sub(r"\W+", "_", title).strip("_")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(sample_jobs), "--out", str(folder)] + extra
-    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(sample_jobs)] + extra
+
+
+def run(root, out, case, sample_jobs=1):
+    """One case through signoff sim; its exit status, end time and output stay in its folder."""
+    folder = folder_of(out, case)
+    command = command_of(case, sample_jobs)
+    result = subprocess.run(command + ["--out", str(folder)], cwd=root, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stdout.txt").write_text(result.stdout + result.stderr)
+    ended = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    (folder / "exit.txt").write_text(f"{result.returncode} {ended} {' '.join(command)}\n")
+
+
+def sample_figures(folder, bench):
+    """{sample number: {figure: value}} from each mismatch sample's post.log, in which the measurement
+    prints one 'name = value' line a figure; None for a sample whose log holds anything else or nothing."""
+    found = {}
+    for log in (folder / "spec" / bench).glob("*_sample_*/post.log"):
+        number = int(re.search(r"_sample_(\d+)$", log.parent.name).group(1))
+        matches = [re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line.strip()) for line in log.read_text().splitlines()]
+        if matches and all(matches):
+            found[number] = {match.group(1): float(match.group(2)) for match in matches}
+        else:
+            found[number] = None
+    return found
+
+
+def sample_table(folder, bench):
+    """A markdown table of every sample's figures, in sample order."""
+    found = sample_figures(folder, bench)
+    if not found:
+        return ["No sample's figures were kept.", ""]
+    names = sorted({name for figures in found.values() if figures for name in figures})
+    lines = ["| sample | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for number in sorted(found):
+        figures = found[number]
+        if figures is None:
+            lines.append(f"| {number} | " + " | ".join(["no figure, see its post.log"] * max(len(names), 1)) + " |")
+        else:
+            lines.append(f"| {number} | " + " | ".join(f"{figures[name]:g}" if name in figures else "none"
+                                                       for name in names) + " |")
+    return lines + [""]
+
+
+def section(out, case, samples=False):
+    """The case's table as signoff printed it, or a plain line where it has not run, with each sample's
+    figures if asked."""
+    folder = folder_of(out, case)
+    status = folder / "exit.txt"
+    if not status.exists():
+        return "\n".join([f"## {case[0]}", "", "Not run.", ""])
+    code, day, hour, zone, *command = status.read_text().split()
     table = folder / "spec" / "table.md"
     body = table.read_text().strip() if table.exists() else "No table was written."
-    lines = [f"## {title}", "", f"`{' '.join(command[:-2 - len(extra)] + extra)}` exited with {result.returncode}.", "", body, ""]
-    failed = [line for line in result.stdout.splitlines() if "failed" in line or "not measured" in line]
+    lines = [f"## {case[0]}", "", f"`{' '.join(command)}` exited with {code} ({day} {hour} {zone}).", "", body, ""]
+    stdout = (folder / "stdout.txt").read_text() if (folder / "stdout.txt").exists() else ""
+    failed = [line for line in stdout.splitlines() if "failed" in line or "not measured" in line]
     if failed:
         lines += ["Runs that gave no figure:", ""] + [f"- {line}" for line in failed] + [""]
-    (folder / "stdout.txt").write_text(result.stdout + result.stderr)
+    if samples:
+        lines += ["Each sample's figures:", ""] + sample_table(folder, case[1])
     return "\n".join(lines)
 
 
@@ -123,25 +185,28 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--sample-jobs", type=int, default=1)
     parser.add_argument("--only", nargs="+", metavar="BENCH", help="run only these benches of the set")
+    parser.add_argument("--collect", action="store_true", help="run nothing, only write the table from the runs kept")
     arguments = parser.parse_args()
-    heading, cases, fine = SETS[arguments.name]
+    heading, cases, fine, samples = SETS[arguments.name]
+    chosen = cases
     if arguments.only:
-        cases = [case for case in cases if case[1] in arguments.only]
-        if not cases:
+        chosen = [case for case in cases if case[1] in arguments.only]
+        if not chosen:
             parser.error("no case of the set runs those benches")
 
     out = ROOT / "build" / "sweeps" / arguments.name
     out.mkdir(parents=True, exist_ok=True)
-    root = fine_copy(out / "project") if fine else ROOT
-    with ThreadPoolExecutor(arguments.jobs) as pool:
-        sections = list(pool.map(lambda case: run(root, out, case, arguments.sample_jobs), cases))
+    if not arguments.collect:
+        root = fine_copy(out / "project") if fine else ROOT
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            list(pool.map(lambda case: run(root, out, case, arguments.sample_jobs), chosen))
 
-    left_out = sorted({case[1] for case in SETS[arguments.name][1]} - {case[1] for case in cases})
-    note = [f"Only {', '.join(sorted({case[1] for case in cases}))} ran; {', '.join(left_out)} did not.", ""] if left_out else []
     text = "\n".join([f"# {heading}", "",
                       f"Written by `make {arguments.name.replace('_', '-')}` (benches/sweeps.py) from runs of signoff sim on "
-                      f"{CONFIG}. Each section is the table that signoff printed for one run, and its status column "
-                      "says whether the figure comes from the schematic or the extracted slice.", ""] + note + sections)
+                      f"{CONFIG}, each with the day it ended. Each section is the table that signoff printed for one run. "
+                      "Every macro bench simulates the extracted column slice in all sixteen columns with the periphery's "
+                      "schematics, which signoff labels 'on the schematic'; write and hold_snm simulate the schematic cell.",
+                      ""] + [section(out, case, samples) for case in cases])
     (ROOT / "doc" / f"{arguments.name}.md").write_text(text)
     print(text)
 

@@ -1,4 +1,4 @@
-"""Bitline split at sense enable, the read row's RWLB and the dip of the read cell's high node, from the bitline_split bench."""
+"""Bitline split at sense enable, the read row's RWLB and its window below half VDD, and the dip of the read cell's high node, from the bitline_split bench."""
 
 import sys
 
@@ -7,6 +7,7 @@ from .waves import MeasureError, at, column, crossing, read_table, run_folder, s
 
 DIP_WINDOW_NS = 4.0        # from the CLK edge of the read, longer than the read word-line pulse
 RELEASED = 0.9             # RWLB back at this share of VDD ends bitline development
+HALF = 0.5                 # the read row's window is the time that RWLB spends below this share of VDD
 
 
 def read_cycles():
@@ -56,7 +57,8 @@ def dips(table, vdd, cycle):
 
 
 def word_line(table, vdd, cycle):
-    """(lowest RWLB of the read row as a share of VDD, SAE 50 % minus RWLB back at 90 % in seconds)."""
+    """(lowest RWLB of the read row as a share of VDD, SAE 50 % minus RWLB back at 90 % in seconds,
+    time that RWLB spends below half VDD in seconds, zero for a runt that never gets there)."""
     time = column(table, "time")
     rwlb = column(table, "rwlb")
     start, stop = window(time, cycle)
@@ -64,7 +66,10 @@ def word_line(table, vdd, cycle):
     if lowest > RELEASED * vdd:
         raise MeasureError(f"RWLB only falls to {lowest:.3f} V, so it has no release")
     released = crossing(time, rwlb, RELEASED * vdd, "rise", bottom)
-    return lowest / vdd, strobe(table, vdd, cycle) - released
+    below = 0.0
+    if lowest < HALF * vdd:
+        below = crossing(time, rwlb, HALF * vdd, "rise", bottom) - crossing(time, rwlb, HALF * vdd, "fall", start)
+    return lowest / vdd, strobe(table, vdd, cycle) - released, below
 
 
 def smallest(values, bits):
@@ -77,20 +82,23 @@ def largest(values, bits):
 
 def figures(table, vdd):
     """The printed figures, each the worst over the bench's reads and the columns that it names."""
-    found = {"split_mv": [], "split_same_mv": [], "dip_mv": [], "rwlb_low_pct": [], "release_margin_ps": []}
+    found = {"split_mv": [], "split_same_mv": [], "dip_mv": [], "rwlb_low_pct": [], "release_margin_ps": [],
+             "rwlb_window_ps": []}
     cycles = read_cycles()
     if not cycles:
         raise MeasureError("the bench schedule holds no read")
     for cycle in cycles:
         split = splits(table, vdd, cycle)
         swing = {bit: abs(value) for bit, value in split.items()}
-        low, margin = word_line(table, vdd, cycle)
+        low, margin, below = word_line(table, vdd, cycle)
         found["split_mv"].append(smallest(split, pattern.OPPOSITE_COLUMNS) * 1e3)
         found["split_same_mv"].append(largest(swing, pattern.SAME_COLUMNS) * 1e3)
         found["dip_mv"].append(largest(dips(table, vdd, cycle), range(pattern.BITS)) * 1e3)
         found["rwlb_low_pct"].append(low * 100)
         found["release_margin_ps"].append(margin * 1e12)
-    worst = {"split_mv": min, "split_same_mv": max, "dip_mv": max, "rwlb_low_pct": max, "release_margin_ps": min}
+        found["rwlb_window_ps"].append(below * 1e12)
+    worst = {"split_mv": min, "split_same_mv": max, "dip_mv": max, "rwlb_low_pct": max, "release_margin_ps": min,
+             "rwlb_window_ps": min}
     return {name: worst[name](values) for name, values in found.items()}
 
 

@@ -33,6 +33,14 @@ def test_known_figures():
     assert found["dip_mv"] == pytest.approx(80, abs=0.5)
     assert found["rwlb_low_pct"] == pytest.approx(5, abs=0.01)
     assert found["release_margin_ps"] == pytest.approx(135.5, abs=0.2)
+    # RWLB through 0.9 V at 0.2526 ns falling and at 1.0474 ns rising
+    assert found["rwlb_window_ps"] == pytest.approx(794.7, abs=0.2)
+
+
+def test_runt_word_line_has_no_window():
+    found = split.figures(cases.waves(cases.uniform(0.2), cases.uniform(0.0), low=0.6), VDD)
+    assert found["rwlb_window_ps"] == 0.0
+    assert found["rwlb_low_pct"] == pytest.approx(60, abs=0.01)
 
 
 def test_swapped_bitlines_give_negative_split():
@@ -96,7 +104,8 @@ def test_post_prints_every_figure(tmp_path):
     assert float(printed["split_mv"]) == pytest.approx(200, abs=0.5)
     assert float(printed["rwlb_low_pct"]) == pytest.approx(5, abs=0.01)
     assert float(printed["release_margin_ps"]) == pytest.approx(135.5, abs=0.2)
-    assert set(printed) == {"split_mv", "split_same_mv", "dip_mv", "rwlb_low_pct", "release_margin_ps"}
+    assert float(printed["rwlb_window_ps"]) == pytest.approx(794.7, abs=0.2)
+    assert set(printed) == {"split_mv", "split_same_mv", "dip_mv", "rwlb_low_pct", "release_margin_ps", "rwlb_window_ps"}
 
 
 # INPUTS THAT CANNOT GIVE A FIGURE

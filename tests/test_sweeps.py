@@ -1,4 +1,4 @@
-"""The time-step sweep's copy caps every transient at 20 ps and leaves a finer one alone."""
+"""The sweeps: the time-step copy caps every transient at 20 ps and leaves a finer one alone, and each case's section."""
 
 import sys
 from pathlib import Path
@@ -35,3 +35,55 @@ def test_seconds_known_answers():
 def test_garbled_time_fails():
     with pytest.raises(ValueError):
         sweeps.fine_tran("tran 0.5x 1610n")
+
+
+CASE = ("bitline_split at ss, 85 C", "bitline_split", "ss", ["--at", "temp=85"])
+
+
+def test_section_of_a_case_not_run(tmp_path):
+    assert "Not run." in sweeps.section(tmp_path, CASE)
+
+
+def test_section_carries_table_exit_and_misses(tmp_path):
+    folder = sweeps.folder_of(tmp_path, CASE)
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text("| Row | Worst |\n|---|---|\n| split | 201.5 |\n")
+    (folder / "stdout.txt").write_text("bitline_split ss: split_mv=201.5\nrow dip, not measured: no value\n")
+    (folder / "exit.txt").write_text("1 2026-12-25 18:00 UTC signoff sim signoff/luzel.toml bitline_split --corner ss\n")
+    text = sweeps.section(tmp_path, CASE)
+    assert "exited with 1 (2026-12-25 18:00 UTC)" in text
+    assert "| split | 201.5 |" in text
+    assert "- row dip, not measured: no value" in text
+
+
+def test_garbled_exit_record_fails(tmp_path):
+    folder = sweeps.folder_of(tmp_path, CASE)
+    folder.mkdir(parents=True)
+    (folder / "exit.txt").write_text("done\n")
+    with pytest.raises(ValueError):
+        sweeps.section(tmp_path, CASE)
+
+
+def write_sample(folder, number, text):
+    log = folder / "spec" / "bitline_split" / f"ss_sample_{number}" / "post.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_sample_table_in_sample_order(tmp_path):
+    write_sample(tmp_path, 10, "split_mv = 190.5\nrwlb_window_ps = 301.0\n")
+    write_sample(tmp_path, 2, "split_mv = 210.25\nrwlb_window_ps = 320.5\n")
+    lines = sweeps.sample_table(tmp_path, "bitline_split")
+    assert lines[0] == "| sample | rwlb_window_ps | split_mv |"
+    assert lines[2] == "| 2 | 320.5 | 210.25 |"
+    assert lines[3] == "| 10 | 301 | 190.5 |"
+
+
+def test_garbled_or_empty_sample_log_is_listed_without_figures(tmp_path):
+    write_sample(tmp_path, 1, "split: the run ends inside the read window\n")
+    write_sample(tmp_path, 2, "")
+    write_sample(tmp_path, 3, "split_mv = 200.0\n")
+    lines = sweeps.sample_table(tmp_path, "bitline_split")
+    assert lines[2] == "| 1 | no figure, see its post.log |"
+    assert lines[3] == "| 2 | no figure, see its post.log |"
+    assert lines[4] == "| 3 | 200 |"

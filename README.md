@@ -67,36 +67,46 @@ ff, -40 C only.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) in ngspice, from one run of
-`signoff run signoff/luzel.toml` on the circuit of this commit, which `make test` repeats. The corner is the
-one where the figure is worst. Mismatch rows use signoff's fixed seeds.
+The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`) on the circuit of this
+commit, named here the CI run. Every macro bench (checkerboard, read_access, bitline_split, standby and the
+slice's own column bench) simulates the drawn slice's extraction (Magic, capacitance only) in all sixteen
+columns, with the decoder, control, delay and data I/O as schematics; signoff labels such runs "on the
+schematic" because part of them is. The cell, sense amplifier and write benches simulate schematics. The
+corner is the one where the figure is worst, and mismatch rows use signoff's fixed seeds.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| read access, CLK to the last DOUT at 50 % (far word, far bit) | at most 5 ns | 2.42 ns | ss, -40 C (2.38 ns at 85 C) | schematic, the specification asks for extracted | met on the schematic |
-| RBL/RBLB split at SAE, opposite background | at least 120 mV | 247 mV (332 mV at ff) | ss | schematic, the specification asks for extracted | met on the schematic |
-| write within a 2 ns WWL pulse, 100 mismatch samples | 1 in every sample | 1 in all 100 | ss | schematic | met |
-| hold SNM, 100 mismatch samples a corner | at least 200 mV | 611 mV | sf | schematic | met |
-| sense amplifier offset sigma, 100 samples | at most 15 mV | 10.7 mV (mean 1.1 mV) | tt | schematic | met |
-| checkerboard and inverse, 512 bit reads, typical | 512 | 512 | tt | schematic | met |
-| checkerboard and inverse, 512 bit reads, every corner | 512 | 512 at tt, ss, ff, fs and sf | every corner | schematic | met |
-| average supply current at 40 MHz | at most 100 uA | 117.2 uA | tt | schematic | missed, pending |
+| read access, CLK to valid DOUT at the flip-flop input | at most 5 ns | 3.437 ns | ss, -40 C (3.285 ns at 85 C) | extracted slice | met |
+| RBL/RBLB split at SAE, opposite background | at least 120 mV | 194.7 mV (257.3 mV at ff) | fs | extracted slice | met |
+| column split, the slice's own configuration | at least 120 mV | 194.5 mV (257.3 mV at ff) | fs | extracted slice | met; DRC, LVS and extraction pass |
+| write within a 2 ns WWL pulse, 100 mismatch samples | 1 in every sample | 1 in all 100 | ss | schematic cell, decoder and write driver | met |
+| hold SNM, 100 mismatch samples a corner | at least 200 mV | 610.6 mV | sf | schematic cell | met |
+| sense amplifier offset sigma, 100 samples | at most 15 mV | 10.67 mV | tt | schematic | met |
+| checkerboard and inverse, 512 bit reads, typical | 512 | CB_TT | tt | extracted slice | met |
+| checkerboard and inverse, 512 bit reads, every corner | 512 | CB_ALL | every corner | extracted slice | met |
+| average supply current at 40 MHz | at most 100 uA | IDD_TT | tt | extracted slice | missed, pending |
 | model split against the extracted column | at most 15 % | none | | | not built, pending |
 | March C- bench, reset test, slack and routing | 0 errors, 0 unknowns, no negative slack, 0 violations | none | | | not built, pending |
-| standby current (stretch) | at most 250 nA | 9.06 uA | ff | schematic | missed, gates nothing |
+| standby current (stretch) | at most 250 nA | 11.2 uA | ff | extracted slice | missed, gates nothing |
 | read failure rate (stretch) | at most 1e-6 | none | | | not built |
-| swing at release, same background (project row) | at most 450 mV | 323 mV | tt | schematic | met |
-| storage-node dip, ss and fs (project row) | at most 150 mV | 97 mV | ss | schematic | met |
-| storage-node dip, every corner (project row) | at most 400 mV | 120 mV | ff | schematic | met |
+| swing at release, same background (project row) | at most 450 mV | 289.3 mV | ff | extracted slice | met |
+| storage-node dip, ss and fs (project row) | at most 150 mV | 103.0 mV | ss | extracted slice | met |
+| storage-node dip, every corner (project row) | at most 400 mV | 134.5 mV | ff | extracted slice | met |
+| split at sf and ff, -40 C (project row) | at least 120 mV | 221.3 mV | sf, -40 C | extracted slice | met |
+| dip at sf and ff, -40 C (project rows) | at most 150 mV | 135.6 mV | ff, -40 C | extracted slice | met |
+| lowest RWLB level of the read row (project row) | within 10 % of VDD | 1.37 % | ss | extracted slice | met |
+| lowest RWLB level at sf and ff, -40 C (project row) | within 10 % of VDD | 1.75 % | sf, -40 C | extracted slice | met |
+| RWLB back at 90 % to SAE at 50 % (project row) | positive | 96.6 ps | ff | extracted slice | met |
+| RWLB back at 90 % to SAE at 50 %, sf and ff, -40 C (project row) | positive | 112.3 ps | ff, -40 C | extracted slice | met |
 
-The standby current is dominated by the leakage of 0.15 um long pfet_01v8 devices at ff, 85 C, which the
-cell, write driver and data I/O already avoid with 0.18 um PMOS. The decoder, control and sense amplifier
-still use 0.15 um PMOS.
+The planted faults are caught: the left pass gate typed 1.5 um long fails the write row, and the WWL via
+left out of the drawn slice fails LVS. The standby current is dominated by the leakage of 0.15 um long
+pfet_01v8 devices at ff, 85 C, which the cell, write driver and data I/O already avoid with 0.18 um PMOS;
+the decoder, control and sense amplifier still use 0.15 um PMOS. Why the extracted macro draws about
+70 uA more than the schematic did is not known yet (design notes, Supply current).
 
-What is not built yet is listed in signoff/pending: the drawn column slice and its analog configuration,
-the read-error model, the March C- controller and its flow, and the four planted faults. The drawn slice
-must run a VDD or VSS line along both of its edges, outside RBL and RBLB, so that no read bitline faces the
-neighbouring column's.
+Outside CI, doc/crossings.md holds the crossing runs, doc/read_mismatch.md the split over mismatch and
+doc/timestep.md the time-step check, each written by its make target with the day of each run.
 
 ## Commands
 
