@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Runs a named set of benches outside CI through signoff sim and writes their tables to doc/NAME.md.
 
-Usage: python3 benches/sweeps.py crossings|timestep|read_mismatch [--jobs N] [--sample-jobs N] [--only BENCH ...] [--collect]
+Usage: python3 benches/sweeps.py crossings|timestep|read_mismatch [--jobs N] [--sample-jobs N] [--only BENCH ...] [--title TEXT] [--collect]
 
 --jobs runs that many cases at once, and --sample-jobs gives each case that many cores for its mismatch samples.
---only runs some benches of the set, and --collect runs nothing; either way the table covers every case of the
+--only and --title run some cases of the set, and --collect runs nothing; either way the table covers every case of the
 set, from the runs kept in build/sweeps/NAME, and says which have not run.
 """
 
@@ -185,6 +185,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--sample-jobs", type=int, default=1)
     parser.add_argument("--only", nargs="+", metavar="BENCH", help="run only these benches of the set")
+    parser.add_argument("--title", help="run only the cases whose title holds this text")
     parser.add_argument("--collect", action="store_true", help="run nothing, only write the table from the runs kept")
     arguments = parser.parse_args()
     heading, cases, fine, samples = SETS[arguments.name]
@@ -193,6 +194,10 @@ def main():
         chosen = [case for case in cases if case[1] in arguments.only]
         if not chosen:
             parser.error("no case of the set runs those benches")
+    if arguments.title:
+        chosen = [case for case in chosen if arguments.title in case[0]]
+        if not chosen:
+            parser.error("no case of the set has that title")
 
     out = ROOT / "build" / "sweeps" / arguments.name
     out.mkdir(parents=True, exist_ok=True)

@@ -127,8 +127,9 @@ sign-off configuration, and their latest figures are in the README results table
        the out-of-memory killer. The whole run cost 167 CPU minutes, which two cores could not finish in
        120 minutes once the rest of the specification is built.
      - serious
-     - ``make test`` gives ``signoff run`` at most six jobs, the offset search bisects instead of
-       stepping (about 3.5 s a sample instead of 30 s), and the write bench no longer caps its step at
-       5 ps (4 s a sample instead of 15 s).
+     - ``make test`` gives ``signoff run`` at most four jobs, the offset search bisects instead of
+       stepping (about 3.5 s a sample instead of 30 s), the write bench no longer caps its step at
+       5 ps (4 s a sample instead of 15 s), and the checkerboard holds its step at 100 ps only through
+       the reads (22 CPU minutes a run instead of 35 on the extracted slice).
      - CPU minutes by bench, total CPU, peak memory and wall time, printed by ``.ci/run`` and recorded in
        the README.

@@ -67,12 +67,14 @@ ff, -40 C only.
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`) on the circuit of this
-commit, named here the CI run. Every macro bench (checkerboard, read_access, bitline_split, standby and the
+The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, on 25 December
+2026), named here the CI run, on the circuits and benches of this commit. Every macro bench (checkerboard, read_access, bitline_split, standby and the
 slice's own column bench) simulates the drawn slice's extraction (Magic, capacitance only) in all sixteen
 columns, with the decoder, control, delay and data I/O as schematics; signoff labels such runs "on the
 schematic" because part of them is. The cell, sense amplifier and write benches simulate schematics. The
 corner is the one where the figure is worst, and mismatch rows use signoff's fixed seeds.
+The run ended SIGNOFF OPEN for luzel, with every miss on the pending list, and SIGNOFF PASS for
+luzel_column.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
@@ -82,9 +84,9 @@ corner is the one where the figure is worst, and mismatch rows use signoff's fix
 | write within a 2 ns WWL pulse, 100 mismatch samples | 1 in every sample | 1 in all 100 | ss | schematic cell, decoder and write driver | met |
 | hold SNM, 100 mismatch samples a corner | at least 200 mV | 610.6 mV | sf | schematic cell | met |
 | sense amplifier offset sigma, 100 samples | at most 15 mV | 10.67 mV | tt | schematic | met |
-| checkerboard and inverse, 512 bit reads, typical | 512 | CB_TT | tt | extracted slice | met |
-| checkerboard and inverse, 512 bit reads, every corner | 512 | CB_ALL | every corner | extracted slice | met |
-| average supply current at 40 MHz | at most 100 uA | IDD_TT | tt | extracted slice | missed, pending |
+| checkerboard and inverse, 512 bit reads, typical | 512 | 512 | tt | extracted slice | met |
+| checkerboard and inverse, 512 bit reads, every corner | 512 | 512 at tt, ss, ff, fs and sf | every corner | extracted slice | met |
+| average supply current at 40 MHz | at most 100 uA | 191.55 uA | tt | extracted slice | missed, pending |
 | model split against the extracted column | at most 15 % | none | | | not built, pending |
 | March C- bench, reset test, slack and routing | 0 errors, 0 unknowns, no negative slack, 0 violations | none | | | not built, pending |
 | standby current (stretch) | at most 250 nA | 11.2 uA | ff | extracted slice | missed, gates nothing |
@@ -103,7 +105,7 @@ The planted faults are caught: the left pass gate typed 1.5 um long fails the wr
 left out of the drawn slice fails LVS. The standby current is dominated by the leakage of 0.15 um long
 pfet_01v8 devices at ff, 85 C, which the cell, write driver and data I/O already avoid with 0.18 um PMOS;
 the decoder, control and sense amplifier still use 0.15 um PMOS. Why the extracted macro draws about
-70 uA more than the schematic did is not known yet (design notes, Supply current).
+72 uA more than the schematic did is not known yet (design notes, Supply current).
 
 Outside CI, doc/crossings.md holds the crossing runs, doc/read_mismatch.md the split over mismatch and
 doc/timestep.md the time-step check, each written by its make target with the day of each run.
@@ -139,18 +141,25 @@ failed is on the pending list (signoff/pending), which `make test` prints after 
 
 ## CPU time
 
-CPU time is user time of one ngspice thread, from `signoff sim signoff/luzel.toml BENCH --corner tt -j 1`
-on this machine, and includes signoff's own work. Mismatch benches were timed over two samples.
+CPU minutes of each bench in the CI run, summed over all its runs by `.ci/usage.py` (user and system
+time of the processes under build/, sampled every 0.25 s):
 
-| bench | runs at tt | CPU |
+| bench | runs | CPU min |
 |---|---|---|
-| checkerboard | 1 | 695 s |
-| read_access | 2 (-40 C and 85 C) | 274 s |
-| bitline_split | 1 | 230 s |
-| write | 2 samples | 31 s |
-| hold_snm | 2 samples | 1.6 s |
-| sense_offset | 2 samples | 60 s |
-| standby | 1 | 128 s |
+| checkerboard | 5 corners | 108.6 |
+| bitline_split | 5 corners, sf and ff at -40 C | 12.9 |
+| write | 100 samples at ss | 8.4 |
+| column (the slice's configuration) | 5 corners | 8.0 |
+| planted fault in the cell (write row, 100 samples at ss) | 100 | 7.2 |
+| read_access | ss at -40 C and 85 C | 7.1 |
+| sense_offset | 100 samples at tt | 5.5 |
+| standby | ff | 1.9 |
+| hold_snm | 100 samples at each of 5 corners | 1.1 |
+| DRC, LVS, extraction and the planted layout fault | | 0.1 |
+| in all | | 160.8 |
 
-The checkerboard at ss took 13.0 minutes (wall time of one thread on a machine with no more runs than
-cores) in the full run above. The whole `signoff run` took 26 minutes on 8 cores and 167 CPU minutes.
+`make test` took 56 minutes on 8 cores with four runs at once, and 165.2 CPU minutes by the shell's
+`times` (162.7 user, 2.5 system), which also counts signoff's own work. The watched processes held at most
+13.6 GiB together. A checkerboard run takes about 22 CPU minutes (31 at sf, -40 C), since its step is held
+at 100 ps only through the reads (design notes, Benches); with a 0.1 ns cap throughout, the five corners
+had taken 174 CPU minutes and the whole CI 237.

@@ -213,6 +213,15 @@ the next step. The row stays pending.
   (`signoff sim signoff/luzel.toml checkerboard`, extracted slice, one thread) tt read 512 bits at
   191.6 uA in 22 CPU minutes (193.95 uA with the cap), ss 512 bits at 163.1 uA in 22 minutes, and sf,
   -40 C 512 bits at 162.1 uA in 31 minutes (162.7 uA with the cap).
+- **Time step, partly checked.** `make timestep` reran bitline_split at sf, -40 C with every step at most
+  20 ps and reltol 1e-4 (doc/timestep.md): the split moved from 221.31 to 220.38 mV (-0.4 %), the dip
+  from 118.43 to 119.47 mV (+0.9 %), the lowest RWLB from 1.75 to 1.78 % of VDD and the release margin
+  from 282.94 to 282.42 ps, each against the CI run, so all within 2 %. The checkerboard at ss has not
+  been run to the end with that step: the first try was stopped by the out-of-memory killer after
+  85 minutes, when seven runs were up at once. At 20 ps its 1610 ns need at least 80 500 time points, and
+  we estimate more than two hours of one thread for it (22 minutes with the step marks), which did not
+  fit before this commit. The access time was last checked at 20 ps on the schematic, where it moved by 1.3 %
+  (Macro benches too slow, above).
 
 ## Planted faults
 
@@ -223,5 +232,5 @@ the next step. The row stays pending.
   1.5 um long 709 mV, and the left pass gate's gate typed as VDD 347 mV (284 mV at sf). All stay above the
   specification's 200 mV, because each slip still leaves two cross-coupled stages that invert with some
   gain, which is all that the hold SNM asks. The circuit fault therefore stays the left pass gate typed 1.5 um long, which the write row
-  at ss catches. Its 100 samples cost 10.7 CPU minutes in the clean-clone CI run, against the 10 minutes
-  meant for a short bench.
+  at ss catches. Its 100 samples cost 10.7 CPU minutes in the first clean-clone CI run and 7.2 in the
+  one the README reports, against the 10 minutes meant for a short bench.
