@@ -12,6 +12,7 @@ import argparse
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 import time
@@ -156,6 +157,10 @@ def sample_table(folder, bench):
         else:
             lines.append(f"| {number} | " + " | ".join(f"{figures[name]:g}" if name in figures else "none"
                                                        for name in names) + " |")
+    columns = {name: [figures[name] for figures in found.values() if figures and name in figures] for name in names}
+    if all(len(values) >= 2 for values in columns.values()):
+        for label, statistic in (("mean", statistics.mean), ("sigma", statistics.stdev), ("least", min), ("greatest", max)):
+            lines.append(f"| {label} | " + " | ".join(f"{statistic(columns[name]):.4g}" for name in names) + " |")
     return lines + [""]
 
 
@@ -175,7 +180,9 @@ def section(out, case, samples=False):
     if failed:
         lines += ["Runs that gave no figure:", ""] + [f"- {line}" for line in failed] + [""]
     if samples:
-        lines += ["Each sample's figures:", ""] + sample_table(folder, case[1])
+        lines += ["The bench's rows have no mismatch samples of their own, so signoff's table judges one value a row. "
+                  "Each mismatch sample's figures follow, as its measurement printed them, with their mean, sigma "
+                  "(n - 1), least and greatest:", ""] + sample_table(folder, case[1])
     return "\n".join(lines)
 
 

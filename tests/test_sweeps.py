@@ -77,6 +77,10 @@ def test_sample_table_in_sample_order(tmp_path):
     assert lines[0] == "| sample | rwlb_window_ps | split_mv |"
     assert lines[2] == "| 2 | 320.5 | 210.25 |"
     assert lines[3] == "| 10 | 301 | 190.5 |"
+    assert lines[4] == "| mean | 310.8 | 200.4 |"
+    assert lines[5] == "| sigma | 13.79 | 13.97 |"
+    assert lines[6] == "| least | 301 | 190.5 |"
+    assert lines[7] == "| greatest | 320.5 | 210.2 |"
 
 
 def test_garbled_or_empty_sample_log_is_listed_without_figures(tmp_path):

@@ -1,0 +1,25 @@
+# Time step of 20 ps and reltol 1e-4
+
+Written by `make timestep` (benches/sweeps.py) from runs of signoff sim on signoff/luzel.toml, each with the day it ended. Each section is the table that signoff printed for one run. Every macro bench simulates the extracted column slice in all sixteen columns with the periphery's schematics, which signoff labels 'on the schematic'; write and hold_snm simulate the schematic cell.
+
+## checkerboard at ss
+
+Not run.
+
+## bitline_split at sf, -40 C
+
+`signoff sim signoff/luzel.toml bitline_split --corner sf -j 1 --at temp=-40` exited with 0 (2026-12-25 19:15 UTC).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 220.38 | mV | sf temp=-40.0 | 220.38 | 220.38 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 234.79 | mV | sf temp=-40.0 | 234.79 | 234.79 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 119.47 | mV | sf temp=-40.0 | 119.47 | 119.47 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 119.47 | mV | sf temp=-40.0 | 119.47 | 119.47 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 220.38 | mV | sf temp=-40.0 | 220.38 | 220.38 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 119.47 | mV | sf temp=-40.0 | 119.47 | 119.47 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 119.47 | mV | sf temp=-40.0 | 119.47 | 119.47 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.78 | % | sf temp=-40.0 | 1.78 | 1.78 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.78 | % | sf temp=-40.0 | 1.78 | 1.78 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 282.42 | ps | sf temp=-40.0 | 282.42 | 282.42 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 282.42 | ps | sf temp=-40.0 | 282.42 | 282.42 | met on the schematic |
