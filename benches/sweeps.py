@@ -135,6 +135,8 @@ def sample_figures(folder, bench):
     found = {}
     for log in (folder / "spec" / bench).glob("*_sample_*/post.log"):
         number = int(re.search(r"_sample_(\d+)$", log.parent.name).group(1))
+        if number in found:
+            raise ValueError(f"{folder}: two runs of sample {number}, at more than one point")
         matches = [re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line.strip()) for line in log.read_text().splitlines()]
         if matches and all(matches):
             found[number] = {match.group(1): float(match.group(2)) for match in matches}

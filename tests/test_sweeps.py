@@ -91,3 +91,12 @@ def test_garbled_or_empty_sample_log_is_listed_without_figures(tmp_path):
     assert lines[2] == "| 1 | no figure, see its post.log |"
     assert lines[3] == "| 2 | no figure, see its post.log |"
     assert lines[4] == "| 3 | 200 |"
+
+
+def test_samples_at_two_points_fail(tmp_path):
+    write_sample(tmp_path, 1, "split_mv = 200.0\n")
+    log = tmp_path / "spec" / "bitline_split" / "ss_temp_-40_sample_1" / "post.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("split_mv = 190.0\n")
+    with pytest.raises(ValueError):
+        sweeps.sample_table(tmp_path, "bitline_split")
