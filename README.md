@@ -68,10 +68,10 @@ ff, -40 C only.
 ## Results
 
 The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, on 25 December
-2026), named here the CI run, on the circuits and benches of this commit. Every macro bench (checkerboard, read_access, bitline_split, standby and the
-slice's own column bench) simulates the drawn slice's extraction (Magic, capacitance only) in all sixteen
-columns, with the decoder, control, delay and data I/O as schematics; signoff labels such runs "on the
-schematic" because part of them is. The cell, sense amplifier and write benches simulate schematics. The
+2026), named here the CI run, on the circuits and benches of this commit. Every macro bench (checkerboard,
+read_access, bitline_split, standby and the slice's own column bench) simulates the drawn slice's
+extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O
+as schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense amplifier and write benches simulate schematics. The
 corner is the one where the figure is worst, and mismatch rows use signoff's fixed seeds.
 The run ended SIGNOFF OPEN for luzel, with every miss on the pending list, and SIGNOFF PASS for
 luzel_column.
@@ -102,8 +102,8 @@ luzel_column.
 | RWLB back at 90 % to SAE at 50 %, sf and ff, -40 C (project row) | positive | 112.3 ps | ff, -40 C | extracted slice | met |
 
 The planted faults are caught: the left pass gate typed 1.5 um long fails the write row, and the WWL via
-left out of the drawn slice fails LVS. The standby current is dominated by the leakage of 0.15 um long
-pfet_01v8 devices at ff, 85 C, which the cell, write driver and data I/O already avoid with 0.18 um PMOS;
+left out of the drawn slice fails LVS. On the schematic the standby current was dominated by the leakage
+of 0.15 um long pfet_01v8 devices at ff, 85 C, which the cell, write driver and data I/O already avoid with 0.18 um PMOS;
 the decoder, control and sense amplifier still use 0.15 um PMOS. Why the extracted macro draws about
 72 uA more than the schematic did is not known yet (design notes, Supply current).
 
@@ -146,20 +146,20 @@ time of the processes under build/, sampled every 0.25 s):
 
 | bench | runs | CPU min |
 |---|---|---|
-| checkerboard | 5 corners | 108.6 |
-| bitline_split | 5 corners, sf and ff at -40 C | 12.9 |
-| write | 100 samples at ss | 8.4 |
+| checkerboard | 5 corners | 105.9 |
+| bitline_split | 5 corners, sf and ff at -40 C | 11.8 |
 | column (the slice's configuration) | 5 corners | 8.0 |
-| planted fault in the cell (write row, 100 samples at ss) | 100 | 7.2 |
-| read_access | ss at -40 C and 85 C | 7.1 |
-| sense_offset | 100 samples at tt | 5.5 |
-| standby | ff | 1.9 |
-| hold_snm | 100 samples at each of 5 corners | 1.1 |
+| planted fault in the cell (write row, 100 samples at ss) | 100 | 7.5 |
+| write | 100 samples at ss | 6.7 |
+| read_access | ss at -40 C and 85 C | 6.2 |
+| sense_offset | 100 samples at tt | 5.1 |
+| standby | ff | 1.0 |
+| hold_snm | 100 samples at each of 5 corners | 0.9 |
 | DRC, LVS, extraction and the planted layout fault | | 0.1 |
-| in all | | 160.8 |
+| in all | | 153.2 |
 
-`make test` took 56 minutes on 8 cores with four runs at once, and 165.2 CPU minutes by the shell's
-`times` (162.7 user, 2.5 system), which also counts signoff's own work. The watched processes held at most
-13.6 GiB together. A checkerboard run takes about 22 CPU minutes (31 at sf, -40 C), since its step is held
-at 100 ps only through the reads (design notes, Benches); with a 0.1 ns cap throughout, the five corners
-had taken 174 CPU minutes and the whole CI 237.
+`make test` took 53 minutes on 8 cores with four runs at once, and 157.5 CPU minutes by the shell's
+`times` (155.3 user, 2.2 system), which also counts signoff's own work. The watched processes held at most
+13.6 GiB together, and the machine at most 14.1 GiB. A checkerboard run takes about 22 CPU minutes (31 at
+sf, -40 C), since its step is held at 100 ps only through the reads (design notes, Benches); with a 0.1 ns
+cap throughout, the five corners had taken 174 CPU minutes and the whole CI 237.
