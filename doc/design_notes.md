@@ -232,5 +232,5 @@ the next step. The row stays pending.
   1.5 um long 709 mV, and the left pass gate's gate typed as VDD 347 mV (284 mV at sf). All stay above the
   specification's 200 mV, because each slip still leaves two cross-coupled stages that invert with some
   gain, which is all that the hold SNM asks. The circuit fault therefore stays the left pass gate typed 1.5 um long, which the write row
-  at ss catches. Its 100 samples cost 10.7 CPU minutes in the first clean-clone CI run and 7.2 in the
+  at ss catches. Its 100 samples cost 10.7 CPU minutes in the first clean-clone CI run and 7.5 in the
   one the README reports, against the 10 minutes meant for a short bench.
