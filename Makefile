@@ -134,3 +134,12 @@ supply-split: check-generated layout
 	cp -r build/layout build/supply-split/build/
 	$(PYTHON) benches/make_supply_split.py build/supply-split
 	cd build/supply-split && signoff sim $(CONFIG) checkerboard --corner tt --schematic --out build/run
+
+# The same on the extracted macro, whose sixteen drawn slices share one source.
+.PHONY: supply-split-extracted
+supply-split-extracted: check-generated layout
+	rm -rf build/supply-split-extracted && mkdir -p build/supply-split-extracted/build
+	cp -r cells benches measure signoff build/supply-split-extracted/
+	cp -r build/layout build/supply-split-extracted/build/
+	$(PYTHON) benches/make_supply_split.py --extracted build/supply-split-extracted
+	cd build/supply-split-extracted && signoff sim $(CONFIG) checkerboard --corner tt --out build/run

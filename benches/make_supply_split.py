@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Rewrites a copy of the project so that the checkerboard bench gives each block its own supply source.
 
-Run as make_supply_split.py COPY, where COPY holds copies of cells/, benches/, measure/ and signoff/.
+Run as make_supply_split.py [--extracted] COPY, where COPY holds copies of cells/, benches/, measure/ and
+signoff/. With --extracted the column keeps its single supply, so that its drawn extraction can stand in,
+and the sixteen slices share one source.
 """
 
 import re
@@ -15,7 +17,8 @@ COLUMN_SUPPLIES = "VDDCELLS VDDPRECHARGE VDDSENSE VDDWRITE"
 # The drawn column's extraction has one supply, so the split runs the column's schematic with the bitline
 # wire estimate that it carried before it was drawn.
 BITLINE_WIRES = ["CRBL rbl VSS 14f", "CRBLB rblb VSS 14f", "CBL bl VSS 14f", "CBLB blb VSS 14f"]
-MACRO_SUPPLIES = " ".join(node for _, node in BLOCKS)
+EXTRACTED_BLOCKS = [("control", "VDDCONTROL"), ("delay", "VDDDELAY"), ("decoder", "VDDDECODER"),
+                    ("column", "VDDCOLUMN"), ("dataio", "VDDDATAIO")]
 
 
 def replace_supply(line, node):
@@ -45,13 +48,14 @@ def column(text):
     return "\n".join(lines) + "\n"
 
 
-def macro(text):
-    instance = {"xcontrol": "VDDCONTROL", "xdelay": "VDDDELAY", "xdecoder": "VDDDECODER", "xcol": COLUMN_SUPPLIES,
+def macro(text, blocks=BLOCKS):
+    column_supplies = "VDDCOLUMN" if blocks == EXTRACTED_BLOCKS else COLUMN_SUPPLIES
+    instance = {"xcontrol": "VDDCONTROL", "xdelay": "VDDDELAY", "xdecoder": "VDDDECODER", "xcol": column_supplies,
                 "xio": "VDDDATAIO"}
     lines = []
     for line in text.splitlines():
         if line.startswith(".subckt luzel "):
-            line = replace_supply(line, MACRO_SUPPLIES)
+            line = replace_supply(line, " ".join(node for _, node in blocks))
         else:
             match = re.match(r"(xcontrol|xdelay|xdecoder|xcol|xio)", line)
             if match:
@@ -63,23 +67,23 @@ def macro(text):
     return result
 
 
-def bench(text):
+def bench(text, blocks=BLOCKS):
     if text.count("+ vddm 0 luzel") != 1 or text.count("VDDM vddm 0 {vdd}") != 1:
         raise SystemExit("the checkerboard's macro supply was not found")
-    nodes = " ".join(f"vdd{name}" for name, _ in BLOCKS)
+    nodes = " ".join(f"vdd{name}" for name, _ in blocks)
     text = text.replace("+ vddm 0 luzel", f"+ {nodes} 0 luzel")
-    sources = "\n".join(f"VDD{name.upper()} vdd{name} 0 {{vdd}}" for name, _ in BLOCKS)
+    sources = "\n".join(f"VDD{name.upper()} vdd{name} 0 {{vdd}}" for name, _ in blocks)
     text = text.replace("VDDM vddm 0 {vdd}", sources)
-    saved = " ".join(f"i(vdd{name})" for name, _ in BLOCKS)
+    saved = " ".join(f"i(vdd{name})" for name, _ in blocks)
     text = text.replace("i(vddm)\n", f"{saved}\n", 1)
     window = re.search(r"meas tran idd_avg avg i\(vddm\) (from=\S+ to=\S+)", text)
     if not window:
         raise SystemExit("the checkerboard's current window was not found")
     lines = []
-    for name, _ in BLOCKS:
+    for name, _ in blocks:
         lines += [f"meas tran idd_{name} avg i(vdd{name}) {window.group(1)}",
                   f"let idd_{name}_ua = -idd_{name}*1e6", f"print idd_{name}_ua"]
-    total = " + ".join(f"idd_{name}" for name, _ in BLOCKS)
+    total = " + ".join(f"idd_{name}" for name, _ in blocks)
     lines += [f"let idd_avg_ua = -({total})*1e6", "print idd_avg_ua"]
     start = text.index(window.group(0))
     end = text.index("print idd_avg_ua", start) + len("print idd_avg_ua")
@@ -87,10 +91,17 @@ def bench(text):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: make_supply_split.py COPY")
-    copy = Path(sys.argv[1])
-    for path, rewrite in (("cells/luzel_column.sp", column), ("cells/luzel.sp", macro),
-                          ("benches/checkerboard.sp", bench)):
+    arguments = sys.argv[1:]
+    extracted = "--extracted" in arguments
+    arguments = [word for word in arguments if word != "--extracted"]
+    if len(arguments) != 1:
+        raise SystemExit("usage: make_supply_split.py [--extracted] COPY")
+    copy = Path(arguments[0])
+    blocks = EXTRACTED_BLOCKS if extracted else BLOCKS
+    rewrites = [("cells/luzel.sp", lambda text: macro(text, blocks)),
+                ("benches/checkerboard.sp", lambda text: bench(text, blocks))]
+    if not extracted:
+        rewrites.append(("cells/luzel_column.sp", column))
+    for path, rewrite in rewrites:
         target = copy / path
         target.write_text(rewrite(target.read_text()))

@@ -27,6 +27,9 @@ XMEM clk csb web addr0 addr1 addr2 addr3
 * OUTPUT FLIP-FLOPS
 .include output_flops.inc
 
+* At the default reltol the access came out 97 ps (2.9 %) late at ss, -40 C against a 20 ps maximum step.
+.options reltol=1e-4
+
 .control
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 tran 0.1n 160n

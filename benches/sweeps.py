@@ -46,6 +46,7 @@ CROSSINGS = (
 TIMESTEP = [
     ("checkerboard at ss", "checkerboard", "ss", []),
     ("bitline_split at sf, -40 C", "bitline_split", "sf", ["--at", "temp=-40"]),
+    ("read_access at ss, -40 C", "read_access", "ss", ["--at", "temp=-40"]),
 ]
 
 # READ MISMATCH

@@ -125,10 +125,11 @@ Runs outside CI, each with its result in doc/ or the design notes:
 | command | what it does |
 |---|---|
 | `make crossings` | bitline_split, write (20 samples) and hold_snm (100 samples) at ss 85 C, ff -40 C, fs 85 C, sf -40 C, ss 1.98 V and ff 1.62 V, and the checkerboard at sf and ff, -40 C, into doc/crossings.md |
-| `make timestep` | the checkerboard at ss and bitline_split at sf, -40 C with a 20 ps maximum step and reltol 1e-4, into doc/timestep.md |
+| `make timestep` | the checkerboard at ss, bitline_split at sf, -40 C and read_access at ss, -40 C with a 20 ps maximum step and reltol 1e-4, into doc/timestep.md |
 | `make read-mismatch` | bitline_split over 30 mismatch samples at sf, -40 C and at ss, into doc/read_mismatch.md |
 | `make margin` | the split at sf, -40 C and at ss, again with one delay load fewer |
 | `make supply-split` | the checkerboard at tt with every block on its own supply (schematic column with its bitline estimates) |
+| `make supply-split-extracted` | the same on the extracted slice, whose sixteen columns share one supply |
 | `make edge-coupling` | three abutted slices extracted together, the middle one read beside neighbours that hold all ones |
 | `make layout-picture` | doc/luzel_column.png |
 
