@@ -68,7 +68,7 @@ ff, -40 C only.
 ## Results
 
 The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, on 25 December
-2026), named here the CI run, on the circuits and benches of this commit. Every macro bench (checkerboard,
+2026 from 22:55 to 23:47 UTC), named here the CI run, on the circuits and benches of this commit. Every macro bench (checkerboard,
 read_access, bitline_split, standby and the slice's own column bench) simulates the drawn slice's
 extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O
 as schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense amplifier and write benches simulate schematics. The
@@ -78,7 +78,7 @@ luzel_column.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| read access, CLK to valid DOUT at the flip-flop input | at most 5 ns | 3.437 ns | ss, -40 C (3.285 ns at 85 C) | extracted slice | met |
+| read access, CLK to valid DOUT at the flip-flop input | at most 5 ns | 3.338 ns | ss, -40 C (3.163 ns at 85 C) | extracted slice | met |
 | RBL/RBLB split at SAE, opposite background | at least 120 mV | 194.7 mV (257.3 mV at ff) | fs | extracted slice | met |
 | column split, the slice's own configuration | at least 120 mV | 194.5 mV (257.3 mV at ff) | fs | extracted slice | met; DRC, LVS and extraction pass |
 | write within a 2 ns WWL pulse, 100 mismatch samples | 1 in every sample | 1 in all 100 | ss | schematic cell, decoder and write driver | met |
@@ -104,8 +104,9 @@ luzel_column.
 The planted faults are caught: the left pass gate typed 1.5 um long fails the write row, and the WWL via
 left out of the drawn slice fails LVS. On the schematic the standby current was dominated by the leakage
 of 0.15 um long pfet_01v8 devices at ff, 85 C, which the cell, write driver and data I/O already avoid with 0.18 um PMOS;
-the decoder, control and sense amplifier still use 0.15 um PMOS. Why the extracted macro draws about
-72 uA more than the schematic did is not known yet (design notes, Supply current).
+the decoder, control and sense amplifier still use 0.15 um PMOS. The extracted macro draws 73 uA more than
+the schematic at tt, mostly into the wiring of the sense amplifier and write driver inside the slice and
+into SAE, WEN and PCHB across the sixteen slices (design notes, Supply current).
 
 Outside CI, doc/crossings.md holds the crossing runs, doc/read_mismatch.md the split over mismatch and
 doc/timestep.md the time-step check, each written by its make target with the day of each run.
@@ -147,20 +148,21 @@ time of the processes under build/, sampled every 0.25 s):
 
 | bench | runs | CPU min |
 |---|---|---|
-| checkerboard | 5 corners | 105.9 |
-| bitline_split | 5 corners, sf and ff at -40 C | 11.8 |
-| column (the slice's configuration) | 5 corners | 8.0 |
-| planted fault in the cell (write row, 100 samples at ss) | 100 | 7.5 |
-| write | 100 samples at ss | 6.7 |
-| read_access | ss at -40 C and 85 C | 6.2 |
-| sense_offset | 100 samples at tt | 5.1 |
+| checkerboard | 5 corners | 100.9 |
+| bitline_split | 5 corners, sf and ff at -40 C | 11.6 |
+| read_access | ss at -40 C and 85 C | 9.3 |
+| column (the slice's configuration) | 5 corners | 7.3 |
+| write | 100 samples at ss | 6.2 |
+| planted fault in the cell (write row, 100 samples at ss) | 100 | 5.5 |
+| sense_offset | 100 samples at tt | 5.0 |
 | standby | ff | 1.0 |
 | hold_snm | 100 samples at each of 5 corners | 0.9 |
 | DRC, LVS, extraction and the planted layout fault | | 0.1 |
-| in all | | 153.2 |
+| in all | | 147.7 |
 
-`make test` took 53 minutes on 8 cores with four runs at once, and 157.5 CPU minutes by the shell's
-`times` (155.3 user, 2.2 system), which also counts signoff's own work. The watched processes held at most
-13.6 GiB together, and the machine at most 14.1 GiB. A checkerboard run takes about 22 CPU minutes (31 at
-sf, -40 C), since its step is held at 100 ps only through the reads (design notes, Benches); with a 0.1 ns
-cap throughout, the five corners had taken 174 CPU minutes and the whole CI 237.
+`make test` took 51 minutes on 8 cores with four runs at once, and 151.9 CPU minutes by the shell's
+`times` (149.6 user, 2.2 system), which also counts signoff's own work. The watched processes held at most
+13.6 GiB together. The machine peaked at 17.6 GiB, because one single-thread time-step run of about
+3.6 GB was up beside CI for most of it. A checkerboard run takes about 22 CPU minutes (31 at sf, -40 C),
+since its step is held at 100 ps only through the reads (design notes, Benches). With a 0.1 ns cap
+throughout, the five corners had taken 174 CPU minutes and the whole CI 237.

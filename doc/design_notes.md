@@ -135,13 +135,38 @@ are the write drivers (the write bitlines alone are about half of theirs), the c
 sense amplifiers.
 
 On the extracted slice the same row reads 193.95 uA at tt in the clean-clone CI run whose checkerboard
-capped its step at 0.1 ns, and 191.6 uA with the step marks. The extraction gives 22 and 20 fF of wire on
-the write bitlines and 16 fF on each read bitline of a slice, near the 14 fF estimates that the schematic
-runs used, so those lines do not explain the 72 uA. The row lines carry both their 13 fF estimates and
-about 2.3 fF of extracted wire in each of the sixteen slices, which counts their wire twice, but one row
-line swinging each cycle is worth only about 1 uA. The per-block split has been run only on the schematic,
-so where the extracted macro's extra current goes is not known yet; the split on the extracted macro is
-the next step. The row stays pending.
+capped its step at 0.1 ns, and 191.6 uA with the step marks. `make supply-split-extracted` runs the
+checkerboard at tt on the extracted macro with each block on its own source, the sixteen slices sharing
+one. Beside it, `make supply-split` of the same commit (schematic column with its 14 fF bitline
+estimates) gives:
+
+| block | schematic | extracted slice | difference |
+|---|---|---|---|
+| column (cells, precharge, sense amplifiers, write drivers) | 62.5 uA | 113.2 uA | +50.7 uA |
+| control | 28.5 uA | 45.9 uA | +17.5 uA |
+| decoder | 14.7 uA | 17.1 uA | +2.4 uA |
+| data I/O | 11.2 uA | 14.0 uA | +2.9 uA |
+| sense-enable delay | 1.3 uA | 1.3 uA | 0 |
+| total | 118.1 uA | 191.5 uA | +73.4 uA |
+
+At 25 ns a cycle, the column's extra 50.7 uA is about 44 fF of full swing a slice a cycle. The schematic
+carries no wire on the sense amplifier's and the write driver's own nodes, and the extraction gives them
+about 85 fF a slice (latch nodes 11.5 and 11.3 fF, sn and sp 10.7 and 9.4, output buffers 7.7 and 6.5,
+OUTP and OUTN 6.0 and 7.3, tail 4.4) and about 46 fF (db 12.8, wenb 10.8, gr 8.3, gl 7.5 and the rest).
+Most of the sense amplifier's nodes are precharged and discharged on every read, and the write driver's
+on every write whose data changes, so these two account for roughly 45 fF a cycle. The write bitlines add
+8 and 6 fF over their estimates. The control's extra 17.5 uA is the lines it drives across all sixteen
+slices: the extraction gives SAE 13.7 fF, WEN 6.3 fF and PCHB 3.6 fF a slice, 219, 101 and 58 fF in all,
+against the 16 fF estimate that the schematic gave each line for the whole macro. SAE once a read, WEN
+once a write and PCHB every cycle come to about 16 uA. These node figures are sums over the extracted
+capacitors of each node, with coupling counted at both ends, so they are estimates. The data I/O's extra
+share is of the size that the D line's 10.9 fF a slice would draw, and the decoder's goes into the row
+lines' extracted wire, which comes on top of their 13 fF estimates.
+
+So the extracted wiring adds about 73 uA at tt, and a schematic at the 85 uA aimed at would still read
+about 158 uA once extracted. The row cannot be met by the schematic alone. The wiring of the sense
+amplifier and the write driver inside the slice, and SAE's run across it, must come down as well. The
+row stays pending.
 
 ## Layout
 
@@ -213,15 +238,23 @@ the next step. The row stays pending.
   (`signoff sim signoff/luzel.toml checkerboard`, extracted slice, one thread) tt read 512 bits at
   191.6 uA in 22 CPU minutes (193.95 uA with the cap), ss 512 bits at 163.1 uA in 22 minutes, and sf,
   -40 C 512 bits at 162.1 uA in 31 minutes (162.7 uA with the cap).
-- **Time step, partly checked.** `make timestep` reran bitline_split at sf, -40 C with every step at most
-  20 ps and reltol 1e-4 (doc/timestep.md): the split moved from 221.31 to 220.38 mV (-0.4 %), the dip
-  from 118.43 to 119.47 mV (+0.9 %), the lowest RWLB from 1.75 to 1.78 % of VDD and the release margin
-  from 282.94 to 282.42 ps, each against the CI run, so all within 2 %. The checkerboard at ss has not
-  been run to the end with that step: the first try was stopped by the out-of-memory killer after
-  85 minutes, when seven runs were up at once. At 20 ps its 1610 ns need at least 80 500 time points, and
-  we estimate more than two hours of one thread for it (22 minutes with the step marks), which did not
-  fit before this commit. The access time was last checked at 20 ps on the schematic, where it moved by 1.3 %
-  (Macro benches too slow, above).
+- **Access time late at the default reltol.** `make timestep` ran read_access at ss, -40 C with every
+  step at most 20 ps and reltol 1e-4 (extracted slice) and gave 3.341 ns, against 3.437 ns in the CI run,
+  2.8 % less. Two runs that changed one setting each (`signoff sim signoff/luzel.toml read_access --corner
+  ss --at temp=-40` in copies of the project) gave 3.340 ns with the 20 ps step alone and 3.338 ns with
+  reltol 1e-4 alone, so either one removes the 97 ps. The bench now sets reltol 1e-4 itself, which takes
+  4.8 CPU minutes a run against 2.9, where the 20 ps step took 9.4. At ss the access is now 3.338 ns at
+  -40 C and 3.163 ns at 85 C (3.285 ns before).
+- **Time step.** `make timestep` reran three benches on the extracted slice with every step at most
+  20 ps and reltol 1e-4 (doc/timestep.md). bitline_split at sf, -40 C moved from 221.31 to 220.38 mV of
+  split (-0.4 %), from 118.43 to 119.47 mV of dip (+0.9 %), from 1.75 to 1.78 % of VDD in the lowest RWLB
+  and from 282.94 to 282.42 ps in the release margin, each against the CI run. read_access at ss, -40 C
+  gave 3.341 ns, 0.1 % above the bench at reltol 1e-4 (above). The checkerboard at ss read all 512 bits,
+  as in CI, and took 105 CPU minutes against 22 with the step marks. Its supply current rose from 163.1 to
+  167.7 uA (+2.8 %), so the checkerboard's current is understated by about 3 % at its step, as the 0.1 ns
+  cap already gave 1.3 % more than the marks at tt. The supply current row is missed either way, so the
+  bench keeps its step and the pending row carries the note. That run exits 1 only because supply_current
+  is printed and missed at ss.
 
 ## Planted faults
 
@@ -232,5 +265,5 @@ the next step. The row stays pending.
   1.5 um long 709 mV, and the left pass gate's gate typed as VDD 347 mV (284 mV at sf). All stay above the
   specification's 200 mV, because each slip still leaves two cross-coupled stages that invert with some
   gain, which is all that the hold SNM asks. The circuit fault therefore stays the left pass gate typed 1.5 um long, which the write row
-  at ss catches. Its 100 samples cost 10.7 CPU minutes in the first clean-clone CI run and 7.5 in the
+  at ss catches. Its 100 samples cost 10.7 CPU minutes in the first clean-clone CI run and 5.5 in the
   one the README reports, against the 10 minutes meant for a short bench.

@@ -4,7 +4,13 @@ Written by `make timestep` (benches/sweeps.py) from runs of signoff sim on signo
 
 ## checkerboard at ss
 
-Not run.
+`signoff sim signoff/luzel.toml checkerboard --corner ss -j 1` exited with 1 (2026-12-25 23:36 UTC).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| checkerboard and inverse written and read in all 16 words at 40 MHz, transistors, typical alone | at least 512 | 512 |  | ss | 512 | 512 | met on the schematic |
+| checkerboard and inverse written and read in all 16 words at 40 MHz, transistors, every corner | at least 512 | 512 |  | ss | 512 | 512 | met on the schematic |
+| average VDD current at 40 MHz, alternating checkerboard reads and writes | at most 100 | 167.67 | uA | ss | 167.67 | 167.67 | missed on the schematic |
 
 ## bitline_split at sf, -40 C
 
@@ -23,3 +29,11 @@ Not run.
 | lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.78 | % | sf temp=-40.0 | 1.78 | 1.78 | met on the schematic |
 | SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 282.42 | ps | sf temp=-40.0 | 282.42 | 282.42 | met on the schematic |
 | SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 282.42 | ps | sf temp=-40.0 | 282.42 | 282.42 | met on the schematic |
+
+## read_access at ss, -40 C
+
+`signoff sim signoff/luzel.toml read_access --corner ss -j 1 --at temp=-40` exited with 0 (2026-12-25 22:55 UTC).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| CLK rising to valid DOUT at the flip-flop input, extracted column | at most 5 | 3.3413 | ns | ss temp=-40.0 | 3.3413 | 3.3413 | met on the schematic |
