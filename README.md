@@ -67,14 +67,14 @@ ff, -40 C only.
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, on 25 December
-2026 from 22:55 to 23:47 UTC), named here the CI run, on the circuits and benches of this commit. Every macro bench (checkerboard,
-read_access, bitline_split, standby and the slice's own column bench) simulates the drawn slice's
-extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O
-as schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense amplifier and write benches simulate schematics. The
-corner is the one where the figure is worst, and mismatch rows use signoff's fixed seeds.
-The run ended SIGNOFF OPEN for luzel, with every miss on the pending list, and SIGNOFF PASS for
-luzel_column.
+The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 23:49 UTC on 25
+December 2026 to 00:40 UTC on 26 December), named here the CI run, on the circuits and benches of this
+commit. Every macro bench (checkerboard, read_access, bitline_split, standby and the slice's own column
+bench) simulates the drawn slice's extraction (Magic, capacitance only) in all sixteen columns, with the
+decoder, control, delay and data I/O as schematics; signoff labels such runs "on the schematic" because part
+of them is. The cell, sense amplifier and write benches simulate schematics. The corner is the one where the
+figure is worst, and mismatch rows use signoff's fixed seeds. The run ended SIGNOFF OPEN for luzel, with
+every miss on the pending list, and SIGNOFF PASS for luzel_column.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
@@ -148,21 +148,20 @@ time of the processes under build/, sampled every 0.25 s):
 
 | bench | runs | CPU min |
 |---|---|---|
-| checkerboard | 5 corners | 100.9 |
-| bitline_split | 5 corners, sf and ff at -40 C | 11.6 |
-| read_access | ss at -40 C and 85 C | 9.3 |
-| column (the slice's configuration) | 5 corners | 7.3 |
-| write | 100 samples at ss | 6.2 |
+| checkerboard | 5 corners | 96.3 |
+| bitline_split | 5 corners, sf and ff at -40 C | 11.1 |
+| read_access | ss at -40 C and 85 C | 9.0 |
+| column (the slice's configuration) | 5 corners | 7.2 |
+| write | 100 samples at ss | 5.7 |
 | planted fault in the cell (write row, 100 samples at ss) | 100 | 5.5 |
 | sense_offset | 100 samples at tt | 5.0 |
-| standby | ff | 1.0 |
-| hold_snm | 100 samples at each of 5 corners | 0.9 |
+| hold_snm | 100 samples at each of 5 corners | 0.8 |
+| standby | ff | 0.7 |
 | DRC, LVS, extraction and the planted layout fault | | 0.1 |
-| in all | | 147.7 |
+| in all | | 141.4 |
 
-`make test` took 51 minutes on 8 cores with four runs at once, and 151.9 CPU minutes by the shell's
-`times` (149.6 user, 2.2 system), which also counts signoff's own work. The watched processes held at most
-13.6 GiB together. The machine peaked at 17.6 GiB, because one single-thread time-step run of about
-3.6 GB was up beside CI for most of it. A checkerboard run takes about 22 CPU minutes (31 at sf, -40 C),
-since its step is held at 100 ps only through the reads (design notes, Benches). With a 0.1 ns cap
-throughout, the five corners had taken 174 CPU minutes and the whole CI 237.
+`make test` took 49 minutes on 8 cores with four runs at once, and 145.5 CPU minutes by the shell's
+`times` (143.4 user, 2.1 system), which also counts signoff's own work. The watched processes held at most
+13.6 GiB together, and the machine at most 14.1 GiB. A checkerboard run takes about 22 CPU minutes
+(31 at sf, -40 C), since its step is held at 100 ps only through the reads (design notes, Benches). With a
+0.1 ns cap throughout, the five corners had taken 174 CPU minutes and the whole CI 237.
