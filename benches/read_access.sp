@@ -27,7 +27,7 @@ XMEM clk csb web addr0 addr1 addr2 addr3
 * OUTPUT FLIP-FLOPS
 .include output_flops.inc
 
-* At the default reltol the access came out 97 ps (2.9 %) late at ss, -40 C against a 20 ps maximum step.
+* At the default reltol the access came out about 0.1 ns (2.8 %) late at ss, -40 C against a 20 ps step.
 .options reltol=1e-4
 
 .control

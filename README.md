@@ -89,8 +89,8 @@ every miss on the pending list, and SIGNOFF PASS for luzel_column.
 | average supply current at 40 MHz | at most 100 uA | 191.55 uA | tt | extracted slice | missed, pending |
 | model split against the extracted column | at most 15 % | none | | | not built, pending |
 | March C- bench, reset test, slack and routing | 0 errors, 0 unknowns, no negative slack, 0 violations | none | | | not built, pending |
-| standby current (stretch) | at most 250 nA | 11.2 uA | ff | extracted slice | missed, gates nothing |
-| read failure rate (stretch) | at most 1e-6 | none | | | not built |
+| standby current (stretch) | at most 250 nA | 11.2 uA | ff | extracted slice | missed, gates nothing, pending |
+| read failure rate (stretch) | at most 1e-6 | none | | | not built, pending |
 | swing at release, same background (project row) | at most 450 mV | 289.3 mV | ff | extracted slice | met |
 | storage-node dip, ss and fs (project row) | at most 150 mV | 103.0 mV | ss | extracted slice | met |
 | storage-node dip, every corner (project row) | at most 400 mV | 134.5 mV | ff | extracted slice | met |
