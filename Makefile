@@ -7,7 +7,7 @@ GENERATED := cells/luzel_column.sp cells/luzel.sp \
 	benches/checkerboard_stimulus.inc benches/read_access_stimulus.inc benches/bitline_split_stimulus.inc \
 	benches/bitline_split_state.inc benches/standby_state.inc benches/input_drivers.inc benches/output_flops.inc
 
-.PHONY: sim test unit generated check-generated signoff pending bench clean crossings timestep read-mismatch
+.PHONY: sim test unit generated check-generated signoff pending bench clean crossings timestep read-mismatch model-sweep
 
 # MAIN JOB
 # The checkerboard at the typical corner, with its figures. A missed row is reported and left to make test's
@@ -34,7 +34,9 @@ test: unit check-generated
 	  signoff run $$config -j $(JOBS) || status=$$?; done; \
 	echo "UNMET FIGURES AND PARTS NOT BUILT (signoff/pending)"; cat signoff/pending; exit $$status
 
+# The tests import pytest and NumPy, so the test command installs them itself.
 unit:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 	$(PYTHON) -m pytest -q tests
 
 generated:
@@ -59,6 +61,10 @@ crossings timestep:
 # The two cases run one after the other, each with its samples on every job.
 read-mismatch:
 	$(PYTHON) benches/sweeps.py read_mismatch --jobs 1 --sample-jobs $(JOBS)
+
+# The model's failure rate against VDD at ss, fs and sf, written to doc/model_sweep.md.
+model-sweep: check-generated layout
+	$(PYTHON) -m model.sweep --jobs $(JOBS)
 
 pending:
 	@echo "UNMET FIGURES AND PARTS NOT BUILT (signoff/pending)"

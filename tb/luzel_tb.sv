@@ -1,0 +1,86 @@
+// Self-checking testbench of the behavioural luzel model's access timing.
+
+`timescale 1ns / 1ps
+
+module luzel_tb;
+
+    localparam real PERIOD_NS = 25.0;
+
+    logic        clk = 1'b0;
+    logic        csb = 1'b1;
+    logic        web = 1'b1;
+    logic [3:0]  addr = 4'd0;
+    logic [15:0] din = 16'd0;
+    wire  [15:0] dout;
+
+    always #(PERIOD_NS / 2) clk = ~clk;
+
+    luzel memory (.CLK(clk), .CSB(csb), .WEB(web), .ADDR(addr), .DIN(din), .DOUT(dout));
+
+    // CHECKS
+    integer checks = 0;
+    integer wrong = 0;
+
+    task automatic check(input string name, input logic [15:0] expected);
+        logic right;
+        right = dout === expected;
+        checks++;
+        if (!right)
+            wrong++;
+        $display("check %0s dout %h expected %h verdict %0s", name, dout, expected, right ? "right" : "wrong");
+    endtask
+
+    // Inputs change at the falling edge, so each access is captured at the next rising edge.
+    task automatic access(input logic select_n, input logic write_n, input logic [3:0] address,
+                          input logic [15:0] data);
+        @(negedge clk);
+        csb  = select_n;
+        web  = write_n;
+        addr = address;
+        din  = data;
+        @(posedge clk);
+    endtask
+
+    initial begin
+        #1 check("unknown_before_first_read", 16'bx);
+
+        access(1'b0, 1'b0, 4'd3, 16'h1234);
+        access(1'b0, 1'b0, 4'd12, 16'hBEEF);
+        check("write_leaves_dout", 16'bx);
+
+        // Read of word 3, sampled around the earliest change and the valid time
+        access(1'b0, 1'b1, 4'd3, 16'h0000);
+        #0.9 check("first_read_old_unknown", 16'bx);
+        #4.2 check("read_valid_at_5ns", 16'h1234);
+
+        access(1'b0, 1'b0, 4'd3, 16'h0F0F);
+        #6 check("write_holds_dout", 16'h1234);
+        access(1'b1, 1'b1, 4'd12, 16'h0000);
+        #6 check("deselected_holds_dout", 16'h1234);
+        access(1'b1, 1'b0, 4'd12, 16'h0000);
+        #6 check("deselected_write_holds_dout", 16'h1234);
+
+        access(1'b0, 1'b1, 4'd12, 16'h0000);
+        #0.9 check("old_data_until_1ns", 16'h1234);
+        #0.2 check("unknown_after_1ns", 16'bx);
+        #3.7 check("unknown_until_5ns", 16'bx);
+        #0.4 check("valid_after_5ns", 16'hBEEF);
+
+        access(1'b0, 1'b1, 4'd3, 16'h0000);
+        #6 check("rewritten_word", 16'h0F0F);
+        access(1'b0, 1'b1, 4'd7, 16'h0000);
+        #6 check("unwritten_word_unknown", 16'bx);
+
+        // An unknown write enable may have written the word
+        access(1'b0, 1'bx, 4'd3, 16'h0000);
+        access(1'b0, 1'b1, 4'd3, 16'h0000);
+        #6 check("unknown_write_enable_spoils_word", 16'bx);
+        access(1'b0, 1'b1, 4'd12, 16'h0000);
+        #6 check("other_word_kept", 16'hBEEF);
+
+        $display("summary checks %0d wrong %0d", checks, wrong);
+        $display("end of model test");
+        $finish;
+    end
+
+endmodule

@@ -256,6 +256,79 @@ row stays pending.
   bench keeps its step and the pending row carries the note. That run exits 1 only because supply_current
   is printed and missed at ss.
 
+## Read-error model
+
+The model (model/read_error.py) takes each read direction on its own, because the drawn slice does not
+treat a falling RBL and a falling RBLB alike. For a stored 0 (RBL falls) and a stored 1 (RBLB falls):
+
+- the split when RWLB is released is dV0 = Q / C (1 - a), where Q is the charge that one read device takes
+  from its bitline between the read's CLK edge and SAE at 50 %, C the capacitance of the falling bitline
+  and a the share of its fall that the other, floating bitline follows;
+- the split at SAE and at the latch's decision are dV0 (1 - k_sae) and dV0 (1 - k), where k is the share
+  that the kickback has taken by then;
+- the split's spread is dV sigma_Q / Q, and the total spread adds the offset sigma and the noise estimate
+  in quadrature;
+- a 1 fails when dV1 falls below the offset and a 0 when dV0 falls below minus the offset, so the per-bit
+  failure rate is the mean of the two Gaussian tails.
+
+The model bench (model/bench.py) runs its own block simulations at signoff's corner, each in its own
+folder, and shares nothing with other benches:
+
+| block run | what it gives |
+|---|---|
+| the macro with the extracted slice, one read as in the bitline split bench | the column's split at SAE and at the decision for columns 0 to 7, and the read row's RWLB and SAE |
+| one schematic cell a direction, then 64 cells with mismatch (seed 7101), RWLB replayed from the macro run | Q and sigma_Q |
+| two extracted slices, RWLB15 pulled low by a source | C from the charge through RWLB15 over a 200 mV fall, and a |
+| two extracted slices with the bitlines started at the model's split, SAE replayed | k_sae, k, the common mode and the integration time at the decision |
+| 32 schematic sense amplifiers with mismatch (seed 7102), six halvings after a 0 and after a 1 | offset mean and sigma |
+| .noise of the schematic sense amplifier, SAE set so that SN and SP sit at half VDD | input noise integrated to 1 / (2 T), an estimate |
+
+The read row's RWLB and SAE are taken from the macro run because the row driver's low level depends on
+the row's own read current. The model uses only those two waveforms from it, never the bitlines.
+
+- **Split 20 % high at SAE.** The first cut took the split as Q / C on the falling bitline alone, and gave
+  278 mV at tt against 232 mV on the extracted column. The other bitline floats and follows 6.4 to 6.7 % of
+  the fall through the 1.2 fF between them and the read devices' overlap, and the kickback has already
+  begun when SAE is at 50 %. Both are now measured, on the extracted slice.
+- **Kickback depends on the direction.** On the extracted column at tt a stored 0 loses 26 % of its split
+  between release and decision, while a stored 1 gains 2 %. The extraction puts 1.27 fF between the sense
+  amplifier's tail and RBLB but only 0.61 fF to RBL, and 0.60 against 0.47 fF from SN, so the falling
+  tail and SN pull RBLB down further than RBL. This acts as a systematic offset of the drawn sense
+  amplifier of about 35 mV at tt in favour of a 1. The model carries it by measuring k for each direction, and
+  the split row still holds, since the column's own split bench measures at SAE. Moving the tail wire to
+  the middle of the quad would remove it; the slice was not redrawn.
+- **Noise at the wrong bias.** With SAE fully high the operating point put SN and SP at 16 mV and the input
+  pair in triode (gm 9 uS), and .noise gave 20 mV of input noise. A real decision never sees that bias. SAE
+  is now set by bisection so that SN and SP sit at half VDD with the input pair in saturation, which gives
+  0.6 mV at tt. The figure stays an estimate, since ngspice has no periodic noise analysis.
+- **Offset search too slow for CI.** 32 fixtures with their own SAE and PCHB buffers at reltol 1e-4 took
+  70 s a bisection step. With one buffer a line for all samples at the default reltol a step takes 11 s,
+  and six halvings of +-60 mV (1.9 mV) are enough beside a 10 to 12 mV sigma.
+
+## Self-test logic
+
+The March C- controller (rtl/luzel_march.sv) runs its six elements over the sixteen words, first with a
+solid background and then with a checkerboard that alternates by word and by bit. That is 320 accesses at
+one a cycle, and it finishes 323 cycles after start. A read launched at one edge is captured by the macro
+at the next and compared at the one after, so the expected word is carried through two flip-flops. done
+rises at the edge that compares the last read. Reset is synchronous, and every output is a flip-flop
+output. The bench runs the controller against the behavioural model (rtl/luzel.sv), whose DOUT is unknown
+from 1 ns to 5 ns after a read edge. The model's DOUT also starts unknown, because the output SR latch has
+no reset. The flow (flow/march_flow.py) takes the controller through the stock OpenROAD flow on
+sky130_fd_sc_hd and times the routed block at ss 100 C 1.60 V and ff -40 C 1.95 V, one corner at a time,
+with a 5 % derate. The macro's input loads in its SDC come from the gate areas in the transistor netlist.
+
+- **Coupling faults hidden by the second background.** At first the coupling cases paired words of
+  opposite parity. There the checkerboard pass turns a fault that the solid pass misses into one that it
+  detects, so a controller with every element ascending passed the bench. Aggressor and victim now share
+  their parity, and that controller gives four wrong verdicts.
+- **Checkerboard not exercised.** A solid background alone detects every inter-word fault in the bench,
+  so a controller without the checkerboard passed. A wired-AND bridge between bits 4 and 5 of one word
+  now needs it.
+- **Verdict before the last read.** A controller that raised done one edge early passed, because no fault
+  is first seen on the last read. The bench now requires done to rise after the edge that captures the last
+  access, and fail to hold for three cycles after done.
+
 ## Planted faults
 
 - **No single-device slip that the hold bench sees.** The circuit fault was meant to be caught by the
@@ -267,3 +340,10 @@ row stays pending.
   gain, which is all that the hold SNM asks. The circuit fault therefore stays the left pass gate typed 1.5 um long, which the write row
   at ss catches. Its 100 samples cost 10.7 CPU minutes in the first clean-clone CI run and 5.5 in the
   one the README reports, against the 10 minutes meant for a short bench.
+- **Model fault.** The model takes its read charge from the cell schematic and its split from the drawn
+  slice, so a schematic that no longer matches the slice shows as disagreement. The right read device
+  typed 0.65 um long draws 11.7 fC instead of 6.5 fC at tt in the model's cell run (about 1.8 times),
+  which puts the model's split for a stored 1 far outside 15 % of the column's.
+- **Logic fault.** The descending order is decoded one element late, so down(r0,w1) runs upwards. The only
+  case this leaves undetected is the idempotent coupling in which a rising aggressor below its victim
+  forces the victim to 0. The bench then reports one wrong verdict.
