@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan was reviewed against the specification before any circuit was designed, and a second reading
-of the plan added finding 10. Findings 11 to 15 come from a review of the first circuit, whose benches
+of the plan added finding 10. Findings 11 to 20 come from a review of the first circuit (16 to 20 are its minor points), whose benches
 were rerun at crossings outside the corner table, with one more wire estimate, and with inputs from
 flip-flops. Each finding below has the case that failed, how serious it is, what was changed,
 and the test or run in this project that covers it. The runs named here are benches and rows of the
@@ -133,3 +133,38 @@ sign-off configuration, and their latest figures are in the README results table
        the reads (22 CPU minutes a run instead of 35 on the extracted slice).
      - CPU minutes by bench, total CPU, peak memory and wall time, printed by ``.ci/run`` and recorded in
        the README.
+   * - 16
+     - Once SAE rises, both floating read bitlines fall by 250 to 370 mV and the split shrinks by 15 to
+       20 % within 100 ps. The offset bench drives its inputs through 5 kOhm and cannot see this.
+     - minor
+     - The model takes the share of the split that the kickback removes before the latch decides, for
+       each read direction, from a run of the extracted slice, and compares its split with the column's at
+       SAE and at the decision.
+     - ``model`` bench under the row ``model_agreement`` at every corner.
+   * - 17
+     - At ss, 1.98 V, SAE reaches 50 % only 57 ps after RWLB is back at 90 %.
+     - minor
+     - The margin is printed as a figure and held positive.
+     - ``bitline_split.release_margin_ps`` under the project rows ``release_margin`` and
+       ``release_margin_cold``, and at ss, 1.98 V in ``make crossings``.
+   * - 18
+     - 9.06 uA of standby current on the schematic, from 0.15 um PMOS in the decoder (349 um) and control
+       (76 um), and 256 um of off RWLB-driver NMOS.
+     - minor
+     - The cell, write driver and data I/O use 0.18 um PMOS. One attempt on the decoder and control is
+       recorded in the design notes. The stretch row gates nothing.
+     - ``standby`` bench under the stretch row ``standby_current`` at ff.
+   * - 19
+     - "Far word, far bit" means nothing on a lumped schematic, where every row and column sees the same
+       load.
+     - minor
+     - Every macro bench simulates the drawn slice's extraction in all sixteen columns, so each column
+       carries its own bitline and row-line wiring, and the row lines carry their wire estimates.
+     - ``read_access`` (the far word, every bit) and ``bitline_split`` on the extracted slice.
+   * - 20
+     - RBL sits about 30 mV above VDD before each read, from PCHB coupling through the precharge overlap.
+     - minor
+     - None, since it is harmless. On the extracted slice it is about 77 mV at tt, and the split is always
+       taken as the difference of the two bitlines.
+     - The model bench's column run, whose splits are differences of RBL and RBLB.
+

@@ -11,3 +11,5 @@ script types them out. The `flow_*` files are for tests/test_flow.py: `flow_timi
 `flow_gate_charge.log`, `flow_route_32.rpt` and `flow_route_32.json` are outputs of runs of the flow's own
 scripts (the route report with 32 violations comes from a run stopped after the first detailed-route
 iteration), and `flow_timing_negative.log` and `flow_tiny.sp` were written by hand. No script types them out.
+
+`plots_model_sweep.md` was written once for the plot tests, and no script types it out.
