@@ -7,7 +7,7 @@ GENERATED := cells/luzel_column.sp cells/luzel.sp \
 	benches/checkerboard_stimulus.inc benches/read_access_stimulus.inc benches/bitline_split_stimulus.inc \
 	benches/bitline_split_state.inc benches/standby_state.inc benches/input_drivers.inc benches/output_flops.inc
 
-.PHONY: sim test unit generated check-generated signoff pending bench clean crossings timestep read-mismatch model-sweep plots
+.PHONY: sim test unit generated check-generated signoff pending bench clean crossings timestep read-mismatch model-sweep plots timing
 
 # MAIN JOB
 # The checkerboard at the typical corner, with its figures. A missed row is reported and left to make test's
@@ -65,6 +65,12 @@ read-mismatch:
 # The model's failure rate against VDD at ss, fs and sf, written to doc/model_sweep.md.
 model-sweep: check-generated layout
 	$(PYTHON) -m model.sweep --jobs $(JOBS)
+
+# Outside CI: setup and hold of CSB, WEB, ADDR and DIN against CLK rising and clock to DOUT at every corner,
+# at ss, 85 C and at ff, -40 C, into doc/timing.md (benches/timing.py). Two runs at once, since a macro run
+# holds up to 4.6 GB.
+timing: check-generated layout
+	$(PYTHON) benches/timing.py --jobs 2
 
 # Outside CI: the datasheet's curves in doc/curve_*.png from signoff sim runs kept in build/plots, with at most
 # two ngspice runs at once. The failure-rate curve is drawn from doc/model_sweep.md (make model-sweep).

@@ -55,6 +55,12 @@ def flop_state(first):
     return lines
 
 
+def output_latches(instance="XMEM"):
+    """.ic lines that resolve each DOUT SR latch, whose set and reset nodes both sit high between reads; left to
+    the operating point they can settle at the metastable point, where the data I/O draws about 1.7 mA."""
+    return [f".ic v({instance}.xio{bit}.set)={{vdd}} v({instance}.xio{bit}.reset)=0" for bit in range(pattern.BITS)]
+
+
 def stimulus(cycles):
     clock = [(0.0, 0)]
     for index in range(len(cycles)):
@@ -128,6 +134,7 @@ if __name__ == "__main__":
     here.joinpath("bitline_split_stimulus.inc").write_text(stimulus(pattern.split_bench()))
     here.joinpath("bitline_split_state.inc").write_text(stored(pattern.split_state))
     idle = {name: int(name in ("csb", "web")) for name in INPUTS}
-    here.joinpath("standby_state.inc").write_text(stored(lambda row, bit: (row + bit) % 2) + "\n".join(flop_state(idle)) + "\n")
+    here.joinpath("standby_state.inc").write_text(stored(lambda row, bit: (row + bit) % 2)
+                                                  + "\n".join(flop_state(idle) + output_latches()) + "\n")
     here.joinpath("input_drivers.inc").write_text(input_drivers())
     here.joinpath("output_flops.inc").write_text(output_flops())

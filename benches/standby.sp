@@ -2,7 +2,8 @@ luzel standby current with the clock stopped
 
 .include ../cells/luzel_column.sp
 .include ../cells/luzel.sp
-* The cells hold a checkerboard and the input flip-flops hold CSB and WEB high, all set with .ic.
+* The cells hold a checkerboard, the input flip-flops hold CSB and WEB high and each DOUT latch holds a
+* value, all set with .ic.
 .include standby_state.inc
 .param vdd=1.8
 

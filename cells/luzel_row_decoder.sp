@@ -114,9 +114,10 @@ XMN5 WWL wwlb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 * read = RCLK AND sel AND NOT REL, from full edges, so no pulse narrower than the clock phase passes the
 * decoder. The read starts through the series NMOS with the clock at the top, and ends through the relb PMOS.
 * The clock's own PMOS only holds readb between reads, so it is kept small to spare the clock line.
-* read and REL sit low in standby, so their PMOS are 0.18 um long, and relb's PMOS is too, so that the
-* start and release paths keep alike edges. readb and RWLB are high in standby, so their other PMOS keep
-* 0.15 um.
+* read sits low in standby, so its PMOS is 0.18 um long. relb's PMOS does not leak there, since readb is
+* high, but it is 0.18 um too, like REL's in the control. The release therefore crosses two of the longer
+* PMOS edges and the start one, which gives a 234 ps window at sf, -40 C. The other PMOS on readb and RWLB
+* keep 0.15 um.
 * relb falls on the release, so its NMOS is the wide one
 XMP6 relb REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN6 relb REL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
