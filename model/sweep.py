@@ -1,6 +1,6 @@
 """The model's failure rate against VDD at the slow-NMOS and skewed corners, written to doc/model_sweep.md.
 
-Usage: python3 -m model.sweep [--jobs N] [--collect]
+Usage: python3 -m model.sweep [--jobs N] [--corner C ...] [--collect]
 """
 
 import argparse
@@ -69,12 +69,14 @@ def row(corner, vdd):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--corner", nargs="+", choices=CORNERS, help="run only these corners")
     parser.add_argument("--collect", action="store_true", help="run nothing, only write the table from the runs kept")
     arguments = parser.parse_args()
     points = [(corner, vdd) for corner in CORNERS for vdd in SUPPLIES]
     if not arguments.collect:
+        chosen = [point for point in points if not arguments.corner or point[0] in arguments.corner]
         with ThreadPoolExecutor(arguments.jobs) as pool:
-            list(pool.map(lambda point: run(*point), points))
+            list(pool.map(lambda point: run(*point), chosen))
     lines = ["# Read failure rate against supply", "",
              "Written by `make model-sweep` (model/sweep.py) from runs of the model bench through signoff sim on "
              f"{CONFIG}, one a corner and supply at the corner's temperature, each with the time it ended. The split "
