@@ -12,7 +12,10 @@ The whole macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, with
 device and estimated wire loads as capacitors named after their wires. The column slice (sixteen cells,
 precharge, sense amplifier and write driver) is drawn by a klayout.db script, checked by DRC and LVS, and
 every macro bench simulates its extraction in all sixteen columns. The decoder, control, delay and data I/O
-stay schematic. The read-error model, the March C- self-test and the datasheet come later.
+stay schematic. A Python model predicts the read split and the per-bit failure rate from block runs at each
+corner and is held to the extracted column's split. A March C- self-test controller in SystemVerilog runs
+against a behavioural model of the macro and goes through the stock OpenROAD flow on sky130_fd_sc_hd.
+doc/datasheet.md is the macro's datasheet.
 
 ## Block diagram
 
@@ -49,6 +52,11 @@ stay schematic. The read-error model, the March C- self-test and the datasheet c
 | sense-enable delay | cells/luzel_sae_delay.sp | one NMOS-timed stage loaded by dummy read drains, TAP, release chain |
 | control | cells/luzel_control.sp | clock buffer, delayed input latches, PCHB, LATEN, RCLK, REL, SAE, WEN, WCLK |
 | macro | cells/luzel.sp | instances and wire loads (typed out by cells/make_array.py) |
+| read-error model | model/read_error.py, model/bench.py | the split and failure-rate equations, and the bench that runs their block simulations |
+| self-test | rtl/luzel_march.sv | March C- controller, solid and checkerboard backgrounds |
+| macro model | rtl/luzel.sv | behavioural SystemVerilog model with the macro's pins and cycle |
+| self-test bench | tb/ | testbench with planted memory faults, reset test, and the `march` bench script |
+| self-test flow | flow/ | the stock OpenROAD flow on sky130_fd_sc_hd and the `march_flow` bench script |
 
 The cycle follows the architecture. CLK rising closes the input latches and raises PCHB, then the read or
 write clock starts. Each input passes a weak long-channel inverter before its latch, so it is captured on
@@ -59,57 +67,67 @@ edges. SAE rises one release delay later, when the bitlines are still. A write t
 (WEN), and WWL rises only after a delay that lets the keeper restore the far write bitline. WWL falls
 before WEN releases the bitlines.
 
-Setup and hold are taken against CLK rising at the pins. The hold time of a rising input is negative
-(-368 ps for ADDR and -328 ps for DIN at ff, 1.98 V, -40 C, where a dfxtp_1 takes 256 ps from clock to
-output), and a falling input must arrive about 2 ns before CLK at ss. Both come from a scratch deck of the
-control block, the delay and the data I/O on the schematic. The hold was measured on the final circuit at
-ff, -40 C only.
+Setup and hold are taken against CLK rising at the pins (`make timing`, doc/timing.md, schematic control,
+delay and data I/O). Every hold time is negative at every corner, the least being -118 ps (DIN rising, fs),
+so inputs launched by a dfxtp_1 on the same edge are safe with at least 384 ps to spare (ff, -40 C). Setup
+is at most 1.73 ns (WEB falling, ss, 85 C). DOUT changes 1.44 ns after CLK at the earliest (ff, -40 C) and
+is valid 3.65 ns after it at the latest (ss, -40 C, extracted slice).
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 23:49 UTC on 25
-December 2026 to 00:40 UTC on 26 December), named here the CI run, on the circuits and benches of this
-commit. Every macro bench (checkerboard, read_access, bitline_split, standby and the slice's own column
-bench) simulates the drawn slice's extraction (Magic, capacitance only) in all sixteen columns, with the
-decoder, control, delay and data I/O as schematics; signoff labels such runs "on the schematic" because part
-of them is. The cell, sense amplifier and write benches simulate schematics. The corner is the one where the
-figure is worst, and mismatch rows use signoff's fixed seeds. The run ended SIGNOFF OPEN for luzel, with
-every miss on the pending list, and SIGNOFF PASS for luzel_column.
+The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 05:16 to
+06:16 UTC on 26 December 2026), named here the CI run, on commit 13abbfd, whose circuits and benches are
+those of this commit. Every macro bench (checkerboard, read_access, bitline_split, standby, the model's
+column run and the slice's own column bench) simulates the drawn slice's extraction (Magic, capacitance only)
+in all sixteen columns, with the decoder, control, delay and data I/O as schematics; signoff labels such runs
+"on the schematic" because part of them is. The cell, sense amplifier and write benches simulate schematics.
+The corner is the one where the figure is worst, and mismatch rows use signoff's fixed seeds. The run ended
+SIGNOFF OPEN for luzel, with every miss on the pending list, and SIGNOFF PASS for luzel_column.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| read access, CLK to valid DOUT at the flip-flop input | at most 5 ns | 3.338 ns | ss, -40 C (3.163 ns at 85 C) | extracted slice | met |
-| RBL/RBLB split at SAE, opposite background | at least 120 mV | 194.7 mV (257.3 mV at ff) | fs | extracted slice | met |
-| column split, the slice's own configuration | at least 120 mV | 194.5 mV (257.3 mV at ff) | fs | extracted slice | met; DRC, LVS and extraction pass |
+| read access, CLK to valid DOUT at the flip-flop input | at most 5 ns | 3.649 ns | ss, -40 C (3.415 ns at 85 C) | extracted slice | met |
+| RBL/RBLB split at SAE, opposite background | at least 120 mV | 221.95 mV (271.1 mV at ff) | fs | extracted slice | met |
+| column split, the slice's own configuration | at least 120 mV | 221.95 mV (270.9 mV at ff) | fs | extracted slice | met; DRC, LVS and extraction pass |
 | write within a 2 ns WWL pulse, 100 mismatch samples | 1 in every sample | 1 in all 100 | ss | schematic cell, decoder and write driver | met |
 | hold SNM, 100 mismatch samples a corner | at least 200 mV | 610.6 mV | sf | schematic cell | met |
 | sense amplifier offset sigma, 100 samples | at most 15 mV | 10.67 mV | tt | schematic | met |
 | checkerboard and inverse, 512 bit reads, typical | 512 | 512 | tt | extracted slice | met |
 | checkerboard and inverse, 512 bit reads, every corner | 512 | 512 at tt, ss, ff, fs and sf | every corner | extracted slice | met |
-| average supply current at 40 MHz | at most 100 uA | 191.55 uA | tt | extracted slice | missed, pending |
-| model split against the extracted column | at most 15 % | none | | | not built, pending |
-| March C- bench, reset test, slack and routing | 0 errors, 0 unknowns, no negative slack, 0 violations | none | | | not built, pending |
-| standby current (stretch) | at most 250 nA | 11.2 uA | ff | extracted slice | missed, gates nothing, pending |
-| read failure rate (stretch) | at most 1e-6 | none | | | not built, pending |
-| swing at release, same background (project row) | at most 450 mV | 289.3 mV | ff | extracted slice | met |
-| storage-node dip, ss and fs (project row) | at most 150 mV | 103.0 mV | ss | extracted slice | met |
-| storage-node dip, every corner (project row) | at most 400 mV | 134.5 mV | ff | extracted slice | met |
-| split at sf and ff, -40 C (project row) | at least 120 mV | 221.3 mV | sf, -40 C | extracted slice | met |
-| dip at sf and ff, -40 C (project rows) | at most 150 mV | 135.6 mV | ff, -40 C | extracted slice | met |
-| lowest RWLB level of the read row (project row) | within 10 % of VDD | 1.37 % | ss | extracted slice | met |
-| lowest RWLB level at sf and ff, -40 C (project row) | within 10 % of VDD | 1.75 % | sf, -40 C | extracted slice | met |
-| RWLB back at 90 % to SAE at 50 % (project row) | positive | 96.6 ps | ff | extracted slice | met |
-| RWLB back at 90 % to SAE at 50 %, sf and ff, -40 C (project row) | positive | 112.3 ps | ff, -40 C | extracted slice | met |
+| average supply current at 40 MHz | at most 100 uA | 189.82 uA | tt | extracted slice | missed, pending |
+| model split against the extracted column | at most 15 % | 7.73 % | ss (3.6 % at fs) | model and extracted slice | met |
+| March C- bench, wrong verdicts | 0 | 0 | | RTL in Icarus | met |
+| March C- reset test, unknown outputs | 0 | 0 | | RTL in Icarus | met |
+| March C- setup slack, slow and fast, 5 % derate | at least 0 ns | 17.29 ns | ss 100 C 1.60 V | routed sky130_fd_sc_hd block | met |
+| March C- hold slack, slow and fast, 5 % derate | at least 0 ns | 0.25 ns | ff -40 C 1.95 V | routed sky130_fd_sc_hd block | met |
+| March C- detailed-route violations | 0 | 0 | | routed sky130_fd_sc_hd block | met |
+| standby current (stretch) | at most 250 nA | 2163.7 nA | ff | extracted slice | missed, gates nothing, pending |
+| read failure rate (stretch) | at most 1e-6 | 3.4e-44 | fs | model | met, gates nothing |
+| swing at release, same background (project row) | at most 450 mV | 304.7 mV | ff | extracted slice | met |
+| storage-node dip, ss and fs (project row) | at most 150 mV | 100.4 mV | ss | extracted slice | met |
+| storage-node dip, every corner (project row) | at most 400 mV | 132.9 mV | ff | extracted slice | met |
+| split at sf and ff, -40 C (project row) | at least 120 mV | 270.8 mV | sf, -40 C | extracted slice | met |
+| dip at sf and ff, -40 C (project rows) | at most 150 mV | 132.7 mV | ff, -40 C | extracted slice | met |
+| lowest RWLB level of the read row (project row) | within 10 % of VDD | 1.42 % | ss | extracted slice | met |
+| lowest RWLB level at sf and ff, -40 C (project row) | within 10 % of VDD | 1.82 % | sf, -40 C | extracted slice | met |
+| RWLB back at 90 % to SAE at 50 % (project row) | positive | 105.2 ps | ff | extracted slice | met |
+| RWLB back at 90 % to SAE at 50 %, sf and ff, -40 C (project row) | positive | 124.9 ps | ff, -40 C | extracted slice | met |
 
-The planted faults are caught: the left pass gate typed 1.5 um long fails the write row, and the WWL via
-left out of the drawn slice fails LVS. On the schematic the standby current was dominated by the leakage
-of 0.15 um long pfet_01v8 devices at ff, 85 C, which the cell, write driver and data I/O already avoid with 0.18 um PMOS;
-the decoder, control and sense amplifier still use 0.15 um PMOS. The extracted macro draws 73 uA more than
-the schematic at tt, mostly into the wiring of the sense amplifier and write driver inside the slice and
-into SAE, WEN and PCHB across the sixteen slices (design notes, Supply current).
+The planted faults are caught: the left pass gate typed 1.5 um long fails the write row, the WWL via left
+out of the drawn slice fails LVS, the right read device of the cell schematic typed 0.65 um long fails the
+model's agreement with the drawn column, and the March C- controller's descending order decoded one element
+late fails its bench. The decoder and control now use 0.18 um PMOS wherever a drain sits low in standby,
+which brought standby from 11.2 uA to 2.2 uA; what is left is mostly in the drawn slice (design notes,
+Standby current). The extracted macro draws about 70 uA more than the schematic at tt, mostly into the
+wiring of the sense amplifier and write driver inside the slice and into SAE, WEN and PCHB across the
+sixteen slices (design notes, Supply current).
 
 Outside CI, doc/crossings.md holds the crossing runs, doc/read_mismatch.md the split over mismatch and
-doc/timestep.md the time-step check, each written by its make target with the day of each run.
+doc/timestep.md the time-step check, each written by its make target with the day of each run. The six
+bitline_split crossings were run again after the standby change (all met, the least split 198.8 mV at fs,
+85 C); the write, hold and checkerboard crossings, the read mismatch and the time-step runs were not, and
+their sections carry the earlier days. doc/timing.md, doc/model_sweep.md and the curves in doc/datasheet.md
+were run on the circuits of this commit.
 
 ## Commands
 
@@ -133,9 +151,13 @@ Runs outside CI, each with its result in doc/ or the design notes:
 | `make supply-split-extracted` | the same on the extracted slice, whose sixteen columns share one supply |
 | `make edge-coupling` | three abutted slices extracted together, the middle one read beside neighbours that hold all ones |
 | `make layout-picture` | doc/luzel_column.png |
+| `make timing` | setup and hold of CSB, WEB, ADDR and DIN against CLK rising, and the earliest and last DOUT edge of a read, at every corner, at ss, 85 C and at ff, -40 C, into doc/timing.md |
+| `make model-sweep` | the model bench at ss, fs and sf from 1.62 to 1.98 V, into doc/model_sweep.md |
+| `make plots` | the read, butterfly, offset, access and failure-rate curves of the datasheet, into doc/curve_*.png |
 
-The sign-off tool `signoff` is needed, with ngspice, Magic, netgen, KLayout's Python module, the SKY130 kit
-under `$PDK_ROOT`, and Python 3 with NumPy and pytest. signoff is installed on the project's machines and is
+The sign-off tool `signoff` is needed, with ngspice, Magic, netgen, KLayout's Python module, Icarus Verilog,
+Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and
+Python 3. `make test` installs pytest and NumPy, and `make plots` installs matplotlib. signoff is installed on the project's machines and is
 not part of this repository. It runs every bench at every corner of the configurations in signoff/ and holds
 each figure to the specification's limits, and for the drawn slice it also runs DRC, LVS and extraction. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -148,20 +170,23 @@ time of the processes under build/, sampled every 0.25 s):
 
 | bench | runs | CPU min |
 |---|---|---|
-| checkerboard | 5 corners | 96.3 |
-| bitline_split | 5 corners, sf and ff at -40 C | 11.1 |
-| read_access | ss at -40 C and 85 C | 9.0 |
+| checkerboard | 5 corners | 99.5 |
+| bitline_split | 5 corners, sf and ff at -40 C | 11.5 |
+| model | 5 corners | 10.4 |
+| planted fault in the cell schematic (model row at 5 corners) | 5 | 9.9 |
+| read_access | ss at -40 C and 85 C | 9.2 |
 | column (the slice's configuration) | 5 corners | 7.2 |
-| write | 100 samples at ss | 5.7 |
-| planted fault in the cell (write row, 100 samples at ss) | 100 | 5.5 |
+| write | 100 samples at ss | 6.3 |
+| planted fault in the cell (write row, 100 samples at ss) | 100 | 5.6 |
 | sense_offset | 100 samples at tt | 5.0 |
-| hold_snm | 100 samples at each of 5 corners | 0.8 |
-| standby | ff | 0.7 |
-| DRC, LVS, extraction and the planted layout fault | | 0.1 |
-| in all | | 141.4 |
+| march_flow (the controller through OpenROAD) | 1 | 1.1 |
+| standby | ff | 1.0 |
+| hold_snm | 100 samples at each of 5 corners | 0.9 |
+| march, the planted logic fault, DRC, LVS, extraction and the planted layout fault | | 0.1 |
+| in all | | 167.7 |
 
-`make test` took 49 minutes on 8 cores with four runs at once, and 145.5 CPU minutes by the shell's
-`times` (143.4 user, 2.1 system), which also counts signoff's own work. The watched processes held at most
-13.6 GiB together, and the machine at most 14.1 GiB. A checkerboard run takes about 22 CPU minutes
-(31 at sf, -40 C), since its step is held at 100 ps only through the reads (design notes, Benches). With a
-0.1 ns cap throughout, the five corners had taken 174 CPU minutes and the whole CI 237.
+`make test` took 59 minutes on 8 cores with four runs at once, and 172.7 CPU minutes by the shell's `times`
+(169.9 user, 2.8 system), which also counts signoff's own work. The watched processes held at most 13.6 GiB
+together. The machine peaked at 17.7 GiB, with runs outside CI beside it. A checkerboard run takes about 20
+CPU minutes, since its step is held at 100 ps only through the reads (design notes, Benches). With a 0.1 ns
+cap throughout, the five corners had taken 174 CPU minutes and the whole CI 237.

@@ -24,111 +24,111 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## bitline_split at ss, 85 C
 
-`signoff sim signoff/luzel.toml bitline_split --corner ss -j 1 --at temp=85` exited with 0 (2026-12-25 19:37 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner ss -j 1 --at temp=85` exited with 0 (2026-12-26 06:20 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 195.5 | mV | ss temp=85.0 | 195.5 | 195.5 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 210.72 | mV | ss temp=85.0 | 210.72 | 210.72 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 100.59 | mV | ss temp=85.0 | 100.59 | 100.59 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 100.59 | mV | ss temp=85.0 | 100.59 | 100.59 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 195.5 | mV | ss temp=85.0 | 195.5 | 195.5 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 100.59 | mV | ss temp=85.0 | 100.59 | 100.59 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 100.59 | mV | ss temp=85.0 | 100.59 | 100.59 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 0.78 | % | ss temp=85.0 | 0.78 | 0.78 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 0.78 | % | ss temp=85.0 | 0.78 | 0.78 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 251.61 | ps | ss temp=85.0 | 251.61 | 251.61 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 251.61 | ps | ss temp=85.0 | 251.61 | 251.61 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 212.39 | mV | ss temp=85.0 | 212.39 | 212.39 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 228.08 | mV | ss temp=85.0 | 228.08 | 228.08 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 98.07 | mV | ss temp=85.0 | 98.07 | 98.07 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 98.07 | mV | ss temp=85.0 | 98.07 | 98.07 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 212.39 | mV | ss temp=85.0 | 212.39 | 212.39 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 98.07 | mV | ss temp=85.0 | 98.07 | 98.07 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 98.07 | mV | ss temp=85.0 | 98.07 | 98.07 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 0.85 | % | ss temp=85.0 | 0.85 | 0.85 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 0.85 | % | ss temp=85.0 | 0.85 | 0.85 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 261.75 | ps | ss temp=85.0 | 261.75 | 261.75 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 261.75 | ps | ss temp=85.0 | 261.75 | 261.75 | met on the schematic |
 
 ## bitline_split at ff, -40 C
 
-`signoff sim signoff/luzel.toml bitline_split --corner ff -j 1 --at temp=-40` exited with 0 (2026-12-25 19:38 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner ff -j 1 --at temp=-40` exited with 0 (2026-12-26 06:20 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 278.84 | mV | ff temp=-40.0 | 278.84 | 278.84 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 314.61 | mV | ff temp=-40.0 | 314.61 | 314.61 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 135.57 | mV | ff temp=-40.0 | 135.57 | 135.57 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 135.57 | mV | ff temp=-40.0 | 135.57 | 135.57 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 278.84 | mV | ff temp=-40.0 | 278.84 | 278.84 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 135.57 | mV | ff temp=-40.0 | 135.57 | 135.57 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 135.57 | mV | ff temp=-40.0 | 135.57 | 135.57 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.52 | % | ff temp=-40.0 | 1.52 | 1.52 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.52 | % | ff temp=-40.0 | 1.52 | 1.52 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 112.27 | ps | ff temp=-40.0 | 112.27 | 112.27 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 112.27 | ps | ff temp=-40.0 | 112.27 | 112.27 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 298.27 | mV | ff temp=-40.0 | 298.27 | 298.27 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 336.68 | mV | ff temp=-40.0 | 336.68 | 336.68 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 132.68 | mV | ff temp=-40.0 | 132.68 | 132.68 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 132.68 | mV | ff temp=-40.0 | 132.68 | 132.68 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 298.27 | mV | ff temp=-40.0 | 298.27 | 298.27 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 132.68 | mV | ff temp=-40.0 | 132.68 | 132.68 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 132.68 | mV | ff temp=-40.0 | 132.68 | 132.68 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.57 | % | ff temp=-40.0 | 1.57 | 1.57 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.57 | % | ff temp=-40.0 | 1.57 | 1.57 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 124.88 | ps | ff temp=-40.0 | 124.88 | 124.88 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 124.88 | ps | ff temp=-40.0 | 124.88 | 124.88 | met on the schematic |
 
 ## bitline_split at fs, 85 C
 
-`signoff sim signoff/luzel.toml bitline_split --corner fs -j 1 --at temp=85` exited with 0 (2026-12-25 19:39 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner fs -j 1 --at temp=85` exited with 0 (2026-12-26 06:20 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 184.09 | mV | fs temp=85.0 | 184.09 | 184.09 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 197.83 | mV | fs temp=85.0 | 197.83 | 197.83 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 97.82 | mV | fs temp=85.0 | 97.82 | 97.82 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 97.82 | mV | fs temp=85.0 | 97.82 | 97.82 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 184.09 | mV | fs temp=85.0 | 184.09 | 184.09 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 97.82 | mV | fs temp=85.0 | 97.82 | 97.82 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 97.82 | mV | fs temp=85.0 | 97.82 | 97.82 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 0.79 | % | fs temp=85.0 | 0.79 | 0.79 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 0.79 | % | fs temp=85.0 | 0.79 | 0.79 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 176.81 | ps | fs temp=85.0 | 176.81 | 176.81 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 176.81 | ps | fs temp=85.0 | 176.81 | 176.81 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 198.75 | mV | fs temp=85.0 | 198.75 | 198.75 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 212.77 | mV | fs temp=85.0 | 212.77 | 212.77 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 93.69 | mV | fs temp=85.0 | 93.69 | 93.69 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 93.69 | mV | fs temp=85.0 | 93.69 | 93.69 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 198.75 | mV | fs temp=85.0 | 198.75 | 198.75 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 93.69 | mV | fs temp=85.0 | 93.69 | 93.69 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 93.69 | mV | fs temp=85.0 | 93.69 | 93.69 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 0.89 | % | fs temp=85.0 | 0.89 | 0.89 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 0.89 | % | fs temp=85.0 | 0.89 | 0.89 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 183.65 | ps | fs temp=85.0 | 183.65 | 183.65 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 183.65 | ps | fs temp=85.0 | 183.65 | 183.65 | met on the schematic |
 
 ## bitline_split at sf, -40 C
 
-`signoff sim signoff/luzel.toml bitline_split --corner sf -j 1 --at temp=-40` exited with 0 (2026-12-25 19:39 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner sf -j 1 --at temp=-40` exited with 0 (2026-12-26 06:21 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 221.31 | mV | sf temp=-40.0 | 221.31 | 221.31 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 235.64 | mV | sf temp=-40.0 | 235.64 | 235.64 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 118.43 | mV | sf temp=-40.0 | 118.43 | 118.43 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 118.43 | mV | sf temp=-40.0 | 118.43 | 118.43 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 221.31 | mV | sf temp=-40.0 | 221.31 | 221.31 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 118.43 | mV | sf temp=-40.0 | 118.43 | 118.43 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 118.43 | mV | sf temp=-40.0 | 118.43 | 118.43 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.75 | % | sf temp=-40.0 | 1.75 | 1.75 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.75 | % | sf temp=-40.0 | 1.75 | 1.75 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 282.94 | ps | sf temp=-40.0 | 282.94 | 282.94 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 282.94 | ps | sf temp=-40.0 | 282.94 | 282.94 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 270.82 | mV | sf temp=-40.0 | 270.82 | 270.82 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 287.15 | mV | sf temp=-40.0 | 287.15 | 287.15 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 111.59 | mV | sf temp=-40.0 | 111.59 | 111.59 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 111.59 | mV | sf temp=-40.0 | 111.59 | 111.59 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 270.82 | mV | sf temp=-40.0 | 270.82 | 270.82 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 111.59 | mV | sf temp=-40.0 | 111.59 | 111.59 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 111.59 | mV | sf temp=-40.0 | 111.59 | 111.59 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.82 | % | sf temp=-40.0 | 1.82 | 1.82 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.82 | % | sf temp=-40.0 | 1.82 | 1.82 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 310.1 | ps | sf temp=-40.0 | 310.1 | 310.1 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 310.1 | ps | sf temp=-40.0 | 310.1 | 310.1 | met on the schematic |
 
 ## bitline_split at ss, 1.98 V
 
-`signoff sim signoff/luzel.toml bitline_split --corner ss -j 1 --at vdd=1.98` exited with 0 (2026-12-25 19:43 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner ss -j 1 --at vdd=1.98` exited with 0 (2026-12-26 06:23 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 248.51 | mV | ss vdd=1.98 | 248.51 | 248.51 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 275.53 | mV | ss vdd=1.98 | 275.53 | 275.53 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 135.99 | mV | ss vdd=1.98 | 135.99 | 135.99 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 135.99 | mV | ss vdd=1.98 | 135.99 | 135.99 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 248.51 | mV | ss temp=-40 vdd=1.98 | 248.51 | 248.51 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 135.99 | mV | ss temp=-40 vdd=1.98 | 135.99 | 135.99 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 135.99 | mV | ss temp=-40 vdd=1.98 | 135.99 | 135.99 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.44 | % | ss vdd=1.98 | 1.44 | 1.44 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.44 | % | ss temp=-40 vdd=1.98 | 1.44 | 1.44 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 192.98 | ps | ss vdd=1.98 | 192.98 | 192.98 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 192.98 | ps | ss temp=-40 vdd=1.98 | 192.98 | 192.98 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 276.27 | mV | ss vdd=1.98 | 276.27 | 276.27 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 305.47 | mV | ss vdd=1.98 | 305.47 | 305.47 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 131.13 | mV | ss vdd=1.98 | 131.13 | 131.13 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 131.13 | mV | ss vdd=1.98 | 131.13 | 131.13 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 276.27 | mV | ss temp=-40 vdd=1.98 | 276.27 | 276.27 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 131.13 | mV | ss temp=-40 vdd=1.98 | 131.13 | 131.13 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 131.13 | mV | ss temp=-40 vdd=1.98 | 131.13 | 131.13 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.47 | % | ss vdd=1.98 | 1.47 | 1.47 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.47 | % | ss temp=-40 vdd=1.98 | 1.47 | 1.47 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 200.21 | ps | ss vdd=1.98 | 200.21 | 200.21 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 200.21 | ps | ss temp=-40 vdd=1.98 | 200.21 | 200.21 | met on the schematic |
 
 ## bitline_split at ff, 1.62 V
 
-`signoff sim signoff/luzel.toml bitline_split --corner ff -j 1 --at vdd=1.62` exited with 0 (2026-12-25 19:43 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner ff -j 1 --at vdd=1.62` exited with 0 (2026-12-26 06:23 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 210.63 | mV | ff vdd=1.62 | 210.63 | 210.63 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 228.02 | mV | ff vdd=1.62 | 228.02 | 228.02 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 108.37 | mV | ff vdd=1.62 | 108.37 | 108.37 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 108.37 | mV | ff vdd=1.62 | 108.37 | 108.37 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 229.4 | mV | ff temp=-40 vdd=1.62 | 229.4 | 229.4 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 112.73 | mV | ff temp=-40 vdd=1.62 | 112.73 | 112.73 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 112.73 | mV | ff temp=-40 vdd=1.62 | 112.73 | 112.73 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.02 | % | ff vdd=1.62 | 1.02 | 1.02 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.27 | % | ff temp=-40 vdd=1.62 | 1.27 | 1.27 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 128.14 | ps | ff vdd=1.62 | 128.14 | 128.14 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 164.69 | ps | ff temp=-40 vdd=1.62 | 164.69 | 164.69 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 225.99 | mV | ff vdd=1.62 | 225.99 | 225.99 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 244.27 | mV | ff vdd=1.62 | 244.27 | 244.27 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 103.63 | mV | ff vdd=1.62 | 103.63 | 103.63 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 103.63 | mV | ff vdd=1.62 | 103.63 | 103.63 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 260.39 | mV | ff temp=-40 vdd=1.62 | 260.39 | 260.39 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 107.57 | mV | ff temp=-40 vdd=1.62 | 107.57 | 107.57 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 107.57 | mV | ff temp=-40 vdd=1.62 | 107.57 | 107.57 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.12 | % | ff vdd=1.62 | 1.12 | 1.12 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.35 | % | ff temp=-40 vdd=1.62 | 1.35 | 1.35 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 142.85 | ps | ff vdd=1.62 | 142.85 | 142.85 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 185.16 | ps | ff temp=-40 vdd=1.62 | 185.16 | 185.16 | met on the schematic |
 
 ## write, 20 samples, at ss, 85 C
 

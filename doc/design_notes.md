@@ -38,11 +38,13 @@ Figures are from the schematic in ngspice unless an entry says otherwise.
 - **Writes corrupted by inputs from flip-flops.** With CSB, WEB, ADDR and DIN launched from dfxtp_1 on CLK
   rising, the input latches closed after the flip-flops' clock-to-output, so a word took the AND of its own
   data and the next. Each latch now has a weak long-channel inverter in front of it (NMOS 0.42/3 um, PMOS
-  0.42/1 um), which delays the input by more than CLK takes to close the latch. At ff, 1.98 V, -40 C the
-  hold time of a rising input is -368 ps (ADDR) and -328 ps (DIN) against a dfxtp_1 clock-to-output of
-  256 ps, from a scratch deck of the control block, the delay and the sixteen data I/O blocks. The hold
-  was not measured on the final design at the other corners. The price is setup time, about 2 ns for a
-  falling input at ss.
+  0.42/1 um), which delays the input by more than CLK takes to close the latch. `make timing` bisects the
+  launch of each input against CLK rising at every corner (doc/timing.md), with the CLK pin loaded as in
+  the macro benches. Every hold is negative, the least being -118 ps (DIN rising, fs), and the least
+  margin to a dfxtp_1 on the same CLK pin is 384 ps at ff, -40 C (DIN rising at -233 ps against 151 ps).
+  An earlier scratch deck of the control block, the delay and the data I/O, with a lighter CLK pin, had
+  given -368 ps (ADDR) and -328 ps (DIN) at ff, -40 C before the standby change slowed the clock buffer. The
+  price is setup time, up to 1.73 ns for a falling input (WEB, ss, 85 C).
 - **DIN latches toggled on reads.** LATEN now opens the DIN latches only ahead of a selected write.
 
 ## Write path
@@ -138,7 +140,8 @@ On the extracted slice the same row reads 193.95 uA at tt in the clean-clone CI 
 capped its step at 0.1 ns, and 191.6 uA with the step marks. `make supply-split-extracted` runs the
 checkerboard at tt on the extracted macro with each block on its own source, the sixteen slices sharing
 one. Beside it, `make supply-split` of the same commit (schematic column with its 14 fF bitline
-estimates) gives:
+estimates) gives the table below. Both ran before the standby change (Standby current), after which the row
+reads 189.8 uA at tt on the extracted slice; the split was not run again.
 
 | block | schematic | extracted slice | difference |
 |---|---|---|---|
@@ -167,6 +170,28 @@ So the extracted wiring adds about 73 uA at tt, and a schematic at the 85 uA aim
 about 158 uA once extracted. The row cannot be met by the schematic alone. The wiring of the sense
 amplifier and the write driver inside the slice, and SAE's run across it, must come down as well. The
 row stays pending.
+
+- **Standby current.** The stretch row read 11214 nA at ff, 1.98 V, 85 C on the extracted macro. A standby
+  run on the schematic with each block on its own supply gave 6982 nA to the decoder, 2330 nA to the
+  control, 1183 nA to the sense amplifiers, 358 nA to the cells and 184 nA to the sense-enable delay. Nearly
+  all of it flowed through pfet_01v8 at 0.15 um that are off with their drain low, which leak 37 to 57 nA/um
+  there against 0.2 to 1.9 nA/um at 0.18 um. The sixteen read drivers alone took 3.8 uA and the WWL drivers
+  2.2 uA. The 256 um of off RWLB pull-downs leak only 24 nA, so they were left alone. Every PMOS of the
+  decoder and the control whose drain can sit low in standby was made 0.18 um long at its old width, and so
+  was the release pull-up on readb. With rowclk's pull-up at 0.18 um as well, the window at sf, -40 C fell to
+  157 ps and the split to 125 mV, because that edge into the sixteen row gates is the slowest of the read
+  start, so that one device stays at 0.15 um and leaks about 150 nA. The row then read 2179.5 nA in a copy of
+  the project, and is still missed. The window at sf, -40 C grew to 234 ps, the split rose at every corner
+  that was run (194.7 to 222.0 mV at fs, 221.3 to 270.8 mV at sf, -40 C), split_same reached 336.7 mV at ff,
+  -40 C, the read access at ss became 3.649 ns at -40 C and 3.415 ns at 85 C, and the checkerboard read all
+  512 bits at tt and ss. What is left is mostly in the drawn slice: 1.18 uA in the sense amplifiers' 0.15 um
+  output buffer PMOS and about 0.3 uA in the cells' off pull-ups, with 0.18 uA in the delay's TAP driver. The
+  cells alone are above 250 nA, so the row needs the cell's pull-ups longer than 0.18 um as well as the
+  slice's buffers and the delay at 0.18 um. This is the one recorded attempt on standby.
+- **Standby figure hanging on the operating point.** The standby bench set the cells and the input
+  flip-flops but not the DOUT SR latches, whose set and reset nodes both sit high between reads. In one
+  schematic run the operating point left all sixteen at their metastable point (set and reset near 0.9 V)
+  and the data I/O drew 1.68 mA instead of about 0.13 uA. The bench now sets each latch with .ic.
 
 ## Layout
 
@@ -243,8 +268,8 @@ row stays pending.
   2.8 % less. Two runs that changed one setting each (`signoff sim signoff/luzel.toml read_access --corner
   ss --at temp=-40` in copies of the project) gave 3.340 ns with the 20 ps step alone and 3.338 ns with
   reltol 1e-4 alone, so either one removes the 97 ps. The bench now sets reltol 1e-4 itself, which takes
-  4.8 CPU minutes a run against 2.9, where the 20 ps step took 9.4. At ss the access is now 3.338 ns at
-  -40 C and 3.163 ns at 85 C (3.285 ns before).
+  4.8 CPU minutes a run against 2.9, where the 20 ps step took 9.4. At ss the access was then 3.338 ns at
+  -40 C and 3.163 ns at 85 C (3.285 ns before), and after the standby change 3.649 ns and 3.415 ns.
 - **Time step.** `make timestep` reran three benches on the extracted slice with every step at most
   20 ps and reltol 1e-4 (doc/timestep.md). bitline_split at sf, -40 C moved from 221.31 to 220.38 mV of
   split (-0.4 %), from 118.43 to 119.47 mV of dip (+0.9 %), from 1.75 to 1.78 % of VDD in the lowest RWLB
@@ -291,10 +316,10 @@ the row's own read current. The model uses only those two waveforms from it, nev
   the fall through the 1.2 fF between them and the read devices' overlap, and the kickback has already
   begun when SAE is at 50 %. Both are now measured, on the extracted slice.
 - **Kickback depends on the direction.** On the extracted column at tt a stored 0 loses 26 % of its split
-  between release and decision, while a stored 1 gains 2 %. The extraction puts 1.27 fF between the sense
+  between release and decision, while a stored 1 loses only 1.5 % (the model bench in the CI run). The extraction puts 1.27 fF between the sense
   amplifier's tail and RBLB but only 0.61 fF to RBL, and 0.60 against 0.47 fF from SN, so the falling
   tail and SN pull RBLB down further than RBL. This acts as a systematic offset of the drawn sense
-  amplifier of about 35 mV at tt in favour of a 1. The model carries it by measuring k for each direction, and
+  amplifier of about 30 mV at tt in favour of a 1. The model carries it by measuring k for each direction, and
   the split row still holds, since the column's own split bench measures at SAE. Moving the tail wire to
   the middle of the quad would remove it; the slice was not redrawn.
 - **Noise at the wrong bias.** With SAE fully high the operating point put SN and SP at 16 mV and the input

@@ -1,0 +1,261 @@
+# luzel datasheet
+
+luzel is a 256-bit synchronous SRAM macro for the scratch RAM of a SKY130 microcontroller. It holds sixteen
+16-bit words behind a 4-bit address and one read-write port, and runs at 40 MHz from 1.62 to 1.98 V over
+-40 to 85 C. Every bit is an 8T cell: a 6T latch written through WWL, and two read NMOS gated by Q and QB
+whose drains are RBL and RBLB and whose sources share the row line RWLB. A read pulls one RWLB low, so one
+read bitline of each column falls while the other stays precharged, and a StrongARM latch per column
+decides between them. A row is a word, so there is no column multiplexer and no half-selected cell.
+
+Every figure below names its source: the model, the schematic, or the extracted slice (the drawn column
+slice's capacitance extraction in all sixteen columns, with the decoder, control, delay and data I/O as
+schematics). Unless a line says otherwise, figures come from the clean-clone CI run named in the README
+(Results), which ran `signoff run` on both configurations.
+
+## Block diagram
+
+```
+ CLK CSB WEB ADDR[3:0]                                         DIN[15:0]
+   |                                                               |
+ +------------------------+  RCLK   +-----------------+            |
+ | luzel_control          |-------->| luzel_sae_delay |            |
+ | input delays, latches, |<--------| TAP, OUT        |            |
+ | phase gates            |         +-----------------+            |
+ +------------------------+                                        |
+   | A, AB     | WCLK, RCLK, REL | PCHB, SAE, WEN      | LATEN      |
+   v           v                 v                     v            v
+ +----------------+   +---------------------------+   +--------------------+
+ | luzel_row_     |   | luzel_column  x16 (drawn) |   | luzel_data_io  x16 |
+ | decoder        |==>|   16 x luzel_bitcell      |<--| DIN delay, latch   |
+ | WWL[15:0]      |   |   luzel_precharge         |-->| SR latch on        |
+ | RWLB[15:0]     |   |   luzel_sense_amp         |   | OUTP/OUTN, DOUT    |
+ +----------------+   |   luzel_write_driver      |   +--------------------+
+                      +---------------------------+       | DOUT[15:0]
+                                                          v
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock, 40 MHz nominal; an access starts on the rising edge |
+| CSB | input | chip select, active low; high means no access and no activity |
+| WEB | input | write enable, active low |
+| ADDR0 to ADDR3 | input | word address, ADDR0 is the least significant bit |
+| DIN0 to DIN15 | input | write data |
+| DOUT0 to DOUT15 | output | read data, valid at most 5 ns after CLK rises and held until the next read |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+Each input presents about 10 fF (the gate area of its input inverter, 0.42/3 um NMOS and 0.42/1 um PMOS),
+and each DOUT is specified into one sky130_fd_sc_hd__dfxtp_1 D input. DOUT powers up unknown, because its
+SR latch has no reset, and keeps its value through writes and deselected cycles.
+
+rtl/luzel.sv is a behavioural SystemVerilog model of the macro with these pins (VDD and VSS under
+`USE_POWER_PINS`). It captures on CLK rising, writes in the same cycle, and drives DOUT unknown from 1 ns to
+5 ns after a read's CLK edge.
+
+## Cycle
+
+| phase | what happens |
+|---|---|
+| CLK rises | CSB, WEB, ADDR and DIN are captured, PCHB rises, then the read or write clock starts |
+| read | RWLB of the row falls for a window set by the sense-enable delay's inner tap, then SAE rises once RWLB is back up, and DOUT follows the sense amplifier |
+| write | the write drivers take the bitlines, then WWL of the row rises and stays high for the rest of the high phase |
+| CLK falls | WWL falls, then WEN, RCLK and SAE; only then PCHB falls and precharge starts |
+| CLK low | bitlines precharged and equalised, every RWLB high, every WWL low |
+
+What the inputs captured stays put until the access has shut down, so the inputs may change at any time
+after the hold time, including while CLK is high.
+
+```
+        0 ns           12.5 ns           25 ns
+CLK     ____/~~~~~~~~~~~~~~\_______________/~~~~~~~~
+inputs  ==A==X======== B ===================X== C ===   B is captured at 25 ns, A at 0 ns
+PCHB    ____/~~~~~~~~~~~~~~~~~~\___________/~~~~~~~~   falls once the access has shut down
+RWLB    ~~~~~~~~\_____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~   the read row only
+SAE     ______________/~~~~~~~~\____________________
+DOUT    ==============X====== word read at 0 ns =====   valid at most 5 ns after CLK rises
+```
+
+## Timing
+
+Setup and hold are taken at 50 % of VDD on the pins against CLK rising. The hold time is negative at every
+corner, so inputs launched from sky130_fd_sc_hd flip-flops on the same CLK edge are always safe. Clock to
+DOUT is CLK rising to DOUT at 50 % at the flip-flop input, over all sixteen bits and both data values.
+
+The figures come from `make timing` (doc/timing.md, runs of 26 December 2026 04:35 to 05:10 UTC on the
+circuits that the CI run checked). Setup and hold are bisected to 10 ps on the schematic control, delay and
+data I/O, with CLK and each input driven through sky130_fd_sc_hd__buf_1 and the CLK pin loaded as in the
+macro benches (a 1.3 to 2.8 ns edge from 10 to 90 %). Clock to DOUT is the read access bench on the
+extracted slice. Each figure is the worse of the rising and the falling input, in ns.
+
+| corner | CSB setup / hold | WEB setup / hold | ADDR setup / hold | DIN setup / hold | earliest DOUT | DOUT valid |
+|---|---|---|---|---|---|---|
+| tt | 1.082 / -0.507 | 1.111 / -0.587 | 0.903 / -0.458 | 0.654 / -0.379 | 2.175 | 2.224 |
+| ss, -40 C | 1.582 / -0.267 | 1.647 / -0.351 | 1.303 / -0.202 | 0.974 / -0.134 | 3.579 | 3.649 |
+| ss, 85 C | 1.690 / -0.741 | 1.730 / -0.871 | 1.422 / -0.662 | 1.043 / -0.554 | 3.338 | 3.415 |
+| ff | 0.756 / -0.526 | 0.766 / -0.616 | 0.617 / -0.497 | 0.418 / -0.408 | 1.602 | 1.645 |
+| ff, -40 C | 0.710 / -0.321 | 0.730 / -0.371 | 0.601 / -0.292 | 0.431 / -0.233 | 1.439 | 1.473 |
+| fs | 1.139 / -0.246 | 1.179 / -0.325 | 0.930 / -0.186 | 0.671 / -0.118 | 2.826 | 2.881 |
+| sf | 1.616 / -0.823 | 1.636 / -0.933 | 1.347 / -0.774 | 1.038 / -0.666 | 2.644 | 2.708 |
+| every corner | 1.690 / -0.246 | 1.730 / -0.325 | 1.422 / -0.186 | 1.043 / -0.118 | 1.439 | 3.649 |
+
+The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, fs 1.62 V
+-40 C, sf 1.62 V 85 C), with ss at 85 C and ff at -40 C added. A dfxtp_1 on the same CLK pin takes at least
+0.151 ns from clock to Q (ff, -40 C), so the least hold margin is 0.384 ns there. No mismatch was run on
+these figures.
+
+## Electrical characteristics
+
+| row | limit | figure | corner | source |
+|---|---|---|---|---|
+| read access, CLK rising to valid DOUT at the flip-flop input | at most 5 ns at ss, 1.62 V, -40 and 85 C | 3.649 ns (3.415 ns at 85 C) | ss, -40 C | extracted slice |
+| RBL/RBLB split at SAE, every unselected cell holding the opposite data | at least 120 mV at every corner | 221.95 mV | fs | extracted slice |
+| cell written within a 2 ns WWL pulse, 100 mismatch samples | every sample | 100 of 100 | ss | schematic |
+| butterfly hold SNM, 100 mismatch samples a corner | at least 200 mV | 610.64 mV | sf | schematic |
+| sense amplifier offset sigma, 100 samples, untrimmed | at most 15 mV | 10.67 mV | tt | schematic |
+| checkerboard and inverse in all sixteen words at 40 MHz, 512 bit reads | no error, typical and every corner | 512 of 512 at tt, ss, ff, fs and sf | every corner | extracted slice |
+| average supply current at 40 MHz, alternating checkerboard reads and writes | at most 100 uA | 189.82 uA, missed | tt | extracted slice |
+| model split against the extracted column's | within 15 % at every corner | 7.73 % | ss | model and extracted slice |
+| standby current, clock stopped (stretch) | at most 250 nA at ff, 1.98 V, 85 C | 2163.7 nA, missed | ff | extracted slice |
+| per-bit read failure rate (stretch) | at most 1e-6 at 1.62 V | 3.4e-44 | fs | model |
+| sense amplifier input noise, an estimate from .noise | none | 0.56 to 1.01 mV | ss (largest) | model bench, schematic |
+| swing at release, every unselected cell holding the same data (project row) | at most 450 mV | 304.66 mV | ff | extracted slice |
+| dip of the read cell's high node (project rows) | at most 150 mV at ss, fs and at -40 C, 400 mV elsewhere | 132.88 mV (100.42 mV at ss) | ff | extracted slice |
+| split at sf and ff, -40 C (project row) | at least 120 mV | 270.82 mV | sf, -40 C | extracted slice |
+| lowest RWLB of the read row (project rows) | within 10 % of VDD | 1.82 % | sf, -40 C | extracted slice |
+| SAE at 50 % after RWLB is back at 90 % (project rows) | positive | 105.21 ps | ff | extracted slice |
+
+The sense amplifier's input noise is an estimate from .noise at a mid-integration bias (SAE set so that SN
+and SP sit at half VDD), integrated to 1 / (2 T) with T the time from SAE to the decision. A clocked latch
+has no periodic noise analysis in ngspice, so the figure is labelled as an estimate wherever it appears.
+
+## Read margin
+
+The model (model/read_error.py) predicts the split that the sense amplifier decides on as
+dV = Q / C_RBL (1 - a) (1 - k), with Q the read device's charge over the development window, a the share
+of the fall that the floating bitline follows and k the kickback's share before the decision, each for a
+stored 0 and a stored 1. The per-bit failure rate is the Gaussian tail of that split against the sense
+amplifier's offset, with the split's spread from the read charge, the offset's spread and the noise
+estimate added in quadrature. Its parameters come from block runs that the model bench makes at each corner.
+
+The model bench's figures in the CI run, one run a corner (model from schematic cell and sense amplifier
+blocks and the extracted slice, against the extracted column in the macro):
+
+| corner | split at decision, 0 / 1, model | same, extracted column | error | offset mean / sigma | noise estimate | margin | failure rate per bit |
+|---|---|---|---|---|---|---|---|
+| tt | 209.3 / 287.1 mV | 213.9 / 289.5 mV | 6.9 % | 0.64 / 10.8 mV | 0.62 mV | 18.8 sigma | 2.3e-79 |
+| ss | 178.9 / 236.5 mV | 193.9 / 237.2 mV | 7.7 % | 0.53 / 10.9 mV | 1.01 mV | 15.8 sigma | 5.7e-57 |
+| ff | 250.8 / 338.0 mV | 252.3 / 338.4 mV | 3.7 % | 0.97 / 14.9 mV | 0.60 mV | 16.5 sigma | 4.4e-62 |
+| fs | 168.3 / 229.0 mV | 170.2 / 235.9 mV | 3.6 % | 0.64 / 11.8 mV | 0.56 mV | 13.9 sigma | 3.4e-44 |
+| sf | 208.7 / 278.0 mV | 208.4 / 277.6 mV | 6.7 % | 0.67 / 13.1 mV | 0.74 mV | 15.6 sigma | 2.0e-55 |
+
+The error is the worst over columns 0 to 7 of two comparisons, at SAE and at the decision.
+The offset comes from the model's own 32 samples, so it differs from the 100-sample sense_offset row
+(10.67 mV at tt). A stored 0 keeps much less of its split than a stored 1 (it loses 22 to 28 % to the
+kickback against -1 to 8 %), because the drawn sense amplifier's tail and SN couple more to RBLB than to
+RBL. The margin is the smaller of the two split margins over the total spread.
+
+## Curves
+
+The curves are drawn by `make plots` (doc/plots.py) from signoff sim runs, each named in the picture's
+footer. The read and access curves were run on the circuits that the CI run checked. The butterfly and
+offset curves come from runs of 26 December 2026 03:09 UTC, before the standby change to the decoder and
+control, and their benches hold only the cell or the sense amplifier, which did not change. The failure rate comes from `make model-sweep` (doc/model_sweep.md).
+
+![Read bitlines, RWLB and SAE at fs](curve_read.png)
+
+The read of row 15 at fs (1.62 V, -40 C) on the extracted slice, in column 0, whose unselected cells hold
+the opposite data. RWLB is back up before SAE rises, so the bitlines are still when they are sensed.
+
+![Hold butterfly at sf](curve_butterfly.png)
+
+The hold butterfly of the schematic cell at sf (1.62 V, 85 C), mismatch sample 1, with the largest square
+of the smaller lobe. The worst of the 100 samples at sf is 610.6 mV.
+
+![Sense amplifier offset](curve_offset.png)
+
+The input offset of the StrongARM sense amplifier over 100 mismatch samples at tt on the schematic.
+
+![Read access against VDD and temperature](curve_access.png)
+
+CLK to valid DOUT at the flip-flop input for the far word at ss on the extracted slice, in ns:
+
+| VDD | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| 1.62 V | 3.649 | 3.489 | 3.415 |
+| 1.80 V | 2.676 | 2.695 | 2.721 |
+| 1.98 V | 2.118 | 2.209 | 2.288 |
+
+![Read failure rate against VDD](curve_fail_rate.png)
+
+The model's per-bit read failure rate at ss and fs (-40 C) and sf (85 C). The rates are Gaussian tails far
+beyond what 64 cell samples and 32 sense amplifier samples can confirm, so the margin in sigmas in
+doc/model_sweep.md is the figure to compare. It does not fall steadily with VDD, because the offset spread
+of the same 32 samples grows with the input common mode (at fs from 9.6 mV at 1.8 V to 13.1 mV at 1.98 V).
+
+![Column slice layout](luzel_column.png)
+
+The drawn column slice (9.8 x 101.7 um): sixteen cells mirrored in pairs, precharge, the sense amplifier
+with its common-centroid input quad, and the write driver.
+
+## Changes from the published design
+
+luzel takes its cell from the conference paper on a 7 nm double-gate FinFET 8T SRAM cell with a decoupled
+differential read (Section IV). None of that paper's figures carry over, and the cell was resized and
+surrounded for planar SKY130 devices:
+
+- The devices are planar nfet_01v8 and pfet_01v8, sized continuously instead of in whole fins. The read
+  NMOS are 0.42/1.3 um, long enough to bring the read current into the window that the development delay
+  tracks, the pull-ups 2.5/0.18 um to hold the high node against the RWLB edge, the pull-downs 1/0.15 um
+  and the pass gates 0.84/0.15 um.
+- Unselected cells start to clamp a read bitline once it falls by about a threshold (0.6 to 0.9 V in this
+  kit), so the read row's RWLB is released before SAE and the swing at release equals the split. The split
+  aim is 150 to 300 mV, and the swing with every unselected cell holding the same data stays under 450 mV
+  (project row split_same).
+- Each RWLB driver sinks the read current of a whole row, sixteen cells of about 36 to 63 uA each, so the
+  driver is sized to keep the read row's RWLB within 10 % of VDD of VSS (project rows rwlb_low and
+  rwlb_low_cold).
+- A differential sense amplifier per column (a StrongARM latch with buffered outputs), a precharge and
+  equaliser, a write driver, a row decoder with separate WWL and RWLB drivers and an inverter-chain
+  sense-enable delay surround the array; the paper simulates the cell alone.
+
+## Self-test
+
+rtl/luzel_march.sv is a synthesisable March C- controller for the macro: up(w0), up(r0,w1), up(r1,w0),
+down(r0,w1), down(r1,w0), up(r0), first with a solid and then with a checkerboard background, 320
+accesses in 323 cycles. Every output comes from a flip-flop on CLK rising, and reset is synchronous.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | the macro's CLK |
+| rst_n | input | synchronous reset, active low |
+| start | input | starts a test when high at a rising edge while idle |
+| csb, web, addr[3:0], din[15:0] | output | to the macro's CSB, WEB, ADDR and DIN |
+| dout[15:0] | input | from the macro's DOUT |
+| done | output | the test has finished |
+| fail | output | a read mismatched, valid with done |
+
+The self-test's own figures from the CI run (march and march_flow benches):
+
+| figure | limit | value | source |
+|---|---|---|---|
+| wrong verdicts of the self-checking bench (19 planted memory faults, 2 clean runs, 15 model checks) | 0 | 0 | Icarus, RTL against rtl/luzel.sv |
+| unknown output bits after reset | 0 | 0 | Icarus reset test |
+| worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | at least 0 ns | 17.29 ns (ss) | routed sky130_fd_sc_hd block |
+| worst hold slack, same corners | at least 0 ns | 0.25 ns (ff) | routed sky130_fd_sc_hd block |
+| detailed-route violations | 0 | 0 | routed sky130_fd_sc_hd block |
+
+The routed block holds 281 standard cells (29 flip-flops, 70 taps, 44 repair buffers) on 5553 um2. Its SDC
+clocks it at 25 ns, takes 2.5 ns of setup and 0 ns of hold at the macro's inputs and 5 ns clock to DOUT,
+and loads each macro input with the 10 fF computed from the transistor netlist. The sky130_fd_sc_hd
+Liberty has no 1.98 V view, so the fast corner is timed at 1.95 V.
+
+## Not built
+
+- Replica-bitline timing: the development window is set by an inverter-chain delay whose timed stage is
+  an NMOS pull-down loaded like a bitline, not by a replica column. It is later work.
+- Bit interleaving: a row is one word, so a particle strike that flips neighbouring cells corrupts
+  neighbouring bits of one word. It is later work.
+- The supply current at 40 MHz is over its limit on the extracted slice (pending), and the standby
+  current misses its stretch limit.
