@@ -181,7 +181,8 @@ row stays pending.
   was the release pull-up on readb. With rowclk's pull-up at 0.18 um as well, the window at sf, -40 C fell to
   157 ps and the split to 125 mV, because that edge into the sixteen row gates is the slowest of the read
   start, so that one device stays at 0.15 um and leaks about 150 nA. The row then read 2179.5 nA in a copy of
-  the project, and is still missed. The window at sf, -40 C grew to 234 ps, the split rose at every corner
+  the project, and is still missed (these are signoff sim runs in that copy, 26 December 2026, 02:30 to
+  04:10 UTC; the CI run gives 2163.7 nA once the bench also sets the DOUT latches). The window at sf, -40 C grew to 234 ps, the split rose at every corner
   that was run (194.7 to 222.0 mV at fs, 221.3 to 270.8 mV at sf, -40 C), split_same reached 336.7 mV at ff,
   -40 C, the read access at ss became 3.649 ns at -40 C and 3.415 ns at 85 C, and the checkerboard read all
   512 bits at tt and ss. What is left is mostly in the drawn slice: 1.18 uA in the sense amplifiers' 0.15 um
@@ -311,6 +312,11 @@ folder, and shares nothing with other benches:
 The read row's RWLB and SAE are taken from the macro run because the row driver's low level depends on
 the row's own read current. The model uses only those two waveforms from it, never the bitlines.
 
+The first-cut figures below come from runs of the model bench and of its block decks alone at tt
+(`signoff sim`, 26 December 2026, 02:45 to 03:30 UTC, before the standby change); the kickback shares come
+from the model bench in the CI run that the README reports. All are model block runs on the schematic cell
+and sense amplifier and the extracted slice.
+
 - **Split 20 % high at SAE.** The first cut took the split as Q / C on the falling bitline alone, and gave
   278 mV at tt against 232 mV on the extracted column. The other bitline floats and follows 6.4 to 6.7 % of
   the fall through the 1.2 fF between them and the read devices' overlap, and the kickback has already
@@ -329,6 +335,10 @@ the row's own read current. The model uses only those two waveforms from it, nev
 - **Offset search too slow for CI.** 32 fixtures with their own SAE and PCHB buffers at reltol 1e-4 took
   70 s a bisection step. With one buffer a line for all samples at the default reltol a step takes 11 s,
   and six halvings of +-60 mV (1.9 mV) are enough beside a 10 to 12 mV sigma.
+- **Column run too short after the standby change.** The standby change made the read at ss slower, so
+  SAE crossed half VDD only at 8.69 ns and the latch had not decided when the 9 ns column run ended. The
+  model bench exited 1 at ss in a clean-clone CI run, and the model's planted fault could not be judged.
+  The column run now lasts 10 ns (about 10 % more CPU a run).
 
 ## Self-test logic
 
@@ -342,6 +352,8 @@ from 1 ns to 5 ns after a read edge. The model's DOUT also starts unknown, becau
 no reset. The flow (flow/march_flow.py) takes the controller through the stock OpenROAD flow on
 sky130_fd_sc_hd and times the routed block at ss 100 C 1.60 V and ff -40 C 1.95 V, one corner at a time,
 with a 5 % derate. The macro's input loads in its SDC come from the gate areas in the transistor netlist.
+The wrong-verdict counts below come from runs of the bench in Icarus on deliberately broken copies of the
+controller (26 December 2026, 02:30 to 02:45 UTC), which were not kept.
 
 - **Coupling faults hidden by the second background.** At first the coupling cases paired words of
   opposite parity. There the checkerboard pass turns a fault that the solid pass misses into one that it
@@ -367,7 +379,8 @@ with a 5 % derate. The macro's input loads in its SDC come from the gate areas i
   one the README reports, against the 10 minutes meant for a short bench.
 - **Model fault.** The model takes its read charge from the cell schematic and its split from the drawn
   slice, so a schematic that no longer matches the slice shows as disagreement. The right read device
-  typed 0.65 um long draws 11.7 fC instead of 6.5 fC at tt in the model's cell run (about 1.8 times),
+  typed 0.65 um long draws 11.7 fC instead of 6.5 fC at tt in the model's cell run (about 1.8 times, a run
+  of the cell deck alone on the schematic before the standby change),
   which puts the model's split for a stored 1 far outside 15 % of the column's.
 - **Logic fault.** The descending order is decoded one element late, so down(r0,w1) runs upwards. The only
   case this leaves undetected is the idempotent coupling in which a rising aggressor below its victim
