@@ -31,13 +31,14 @@ XMEM clk csb web addr0 addr1 addr2 addr3
 .include output_flops.inc
 
 .control
-save v(xmem.sae) v(xmem.rwlb15) v(xmem.xcol0.rbl) v(xmem.xcol0.rblb) v(xmem.xcol1.rbl) v(xmem.xcol1.rblb) v(xmem.xcol2.rbl) v(xmem.xcol2.rblb) v(xmem.xcol3.rbl) v(xmem.xcol3.rblb) v(xmem.xcol4.rbl) v(xmem.xcol4.rblb) v(xmem.xcol5.rbl) v(xmem.xcol5.rblb) v(xmem.xcol6.rbl) v(xmem.xcol6.rblb) v(xmem.xcol7.rbl) v(xmem.xcol7.rblb) v(xmem.xcol8.rbl) v(xmem.xcol8.rblb) v(xmem.xcol9.rbl) v(xmem.xcol9.rblb) v(xmem.xcol10.rbl) v(xmem.xcol10.rblb) v(xmem.xcol11.rbl) v(xmem.xcol11.rblb) v(xmem.xcol12.rbl) v(xmem.xcol12.rblb) v(xmem.xcol13.rbl) v(xmem.xcol13.rblb) v(xmem.xcol14.rbl) v(xmem.xcol14.rblb) v(xmem.xcol15.rbl) v(xmem.xcol15.rblb) v(xmem.xcol0.xcell15_qb) v(xmem.xcol1.xcell15_q) v(xmem.xcol2.xcell15_qb) v(xmem.xcol3.xcell15_q) v(xmem.xcol4.xcell15_qb) v(xmem.xcol5.xcell15_q) v(xmem.xcol6.xcell15_qb) v(xmem.xcol7.xcell15_q) v(xmem.xcol8.xcell15_qb) v(xmem.xcol9.xcell15_q) v(xmem.xcol10.xcell15_qb) v(xmem.xcol11.xcell15_q) v(xmem.xcol12.xcell15_qb) v(xmem.xcol13.xcell15_q) v(xmem.xcol14.xcell15_qb) v(xmem.xcol15.xcell15_q)
+save v(xmem.sae) v(xmem.rwlb15) v(xmem.xcol0.rbl) v(xmem.xcol0.rblb) v(xmem.xcol1.rbl) v(xmem.xcol1.rblb) v(xmem.xcol2.rbl) v(xmem.xcol2.rblb) v(xmem.xcol3.rbl) v(xmem.xcol3.rblb) v(xmem.xcol4.rbl) v(xmem.xcol4.rblb) v(xmem.xcol5.rbl) v(xmem.xcol5.rblb) v(xmem.xcol6.rbl) v(xmem.xcol6.rblb) v(xmem.xcol7.rbl) v(xmem.xcol7.rblb) v(xmem.xcol8.rbl) v(xmem.xcol8.rblb) v(xmem.xcol9.rbl) v(xmem.xcol9.rblb) v(xmem.xcol10.rbl) v(xmem.xcol10.rblb) v(xmem.xcol11.rbl) v(xmem.xcol11.rblb) v(xmem.xcol12.rbl) v(xmem.xcol12.rblb) v(xmem.xcol13.rbl) v(xmem.xcol13.rblb) v(xmem.xcol14.rbl) v(xmem.xcol14.rblb) v(xmem.xcol15.rbl) v(xmem.xcol15.rblb) v(xmem.xcol0.xcell15_qb) v(xmem.xcol1.xcell15_q) v(xmem.xcol2.xcell15_qb) v(xmem.xcol3.xcell15_q) v(xmem.xcol4.xcell15_qb) v(xmem.xcol5.xcell15_q) v(xmem.xcol6.xcell15_qb) v(xmem.xcol7.xcell15_q) v(xmem.xcol8.xcell15_qb) v(xmem.xcol9.xcell15_q) v(xmem.xcol10.xcell15_qb) v(xmem.xcol11.xcell15_q) v(xmem.xcol12.xcell15_qb) v(xmem.xcol13.xcell15_q) v(xmem.xcol14.xcell15_qb) v(xmem.xcol15.xcell15_q) v(xmem.xcol0.xsense_latchp) v(xmem.xcol0.xsense_latchn) v(xmem.xcol1.xsense_latchp) v(xmem.xcol1.xsense_latchn) v(xmem.xcol2.xsense_latchp) v(xmem.xcol2.xsense_latchn) v(xmem.xcol3.xsense_latchp) v(xmem.xcol3.xsense_latchn) v(xmem.xcol4.xsense_latchp) v(xmem.xcol4.xsense_latchn) v(xmem.xcol5.xsense_latchp) v(xmem.xcol5.xsense_latchn) v(xmem.xcol6.xsense_latchp) v(xmem.xcol6.xsense_latchn) v(xmem.xcol7.xsense_latchp) v(xmem.xcol7.xsense_latchn)
 * The operating point at ff, -40 C had not converged after 13 minutes, so the run starts from the .ic
 * state and every other node settles before the first CLK edge. At ss the split is within 5 mV of a run
 * from the operating point. Steps above 10 ps overstate the split by 25 mV or more.
 tran 10p 12n uic
 
 * BITLINES AT SAE, THE READ ROW'S RWLB AND THE READ CELLS' HIGH NODES
+* The latch nodes of the opposite-data columns give the split at each one's decision.
 set wr_singlescale
 set wr_vecnames
 let sae = v(xmem.sae)
@@ -90,7 +91,23 @@ let high14 = v(xmem.xcol14.xcell15_qb)
 let rbl15 = v(xmem.xcol15.rbl)
 let rblb15 = v(xmem.xcol15.rblb)
 let high15 = v(xmem.xcol15.xcell15_q)
-wrdata split.txt sae rwlb rbl0 rblb0 high0 rbl1 rblb1 high1 rbl2 rblb2 high2 rbl3 rblb3 high3 rbl4 rblb4 high4 rbl5 rblb5 high5 rbl6 rblb6 high6 rbl7 rblb7 high7 rbl8 rblb8 high8 rbl9 rblb9 high9 rbl10 rblb10 high10 rbl11 rblb11 high11 rbl12 rblb12 high12 rbl13 rblb13 high13 rbl14 rblb14 high14 rbl15 rblb15 high15
+let latchp0 = v(xmem.xcol0.xsense_latchp)
+let latchn0 = v(xmem.xcol0.xsense_latchn)
+let latchp1 = v(xmem.xcol1.xsense_latchp)
+let latchn1 = v(xmem.xcol1.xsense_latchn)
+let latchp2 = v(xmem.xcol2.xsense_latchp)
+let latchn2 = v(xmem.xcol2.xsense_latchn)
+let latchp3 = v(xmem.xcol3.xsense_latchp)
+let latchn3 = v(xmem.xcol3.xsense_latchn)
+let latchp4 = v(xmem.xcol4.xsense_latchp)
+let latchn4 = v(xmem.xcol4.xsense_latchn)
+let latchp5 = v(xmem.xcol5.xsense_latchp)
+let latchn5 = v(xmem.xcol5.xsense_latchn)
+let latchp6 = v(xmem.xcol6.xsense_latchp)
+let latchn6 = v(xmem.xcol6.xsense_latchn)
+let latchp7 = v(xmem.xcol7.xsense_latchp)
+let latchn7 = v(xmem.xcol7.xsense_latchn)
+wrdata split.txt sae rwlb rbl0 rblb0 high0 rbl1 rblb1 high1 rbl2 rblb2 high2 rbl3 rblb3 high3 rbl4 rblb4 high4 rbl5 rblb5 high5 rbl6 rblb6 high6 rbl7 rblb7 high7 rbl8 rblb8 high8 rbl9 rblb9 high9 rbl10 rblb10 high10 rbl11 rblb11 high11 rbl12 rblb12 high12 rbl13 rblb13 high13 rbl14 rblb14 high14 rbl15 rblb15 high15 latchp0 latchn0 latchp1 latchn1 latchp2 latchn2 latchp3 latchn3 latchp4 latchn4 latchp5 latchn5 latchp6 latchn6 latchp7 latchn7
 .endc
 
 .end

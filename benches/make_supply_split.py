@@ -70,6 +70,9 @@ def macro(text, blocks=BLOCKS):
 def bench(text, blocks=BLOCKS):
     if text.count("+ vddm 0 luzel") != 1 or text.count("VDDM vddm 0 {vdd}") != 1:
         raise SystemExit("the checkerboard's macro supply was not found")
+    if text.count("let isupply = i(vddm)") != 1:
+        raise SystemExit("the checkerboard's supply current for the energy figures was not found")
+    text = text.replace("let isupply = i(vddm)", "let isupply = " + " + ".join(f"i(vdd{name})" for name, _ in blocks))
     nodes = " ".join(f"vdd{name}" for name, _ in blocks)
     text = text.replace("+ vddm 0 luzel", f"+ {nodes} 0 luzel")
     sources = "\n".join(f"VDD{name.upper()} vdd{name} 0 {{vdd}}" for name, _ in blocks)

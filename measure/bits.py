@@ -1,8 +1,9 @@
-"""Bit check of the checkerboard bench: each read word, as the output flip-flops captured it."""
+"""Figures of the checkerboard bench: each read word as the output flip-flops captured it, the energy of a read
+and of a write, and the read bitlines' highest level during writes."""
 
 import sys
 
-from . import pattern
+from . import energy, pattern
 from .waves import MeasureError, at, column, read_table, run_folder, supply
 
 HIGH = 0.8                 # share of VDD above which a flip-flop output reads 1
@@ -27,14 +28,22 @@ def compare(table, vdd, cycles):
 
 
 def main():
+    cycles = pattern.checkerboard()
     try:
-        correct, misses = compare(read_table(run_folder() / "dout.txt"), supply(), pattern.checkerboard())
+        folder, vdd = run_folder(), supply()
+        correct, misses = compare(read_table(folder / "dout.txt"), vdd, cycles)
+        spent = energy.energies(read_table(folder / "supply.txt"), vdd, cycles)
+        peak = energy.write_bitline_peak(read_table(folder / "rbl.txt"), cycles)
     except MeasureError as error:
         print(f"bits: {error}", file=sys.stderr)
         return 1
     for index, bit, expected, volts in misses[:20]:
         print(f"miss: cycle {index} bit {bit} expected {expected} read {volts:.3f} V", file=sys.stderr)
     print(f"bits_correct = {correct}")
+    print(f"read_energy_pj = {spent['read'] * 1e12:.3f}")
+    print(f"write_energy_pj = {spent['write'] * 1e12:.3f}")
+    print(f"rbl_write_peak_v = {peak:.4f}")
+    print(f"rbl_write_over_mv = {(peak - vdd) * 1e3:.2f}")
     return 0
 
 

@@ -59,6 +59,13 @@ def checkerboard():
     return cycles + [Cycle(False, False, 0, 0)]
 
 
+def alternating(cycles):
+    """Indices of the checkerboard's alternating reads and writes, over which its supply current is averaged."""
+    if len(cycles) < 3 * WORDS:
+        return range(0)
+    return range(WORDS, 3 * WORDS)
+
+
 def reads(cycles):
     return [(index, cycle) for index, cycle in enumerate(cycles) if cycle.select and not cycle.write]
 

@@ -1,4 +1,4 @@
-"""Bitline split at sense enable, the read row's RWLB and its window below half VDD, and the dip of the read cell's high node, from the bitline_split bench."""
+"""Bitline split at sense enable and at the decision, the read row's RWLB and its window below half VDD, and the dip of the read cell's high node, from the bitline_split bench."""
 
 import sys
 
@@ -8,6 +8,7 @@ from .waves import MeasureError, at, column, crossing, read_table, run_folder, s
 DIP_WINDOW_NS = 4.0        # from the CLK edge of the read, longer than the read word-line pulse
 RELEASED = 0.9             # RWLB back at this share of VDD ends bitline development
 HALF = 0.5                 # the read row's window is the time that RWLB spends below this share of VDD
+DECIDED = 0.5              # |latchp - latchn| as a share of VDD at which the sense amplifier has decided
 
 
 def read_cycles():
@@ -41,6 +42,24 @@ def splits(table, vdd, cycle):
     found = {}
     for bit in range(pattern.BITS):
         difference = at(time, column(table, f"rbl{bit}"), moment) - at(time, column(table, f"rblb{bit}"), moment)
+        found[bit] = difference if pattern.split_state(pattern.SPLIT_ROW, bit) else -difference
+    return found
+
+
+def decision_splits(table, vdd, cycle):
+    """{bit: volts} of the split when each opposite-data column's latch has decided, signed as in splits().
+
+    The latch nodes part only once SAE is up, so the split lost between SAE and the decision is the kickback
+    and the coupling of the sense amplifier's own nodes into the floating bitlines."""
+    time = column(table, "time")
+    moment = strobe(table, vdd, cycle)
+    found = {}
+    for bit in pattern.OPPOSITE_COLUMNS:
+        latch = [abs(p - n) for p, n in zip(column(table, f"latchp{bit}"), column(table, f"latchn{bit}"))]
+        decided = crossing(time, latch, DECIDED * vdd, "rise", moment)
+        if decided > pattern.rise_ns(cycle + 1) * 1e-9:
+            raise MeasureError(f"column {bit} decided after the next CLK edge")
+        difference = at(time, column(table, f"rbl{bit}"), decided) - at(time, column(table, f"rblb{bit}"), decided)
         found[bit] = difference if pattern.split_state(pattern.SPLIT_ROW, bit) else -difference
     return found
 
@@ -83,7 +102,7 @@ def largest(values, bits):
 def figures(table, vdd):
     """The printed figures, each the worst over the bench's reads and the columns that it names."""
     found = {"split_mv": [], "split_same_mv": [], "dip_mv": [], "rwlb_low_pct": [], "release_margin_ps": [],
-             "rwlb_window_ps": []}
+             "rwlb_window_ps": [], "split_decision_0_mv": [], "split_decision_1_mv": [], "split_decision_mv": []}
     cycles = read_cycles()
     if not cycles:
         raise MeasureError("the bench schedule holds no read")
@@ -97,8 +116,15 @@ def figures(table, vdd):
         found["rwlb_low_pct"].append(low * 100)
         found["release_margin_ps"].append(margin * 1e12)
         found["rwlb_window_ps"].append(below * 1e12)
+        decided = decision_splits(table, vdd, cycle)
+        for stored in (0, 1):
+            columns = [bit for bit in pattern.OPPOSITE_COLUMNS if pattern.split_state(pattern.SPLIT_ROW, bit) == stored]
+            if not columns:
+                raise MeasureError(f"the read row stores no {stored} in the opposite-data columns")
+            found[f"split_decision_{stored}_mv"].append(smallest(decided, columns) * 1e3)
+        found["split_decision_mv"].append(smallest(decided, pattern.OPPOSITE_COLUMNS) * 1e3)
     worst = {"split_mv": min, "split_same_mv": max, "dip_mv": max, "rwlb_low_pct": max, "release_margin_ps": min,
-             "rwlb_window_ps": min}
+             "rwlb_window_ps": min, "split_decision_0_mv": min, "split_decision_1_mv": min, "split_decision_mv": min}
     return {name: worst[name](values) for name, values in found.items()}
 
 

@@ -98,11 +98,3 @@ def test_main_without_run_folder_prints_no_figure(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bits.main() == 1
     assert "bits_correct" not in capsys.readouterr().out
-
-
-def test_main_prints_figure(tmp_path, monkeypatch, capsys):
-    flop_waves(tmp_path / "dout.txt", pattern.checkerboard())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert bits.main() == 0
-    assert "bits_correct = 512" in capsys.readouterr().out

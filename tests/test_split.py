@@ -35,6 +35,10 @@ def test_known_figures():
     assert found["release_margin_ps"] == pytest.approx(135.5, abs=0.2)
     # RWLB through 0.9 V at 0.2526 ns falling and at 1.0474 ns rising
     assert found["rwlb_window_ps"] == pytest.approx(794.7, abs=0.2)
+    # the high bitline gives up 30 mV between SAE and the decision at 1.35 ns
+    assert found["split_decision_0_mv"] == pytest.approx(170, abs=0.5)
+    assert found["split_decision_1_mv"] == pytest.approx(170, abs=0.5)
+    assert found["split_decision_mv"] == pytest.approx(170, abs=0.5)
 
 
 def test_runt_word_line_has_no_window():
@@ -46,6 +50,7 @@ def test_runt_word_line_has_no_window():
 def test_swapped_bitlines_give_negative_split():
     found = split.figures(case("swapped"), VDD)
     assert found["split_mv"] == pytest.approx(-200, abs=0.5)
+    assert found["split_decision_mv"] == pytest.approx(-170, abs=0.5)
 
 
 def test_sign_follows_each_column():
@@ -79,6 +84,39 @@ def test_one_wrong_way_column_sets_the_split(wrong):
     assert split.figures(table, VDD)["split_mv"] == pytest.approx(-250, abs=0.5)
 
 
+@pytest.mark.parametrize("stored, other", [(0, 1), (1, 0)])
+def test_decision_split_by_stored_value(stored, other):
+    losses = {bit: 0.06 if pattern.split_state(pattern.SPLIT_ROW, bit) == stored else 0.01 for bit in range(pattern.BITS)}
+    found = split.figures(cases.waves(cases.uniform(0.2), cases.uniform(0.0), losses=losses), VDD)
+    assert found[f"split_decision_{stored}_mv"] == pytest.approx(140, abs=0.5)
+    assert found[f"split_decision_{other}_mv"] == pytest.approx(190, abs=0.5)
+    assert found["split_decision_mv"] == pytest.approx(140, abs=0.5)
+    assert found["split_mv"] == pytest.approx(200, abs=0.5)
+
+
+@pytest.mark.parametrize("weak", [0, 7])
+def test_smallest_decision_column(weak):
+    losses = cases.uniform(0.02)
+    losses[weak] = 0.09
+    losses[12] = 0.19     # a same-data column is not in the decision figures
+    found = split.figures(cases.waves(cases.uniform(0.2), cases.uniform(0.0), losses=losses), VDD)
+    assert found["split_decision_mv"] == pytest.approx(110, abs=0.5)
+    stored = pattern.split_state(pattern.SPLIT_ROW, weak)
+    assert found[f"split_decision_{stored}_mv"] == pytest.approx(110, abs=0.5)
+    assert found[f"split_decision_{1 - stored}_mv"] == pytest.approx(180, abs=0.5)
+
+
+def test_late_decision_reads_a_later_split():
+    # decided at 1.55 ns, after the whole 30 mV loss
+    found = split.figures(cases.waves(cases.uniform(0.2), cases.uniform(0.0), losses=cases.uniform(0.03),
+                                      decide_ns=(1.45, 1.65)), VDD)
+    assert found["split_decision_mv"] == pytest.approx(170, abs=0.5)
+    early = split.figures(cases.waves(cases.uniform(0.2), cases.uniform(0.0), losses=cases.uniform(0.03),
+                                      decide_ns=(1.25, 1.35)), VDD)
+    # decided at 1.30 ns, halfway through the loss
+    assert early["split_decision_mv"] == pytest.approx(185, abs=0.5)
+
+
 @pytest.mark.parametrize("strong", [8, 15])
 def test_largest_same_column(strong):
     falls = cases.uniform(0.2)
@@ -105,7 +143,9 @@ def test_post_prints_every_figure(tmp_path):
     assert float(printed["rwlb_low_pct"]) == pytest.approx(5, abs=0.01)
     assert float(printed["release_margin_ps"]) == pytest.approx(135.5, abs=0.2)
     assert float(printed["rwlb_window_ps"]) == pytest.approx(794.7, abs=0.2)
-    assert set(printed) == {"split_mv", "split_same_mv", "dip_mv", "rwlb_low_pct", "release_margin_ps", "rwlb_window_ps"}
+    assert float(printed["split_decision_mv"]) == pytest.approx(170, abs=0.5)
+    assert set(printed) == {"split_mv", "split_same_mv", "dip_mv", "rwlb_low_pct", "release_margin_ps", "rwlb_window_ps",
+                            "split_decision_0_mv", "split_decision_1_mv", "split_decision_mv"}
 
 
 # INPUTS THAT CANNOT GIVE A FIGURE
@@ -127,6 +167,20 @@ def test_missing_bitline_fails():
 def test_missing_word_line_fails():
     table = case("known")
     del table["rwlb"]
+    with pytest.raises(MeasureError):
+        split.figures(table, VDD)
+
+
+def test_missing_latch_node_fails():
+    table = case("known")
+    del table["latchn3"]
+    with pytest.raises(MeasureError):
+        split.figures(table, VDD)
+
+
+def test_latch_that_never_decides_fails():
+    table = case("known")
+    table["latchn5"] = list(table["latchp5"])
     with pytest.raises(MeasureError):
         split.figures(table, VDD)
 
