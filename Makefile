@@ -55,11 +55,11 @@ signoff:
 
 # OUTSIDE CI
 # Each writes doc/NAME.md from its runs; see benches/sweeps.py.
-crossings timestep:
+crossings timestep: check-generated
 	$(PYTHON) benches/sweeps.py $@ --jobs $(JOBS)
 
 # The two cases run one after the other, each with its samples on every job.
-read-mismatch:
+read-mismatch: check-generated
 	$(PYTHON) benches/sweeps.py read_mismatch --jobs 1 --sample-jobs $(JOBS)
 
 # The model's failure rate against VDD at ss, fs and sf, written to doc/model_sweep.md.
@@ -116,12 +116,13 @@ margin: check-generated layout
 	done
 
 # LAYOUT
-# The drawn column slice, which every macro bench simulates as its extraction, so CI draws it first.
+# The drawn column slice, which every macro bench simulates as its extraction. Each target that runs a macro
+# bench draws it first, because a fresh clone has no build/layout.
 .PHONY: layout layout-picture edge-coupling check-column-state
 layout:
 	$(PYTHON) layout/luzel_column.py
 
-test signoff: layout
+sim bench test signoff crossings timestep read-mismatch: layout
 
 # The column bench's stored data must be what its generator types out.
 check-generated: check-column-state
