@@ -30,6 +30,16 @@ module luzel_tb;
         $display("check %0s dout %h expected %h verdict %0s", name, dout, expected, right ? "right" : "wrong");
     endtask
 
+    task automatic check_violations(input string name, input integer expected);
+        logic right;
+        right = memory.violations == expected;
+        checks++;
+        if (!right)
+            wrong++;
+        $display("check %0s violations %0d expected %0d verdict %0s", name, memory.violations, expected,
+                 right ? "right" : "wrong");
+    endtask
+
     // Inputs change at the falling edge, so each access is captured at the next rising edge.
     task automatic access(input logic select_n, input logic write_n, input logic [3:0] address,
                           input logic [15:0] data);
@@ -77,6 +87,45 @@ module luzel_tb;
         #6 check("unknown_write_enable_spoils_word", 16'bx);
         access(1'b0, 1'b1, 4'd12, 16'h0000);
         #6 check("other_word_kept", 16'hBEEF);
+        check_violations("inputs_at_falling_edge_flag_nothing", 0);
+
+        // TIMING CHECKS
+        // DIN3 rises 0.5 ns before CLK, inside its window, so only that bit of the word is written unknown.
+        access(1'b0, 1'b0, 4'd5, 16'hA5A5);
+        @(negedge clk);
+        {csb, web, addr, din} = {1'b0, 1'b0, 4'd5, 16'hA5A5};
+        #(PERIOD_NS / 2 - 0.5) din[3] = 1'b1;
+        @(posedge clk);
+        #1 check_violations("late_data_bit_flagged", 1);
+        access(1'b0, 1'b1, 4'd5, 16'h0000);
+        #6 check("late_data_bit_unknown", 16'b1010_0101_1010_x101);
+
+        // CSB falls 0.3 ns before CLK, inside its window, so the read may not have happened.
+        @(negedge clk);
+        {csb, web, addr} = {1'b1, 1'b1, 4'd12};
+        #(PERIOD_NS / 2 - 0.3) csb = 1'b0;
+        @(posedge clk);
+        #6 check("late_select_spoils_dout", 16'bx);
+        check_violations("late_select_flagged", 2);
+
+        // WEB falls 1.0 ns before CLK in a read of word 12, which may then have been written.
+        @(negedge clk);
+        {csb, web, addr} = {1'b0, 1'b1, 4'd12};
+        #(PERIOD_NS / 2 - 1.0) web = 1'b0;
+        @(posedge clk);
+        #1 check_violations("late_write_enable_flagged", 3);
+        access(1'b0, 1'b1, 4'd12, 16'h0000);
+        #6 check("late_write_enable_spoils_word", 16'bx);
+
+        // Changes just before the setup and just after the negative hold are captured cleanly.
+        access(1'b0, 1'b0, 4'd9, 16'h5A5A);
+        @(negedge clk);
+        {csb, web, addr} = {1'b1, 1'b1, 4'd9};
+        #(PERIOD_NS / 2 - 1.8) {csb, web} = 2'b01;
+        #1.7 addr = 4'd5;
+        @(posedge clk);
+        #6 check("changes_outside_window_read_old_address", 16'h5A5A);
+        check_violations("changes_outside_window_not_flagged", 3);
 
         $display("summary checks %0d wrong %0d", checks, wrong);
         $display("end of model test");

@@ -204,8 +204,9 @@ def simulate(work, name, sources):
 
 CASE = re.compile(r"case (\w+) expect (pass|fail) done ([01xz]) fail ([01xz]) final ([01xz]) csb ([01xz]) "
                   r"cycles (\d+) accesses (\d+) margin (-?\d+) verdict (right|wrong)")
-CHECK = re.compile(r"check (\w+) dout (\S+) expected (\S+) verdict (right|wrong)")
+CHECK = re.compile(r"check (\w+) (dout|violations) (\S+) expected (\S+) verdict (right|wrong)")
 SAMPLE = re.compile(r"sample (\w+) start_low (\d+) start_unknown (\d+)")
+VIOLATION = "timing violation:"
 
 
 def bench_lines(text, marker, keyword):
@@ -249,18 +250,30 @@ def count_wrong_verdicts(text):
     return wrong
 
 
+def count_timing_violations(text):
+    """Setup and hold violations that the model reported."""
+    return sum(VIOLATION in line for line in text.splitlines())
+
+
 def count_model_errors(text):
+    """Wrong checks of the model's own bench. The model's count of violations must match the reports it
+    printed, so that a check that counts without reporting is caught."""
     lines, summary, numbers = bench_lines(text, "end of model test", "check")
     if not re.fullmatch(r"summary checks \d+ wrong \d+", summary):
         raise BenchError(f"unreadable summary '{summary}'")
-    wrong = 0
+    wrong, counted = 0, 0
     for line in lines:
         match = CHECK.fullmatch(line)
         if not match:
             raise BenchError(f"unreadable check line '{line}'")
-        wrong += match.group(4) == "wrong"
+        wrong += match.group(5) == "wrong"
+        if match.group(2) == "violations":
+            counted = max(counted, int(match.group(3)))
     if not lines or [len(lines), wrong] != numbers:
         raise BenchError(f"'{summary}' disagrees with the {len(lines)} checks read")
+    reported = count_timing_violations(text.split("end of model test")[0])
+    if reported != counted:
+        raise BenchError(f"the model counted {counted} timing violations and reported {reported}")
     return wrong
 
 
@@ -303,10 +316,14 @@ def main():
             return 1
         print(f"ports: the model's {len(macro)} pins and directions agree with the transistor macro")
 
-        errors = count_wrong_verdicts(simulate(work, "march_tb", [CONTROLLER, MODEL, BENCH / "march_tb.sv"]))
+        # The controller launches on CLK rising, so the March runs must raise no timing violation.
+        march_text = simulate(work, "march_tb", [CONTROLLER, MODEL, BENCH / "march_tb.sv"])
+        reset_text = simulate(work, "march_reset_tb", [CONTROLLER, MODEL, BENCH / "march_reset_tb.sv"])
+        violations = count_timing_violations(march_text) + count_timing_violations(reset_text)
+        print(f"timing violations in the March and reset runs: {violations}")
+        errors = count_wrong_verdicts(march_text) + violations
         errors += count_model_errors(simulate(work, "luzel_tb", [MODEL, BENCH / "luzel_tb.sv"]))
-        unknowns = count_reset_unknowns(simulate(work, "march_reset_tb",
-                                                 [CONTROLLER, MODEL, BENCH / "march_reset_tb.sv"]))
+        unknowns = count_reset_unknowns(reset_text)
     except BenchError as error:
         print(f"march: {error}", file=sys.stderr)
         return 1

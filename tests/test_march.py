@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -233,3 +234,96 @@ def test_compile_error_fails(tmp_path):
     source.write_text("module broken; initial begin $display(\"x\") end endmodule\n")
     with pytest.raises(march.BenchError, match="iverilog exited"):
         march.simulate(tmp_path, "broken", [source])
+
+
+# TIMING CHECKS
+
+def test_timing_violations_counted():
+    text = ("ERROR: rtl/luzel.sv:140: timing violation: WEB changed 1.000 ns before CLK rose at 112.500 ns "
+            "(setup 1.730 ns, hold -0.325 ns)\n       Time: 112500  Scope: luzel_tb.memory.check_inputs\n"
+            "check late violations 1 expected 1 verdict right\n")
+    assert march.count_timing_violations(text) == 1
+    assert march.count_timing_violations(case("march_bench_known.txt")) == 0
+
+
+def test_violations_counted_but_not_reported_fail():
+    text = "check late_flagged violations 1 expected 1 verdict right\nsummary checks 1 wrong 0\nend of model test\n"
+    with pytest.raises(march.BenchError, match="counted 1 timing violations and reported 0"):
+        march.count_model_errors(text)
+
+
+def test_wrong_violation_count_is_a_wrong_check():
+    text = ("timing violation: CSB changed 0.300 ns before CLK rose at 10.000 ns (setup 1.690 ns, hold -0.246 ns)\n"
+            "check late_flagged violations 1 expected 2 verdict wrong\nsummary checks 1 wrong 1\nend of model test\n")
+    assert march.count_model_errors(text) == 1
+
+
+def test_model_flags_late_inputs(tmp_path):
+    text = march.simulate(tmp_path, "luzel_tb", [march.MODEL, march.BENCH / "luzel_tb.sv"])
+    assert march.count_model_errors(text) == 0
+    reports = [line for line in text.splitlines() if march.VIOLATION in line]
+    assert [line.split(march.VIOLATION)[1].split()[0] for line in reports] == ["DIN[3]", "CSB", "WEB"]
+
+
+def test_march_runs_raise_no_violation(tmp_path):
+    march_text = march.simulate(tmp_path, "march_tb", [march.CONTROLLER, march.MODEL, march.BENCH / "march_tb.sv"])
+    reset_text = march.simulate(tmp_path, "march_reset_tb",
+                                [march.CONTROLLER, march.MODEL, march.BENCH / "march_reset_tb.sv"])
+    assert march.count_timing_violations(march_text) == march.count_timing_violations(reset_text) == 0
+    assert march.count_wrong_verdicts(march_text) == 0
+
+
+def test_model_without_windows_fails_its_bench(tmp_path):
+    source = march.MODEL.read_text()
+    unchecked = re.sub(r"(parameter real \w+_(SETUP|HOLD)_NS\s*=\s*)-?[\d.]+", r"\g<1>0.0", source)
+    assert unchecked.count("= 0.0") == 8
+    model = tmp_path / "luzel_unchecked.sv"
+    model.write_text(unchecked)
+    text = march.simulate(tmp_path, "luzel_tb", [model, march.BENCH / "luzel_tb.sv"])
+    assert march.count_model_errors(text) >= 3
+
+
+HOLD_BENCH = """
+`timescale 1ns / 1ps
+module hold_tb;
+    logic        clk = 1'b0, csb = 1'b1, web = 1'b1;
+    logic [3:0]  addr = 4'd0;
+    logic [15:0] din = 16'h0000;
+    wire  [15:0] dout;
+
+    luzel #(.DIN_HOLD_NS(0.5)) memory (.CLK(clk), .CSB(csb), .WEB(web), .ADDR(addr), .DIN(din), .DOUT(dout));
+
+    task automatic edge_then(input real after, input logic [15:0] data);
+        #10 clk = 1'b1;
+        #(after) din = data;
+        #(10 - after) clk = 1'b0;
+    endtask
+
+    initial begin
+        {csb, web, addr} = {1'b0, 1'b0, 4'd1};
+        edge_then(0.2, 16'h0001);
+        {addr, din} = {4'd2, 16'h0000};
+        edge_then(0.6, 16'h0002);
+        {web, addr} = {1'b1, 4'd1};
+        edge_then(4.9, 16'h0000);
+        $display("word1 %b", dout);
+        addr = 4'd2;
+        #10 clk = 1'b1;
+        #4.9 $display("before_valid %b", dout);
+        #0.2 $display("word2 %b", dout);
+        $display("violations %0d", memory.violations);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_positive_hold_is_checked_after_the_edge(tmp_path):
+    bench = tmp_path / "hold_tb.sv"
+    bench.write_text(HOLD_BENCH)
+    text = march.simulate(tmp_path, "hold_tb", [march.MODEL, bench])
+    values = dict(line.split() for line in text.splitlines() if line.split()[:1] in (["word1"], ["word2"],
+                                                                                     ["before_valid"], ["violations"]))
+    assert values == {"word1": "000000000000000x", "before_valid": "xxxxxxxxxxxxxxxx",
+                      "word2": "0000000000000000", "violations": "1"}
+    assert "timing violation: DIN[0] changed 0.200 ns after CLK" in text
