@@ -17,6 +17,49 @@ corner and is held to the extracted column's split. A March C- self-test control
 against a behavioural model of the macro and goes through the stock OpenROAD flow on sky130_fd_sc_hd.
 doc/datasheet.md is the macro's datasheet.
 
+## Set-up
+
+The project needs the tools below on the path, the SKY130 kit under `$PDK_ROOT` (sky130A) and the OpenROAD
+flow scripts under `$FLOW_HOME`. The versions are those installed on the machine the project is developed
+on.
+
+| tool | version | used for |
+|---|---|---|
+| signoff | 1.6c | the sign-off command |
+| ngspice | 45, with KLU | every transistor bench |
+| Magic | 8.3.629 | the slice's DRC and extraction, run by signoff |
+| netgen | 1.5.321 | the slice's LVS, run by signoff |
+| KLayout Python module (klayout.db) | 0.30.12 | draws the column slice |
+| Icarus Verilog | 13.0 | the self-test bench and the model's own bench |
+| Yosys | 0.69 | the model's port list, and synthesis in the self-test flow |
+| OpenROAD | 26Q2 | the self-test flow |
+| Python | 3.11.7 | generators, measurements, the model and the sweeps |
+| pytest | 9.2.0 | the measurement tests |
+| NumPy | 2.4.6 | the measurements and the model |
+| GNU Make | 4.4.1 | the commands below |
+
+`make test` installs pytest and NumPy itself, and `make plots` installs matplotlib. signoff is installed on
+the project's machines and is not part of this repository. It runs every bench at every corner of the
+configurations in signoff/ and holds each figure to the specification's limits, and for the drawn slice it
+also runs DRC, LVS and extraction. The last line of `signoff run` is the verdict: SIGNOFF PASS, SIGNOFF OPEN
+or SIGNOFF FAIL. Only SIGNOFF PASS is signed off.
+
+A fresh clone needs no step before `make sim` or any other command, because every target that simulates the
+macro draws the slice first. The terms below are used throughout this file and the design notes:
+
+- A project row is a row that the project adds to signoff/luzel.toml beside the specification's rows, for a
+  hazard found in design (the storage-node dip, for example). It gates CI as the specification's rows do.
+- A stretch row is a row of the specification beyond the binding ones (standby current, read failure rate).
+  signoff prints its figure, and it gates nothing.
+- The pending list (signoff/pending) names each row that is missed and each part not yet built, with the
+  reason. A run in which every failure is on the list ends SIGNOFF OPEN instead of SIGNOFF FAIL, and
+  `make test` prints the list after the run.
+- A crossing is a combination of process, supply and temperature at the edge of the specified ranges that
+  the corner table leaves out, such as ss at 85 C or ff at 1.62 V. The crossings are run outside CI.
+- A planted fault is a deliberate bug kept as a patch in tests/faults (a pass gate typed too long, for
+  example). signoff applies it to a copy of the project, and the row named in its `[[fault]]` entry must then
+  fail, which shows that the check catches that slip.
+
 ## Block diagram
 
 ```
@@ -54,8 +97,8 @@ doc/datasheet.md is the macro's datasheet.
 | macro | cells/luzel.sp | instances and wire loads (typed out by cells/make_array.py) |
 | read-error model | model/read_error.py, model/bench.py | the split and failure-rate equations, and the bench that runs their block simulations |
 | self-test | rtl/luzel_march.sv | March C- controller, solid and checkerboard backgrounds |
-| macro model | rtl/luzel.sv | behavioural SystemVerilog model with the macro's pins and cycle |
-| self-test bench | tb/ | testbench with planted memory faults, reset test, and the `march` bench script |
+| macro model | rtl/luzel.sv | behavioural SystemVerilog model with the macro's pins, cycle and input setup and hold checks |
+| self-test bench | tb/ | testbench with planted memory faults, reset test, the model's own testbench with late inputs, and the `march` bench script |
 | self-test flow | flow/ | the stock OpenROAD flow on sky130_fd_sc_hd and the `march_flow` bench script |
 
 The cycle follows the architecture. CLK rising closes the input latches and raises PCHB, then the read or
@@ -72,6 +115,9 @@ delay and data I/O). Every hold time is negative at every corner, the least bein
 so inputs launched by a dfxtp_1 on the same edge are safe with at least 384 ps to spare (ff, -40 C). Setup
 is at most 1.73 ns (WEB falling, ss, 85 C). DOUT changes 1.44 ns after CLK at the earliest (ff, -40 C) and
 is valid 3.65 ns after it at the latest (ss, -40 C, extracted slice).
+The behavioural model holds each input to the worst setup and hold of its pin over these corners. A change
+inside that window is reported as a timing violation naming the pin, and the pin is unknown for that access,
+so a read gives an unknown DOUT and a write may leave the word unknown.
 
 ## Results
 
@@ -133,10 +179,10 @@ were run on the circuits of this commit.
 
 | command | what it does |
 |---|---|
-| `make sim` | the checkerboard at the typical corner, with its figures; a missed row is named, and the verdict is left to `make test` |
+| `make sim` | draws the slice, then runs the checkerboard at the typical corner and prints its figures; a missed row is named, and the verdict is left to `make test` |
 | `make bench BENCH=bitline_split CORNER=ss` | one bench at one corner |
 | `make test` | the measurement tests, the layout, then `signoff run` on signoff/luzel.toml and signoff/luzel_column.toml, then the pending list |
-| `make layout` | draws the column slice into build/layout/luzel_column.gds |
+| `make layout` | draws the column slice into build/layout/luzel_column.gds, which every target that runs a macro bench does first |
 | `make generated` | types out the column, the macro and the bench stimuli again |
 
 Runs outside CI, each with its result in doc/ or the design notes:
@@ -154,14 +200,6 @@ Runs outside CI, each with its result in doc/ or the design notes:
 | `make timing` | setup and hold of CSB, WEB, ADDR and DIN against CLK rising, and the earliest and last DOUT edge of a read, at every corner, at ss, 85 C and at ff, -40 C, into doc/timing.md |
 | `make model-sweep` | the model bench at ss, fs and sf from 1.62 to 1.98 V, into doc/model_sweep.md |
 | `make plots` | the read, butterfly, offset, access and failure-rate curves of the datasheet, into doc/curve_*.png |
-
-The sign-off tool `signoff` is needed, with ngspice, Magic, netgen, KLayout's Python module, Icarus Verilog,
-Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and
-Python 3. `make test` installs pytest and NumPy, and `make plots` installs matplotlib. signoff is installed on the project's machines and is
-not part of this repository. It runs every bench at every corner of the configurations in signoff/ and holds
-each figure to the specification's limits, and for the drawn slice it also runs DRC, LVS and extraction. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list (signoff/pending), which `make test` prints after the run.
 
 ## CPU time
 
