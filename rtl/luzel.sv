@@ -6,8 +6,8 @@ module luzel #(
     parameter real DOUT_CHANGE_NS = 1.0,   // earliest DOUT change after CLK rises on a read
     parameter real DOUT_VALID_NS  = 5.0,   // latest time DOUT is valid after CLK rises on a read
 
-    // Input setup and hold against CLK rising, the worst corner of each. A negative hold lets the input
-    // change that long before CLK rises and still be captured with its old value.
+    // Input setup and hold against CLK rising, each the worst over the corners of doc/timing.md. A negative
+    // hold lets the input change that long before CLK rises and still be captured with its old value.
     parameter real CSB_SETUP_NS   = 1.690,
     parameter real CSB_HOLD_NS    = -0.246,
     parameter real WEB_SETUP_NS   = 1.730,
