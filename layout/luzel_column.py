@@ -180,9 +180,10 @@ def draw_bitcell():
 
 
 # PERIPHERY
-# Each band is one row of NMOS or PMOS under a channel of met2 tracks, one track a net. Every terminal is
-# strapped up on met1 to its net's track, and a net that reaches more than one channel is carried on a met3
-# column. Sizes and nets come from the blocks' own netlists, so the drawing and the schematic cannot drift.
+# The periphery is drawn in channels of met2 tracks, each between a row of devices above it, drawn upside
+# down, and a row below it. Every terminal is strapped on met1 into its channel, a track carries several nets
+# side by side, and a net that reaches more than one channel drops onto a met3 column. Sizes and nets come
+# from the blocks' own netlists, so the drawing and the schematic cannot drift.
 
 BLOCKS = {
     "precharge": ("luzel_precharge", {"PCHB": "PCHB", "RBL": "rbl", "RBLB": "rblb", "VDD": "VDD"}),
@@ -191,31 +192,42 @@ BLOCKS = {
     "write": ("luzel_write_driver", {"WEN": "WEN", "D": "D", "BL": "bl", "BLB": "blb", "VDD": "VDD", "VSS": "VSS"}),
 }
 
-# A name ending in ' is drawn mirrored, with its drain on the left. The sense amplifier's rows are mirror
-# images about the slice's centre, and its input pair is split into two fingers a side and drawn ABBA.
-BANDS = [
-    ("p", "precharge", ["XMPL", "XMEQ", "XMPR'"]),
-    ("n", "sense", ["XMIP/0", "XMIN/0", "XMT", "XMIN/1'", "XMIP/1'"]),
-    ("n", "sense", ["XMLN", "XMBNN", "XMONN", "XMONP'", "XMBNP'", "XMLP'"]),
-    ("p", "sense", ["XMUN", "XMRON", "XMROP'", "XMUP'"]),
-    ("p", "sense", ["XMRSN", "XMBPN", "XMOPN", "XMOPP'", "XMBPP'", "XMRSP'"]),
-    ("p", "write", ["XMPW", "XMPI", "XMPL0", "XMPL1", "XMPR0"]),
-    ("p", "write", ["XMPR1", "XMPL", "XMPLG", "XMPR", "XMPRG"]),
-    ("n", "write", ["XMNW", "XMNI", "XMNL0", "XMNL1"]),
-    ("n", "write", ["XMNR0", "XMNR1", "XMDL", "XMDR"]),
+# Channels from the array down, each an upper and a lower row. A name ending in ' is drawn mirrored, with its
+# drain on the left, NAME/n is one finger of a device, and +GAP widens the space after a device. The write
+# driver sits next to the array, so the write bitlines end there. The sense amplifier's rows are mirror
+# images about the slice's centre with the differential nets swapped, and the input pair is a quad across
+# its two NMOS rows.
+CHANNELS = [
+    (("n", ["write.XMNL1", "write.XMNL0", "write.XMDL", "write.XMDR'", "write.XMNR0'", "write.XMNR1'"]),
+     ("p", ["write.XMPL1", "write.XMPL0", "write.XMPR0'", "write.XMPR1'"])),
+    (("p", ["write.XMPW", "write.XMPI", "write.XMPLG", "write.XMPL", "write.XMPR'", "write.XMPRG'"]),
+     ("n", ["write.XMNW", "write.XMNI"])),
+    (("p", ["precharge.XMPL", "sense.XMRSN", "sense.XMRON", "sense.XMROP'", "sense.XMRSP'", "precharge.XMPR'"]),
+     ("p", ["sense.XMOPP", "sense.XMUN+0.28", "precharge.XMEQ'", "sense.XMUP'", "sense.XMOPN'"])),
+    (("n", ["sense.XMONP", "sense.XMIP/0", "sense.XMT/0", "sense.XMT/1'", "sense.XMIN/0'", "sense.XMONN'"]),
+     ("n", ["sense.XMIN/1", "sense.XMLN", "sense.XMLP'", "sense.XMIP/1'"])),
 ]
 
 CENTRE = WIDTH / 2
 ARRAY_LINES = {"rbl": 1.11, "bl": 2.54, "VDD": CENTRE, "blb": 7.26, "rblb": 8.69}
-# the sense amplifier's differential nets, on met3 columns at equal distances either side of the centre
-PAIRS = {("sense.sn", "sense.sp"): 0.63, ("sense.latchn", "sense.latchp"): 1.26, ("sense.bufn", "sense.bufp"): 3.0}
+MIRRORED = [("rbl", "rblb"), ("sense.sn", "sense.sp"), ("sense.latchn", "sense.latchp"), ("OUTP", "OUTN"),
+            ("sense.tail", "sense.tail"), ("SAE", "SAE")]
+# the sense amplifier's nets between its two channels, at equal distances either side of the centre
+COLUMNS = {"sense.sn": [CENTRE - 1.77], "sense.sp": [CENTRE + 1.77],
+           "sense.latchn": [CENTRE - 2.4], "sense.latchp": [CENTRE + 2.4],
+           "OUTP": [CENTRE - 3.03], "OUTN": [CENTRE + 3.03],
+           "SAE": [CENTRE - 1.14, CENTRE + 1.14]}
+# the parts of RBL and RBLB that cross the quad keep to the bottom of its channel, away from its common nodes
+LAST = ("rbl@l", "rblb@l")
 ACROSS = ("PCHB", "SAE", "WEN")      # control lines that run on through the neighbouring slices
-TRACK_PITCH = 0.44
+TRACK_PITCH = 0.46
 COLUMN_PITCH = 0.63
+EDGE = 0.8              # from a row's diffusion edge to its nearest track
+STRAP_ROOM = 0.4        # met1 straps closer than this in x cannot pass each other
 
 
 def read_devices(netlist, ports, block):
-    """{instance: (kind, w, l, drain, gate, source)} of a block, its internal nets prefixed by the block."""
+    """{block.instance: (kind, w, l, drain, gate, source)}, internal nets prefixed by the block."""
     devices = {}
     for line in (ROOT / "cells" / f"{netlist}.sp").read_text().splitlines():
         if not line.startswith("X"):
@@ -224,8 +236,15 @@ def read_devices(netlist, ports, block):
         values = dict(param.split("=") for param in params)
         net = lambda node: ports.get(node, f"{block}.{node}")
         kind = "n" if "nfet" in model else "p"
-        devices[name] = (kind, float(values["w"]), float(values["l"]), net(drain), net(gate), net(source))
+        devices[f"{block}.{name}"] = (kind, float(values["w"]), float(values["l"]), net(drain), net(gate),
+                                      net(source))
     return devices
+
+
+def parse(name):
+    """(instance, mirrored, extra gap after it) of a placement name."""
+    name, _, extra = name.partition("+")
+    return name.rstrip("'").split("/")[0], name.endswith("'"), float(extra or 0)
 
 
 def straps(x0, l, mirror):
@@ -235,170 +254,319 @@ def straps(x0, l, mirror):
     return x0 - 0.28, x0 + 0.145, x0 + 0.425 + l
 
 
-def transistor(cell, x0, yb, w, l, mirror=False):
-    """Gate poly upwards to a contact above the diffusion. Returns the strap points of gate, source, drain."""
-    xg = x0 + 0.285 + l / 2
-    xgate, xs, xd = straps(x0, l, mirror)
-    box(cell, DIFF, x0, yb, x0 + 0.57 + l, yb + w)
-    box(cell, POLY, xg - l / 2, yb - 0.13, xg + l / 2, yb + w + 0.2)
-    yc = yb + w + 0.32                 # 0.235 from p diffusion
-    box(cell, LICON, xg - 0.085, yc - 0.085, xg + 0.085, yc + 0.085)
-    box(cell, POLY, xg - 0.165, yc - 0.135, xg + 0.165, yc + 0.135)
-    box(cell, NPC, xg - 0.185, yc - 0.185, xg + 0.185, yc + 0.185)
-    box(cell, LI, min(xgate - 0.085, xg - 0.165), yc - 0.085, max(xgate + 0.085, xg + 0.165), yc + 0.085)
-    mcon(cell, xgate, yc)
-    points = [(xgate, yc)]
-    for x in (xs, xd):
-        _, top = licons(cell, x, x, yb + 0.145, yb + w - 0.145, along_y=True)
-        mcon(cell, x, top)
-        points.append((x, top))
-    return points
+class Row:
+    """Devices side by side with their diffusion edges on one line, the near edge, and their contacts beyond
+    it, facing up (+1) or down (-1)."""
+
+    def __init__(self, kind, names, devices, fingers, face):
+        self.kind, self.face = kind, face
+        self.placed = []
+        for name in names:
+            base, mirror, extra = parse(name)
+            dkind, w, l, drain, gate, source = devices[base]
+            if dkind != kind:
+                sys.exit(f"{base} is not {kind}MOS")
+            self.placed.append((w / fingers[base], l, mirror, extra, (gate, source, drain)))
+        self.tallest = max(place[0] for place in self.placed)
+        self.depth = max(self.tallest, 0.5) if kind == "n" else self.tallest
+
+        x0, origins = 0.0, []
+        for index, (w, l, mirror, extra, _) in enumerate(self.placed):
+            origins.append(x0)
+            following = self.placed[index + 1][2] if index + 1 < len(self.placed) else mirror
+            if mirror and not following:
+                gap = 0.96                   # two gate straps side by side
+            elif following and not mirror:
+                gap = 0.27                   # back to back, no strap between
+            else:
+                gap = 0.55
+            x0 += 0.57 + l + gap + extra
+        xs = [x for origin, (_, l, mirror, _, _) in zip(origins, self.placed) for x in straps(origin, l, mirror)]
+        right = origins[-1] + 0.57 + self.placed[-1][1]
+        low, high = min(min(xs) - 0.13, 0.0), max(max(xs) + 0.13, right)
+        shift = CENTRE - (low + high) / 2
+        if kind == "n":                      # clear of the substrate taps at both edges
+            shift = max(shift, 0.87 - origins[0])
+        shift = round(shift / 0.005) * 0.005
+        if low + shift < 0.63 or high + shift > WIDTH - 0.63 or (kind == "n" and right + shift > WIDTH - 0.87):
+            sys.exit(f"row {names} is too wide")
+        self.origins = [origin + shift for origin in origins]
+        self.right = right + shift
+        self.straps = []
+        for origin, (_, l, mirror, _, terminals) in zip(self.origins, self.placed):
+            self.straps += list(zip(straps(origin, l, mirror), terminals))
+
+    def y(self, v):
+        return self.near + self.face * v
+
+    def box(self, cell, layer, x1, v1, x2, v2):
+        box(cell, layer, x1, self.y(v1), x2, self.y(v2))
+
+    def draw(self, cell, near, track_y, vias):
+        """Devices with their near diffusion edge at y = near, each terminal strapped to its net's track."""
+        self.near = near
+        for origin, (w, l, mirror, _, terminals) in zip(self.origins, self.placed):
+            xg = origin + 0.285 + l / 2
+            xgate, xs, xd = straps(origin, l, mirror)
+            self.box(cell, DIFF, origin, -w, origin + 0.57 + l, 0)
+            self.box(cell, POLY, xg - l / 2, -w - 0.13, xg + l / 2, 0.2)
+            vc = 0.32                        # 0.235 from p diffusion
+            self.box(cell, LICON, xg - 0.085, vc - 0.085, xg + 0.085, vc + 0.085)
+            self.box(cell, POLY, xg - 0.165, vc - 0.135, xg + 0.165, vc + 0.135)
+            self.box(cell, NPC, xg - 0.185, vc - 0.185, xg + 0.185, vc + 0.185)
+            self.box(cell, LI, min(xgate - 0.085, xg - 0.165), vc - 0.085, max(xgate + 0.085, xg + 0.165),
+                     vc + 0.085)
+            pads = [(xgate, self.y(vc))]
+            for x in (xs, xd):
+                count = max(1, int((w - 0.29 + 0.17) / 0.34 + 1e-6))
+                first = -w / 2 - (count - 1) * 0.17
+                for i in range(count):
+                    v = first + i * 0.34
+                    self.box(cell, LICON, x - 0.085, v - 0.085, x + 0.085, v + 0.085)
+                self.box(cell, LI, x - 0.085, first - 0.165, x + 0.085, first + (count - 1) * 0.34 + 0.165)
+                pads.append((x, self.y(first + (count - 1) * 0.34)))
+            for (x, ypad), net in zip(pads, terminals):
+                mcon(cell, x, ypad)
+                box(cell, M1, x - 0.07, ypad, x + 0.07, track_y[net] + 0.16 * self.face)
+                vias.setdefault((track_y[net], net), []).append(x)
+        implant = PSDM if self.kind == "p" else NSDM
+        self.box(cell, implant, self.origins[0] - 0.125, -self.tallest - 0.125, self.right + 0.125, 0.125)
+
+        # substrate taps at both edges, against the back of the row
+        if self.kind == "n":
+            for x1, x2, xm in ((0.14, 0.57, 0.28), (WIDTH - 0.57, WIDTH - 0.14, WIDTH - 0.28)):
+                vt = -self.depth + 0.25
+                self.box(cell, TAP, x1, vt - 0.25, x2, vt + 0.25)
+                self.box(cell, PSDM, x1 - 0.125, vt - 0.375, x2 + 0.125, vt + 0.375)
+                box(cell, LICON, (x1 + x2) / 2 - 0.085, self.y(vt) - 0.085, (x1 + x2) / 2 + 0.085, self.y(vt) + 0.085)
+                box(cell, LI, min(xm, x1 + 0.05) - 0.085, self.y(vt) - 0.085, max(xm, x2 - 0.05) + 0.085,
+                    self.y(vt) + 0.085)
+                mcon(cell, xm, self.y(vt))
+
+
+def pack_tracks(upper, lower, columns, across, split=()):
+    """The channel's tracks from the top, each a list of keys, each key's extent in x, and the key of every
+    (row, net). A key is a net, or for a net in split its upper or lower part, each joined to its column.
+    Mirrored nets share a track, and a net strapped from above lies above any net strapped from below
+    beside it."""
+    key = lambda row, net: f"{net}@{'u' if row is upper else 'l'}" if net in split else net
+    where = {}
+    for row in (upper, lower):
+        for x, net in row.straps:
+            where.setdefault(key(row, net), []).append(x)
+    extent = {}
+    for name, xs in where.items():
+        net = name.split("@")[0]
+        low, high = min(xs) - 0.16, max(xs) + 0.16
+        for x in columns.get(net, []):
+            low, high = min(low, x - 0.185), max(high, x + 0.185)
+        if net == "VSS":
+            low, high = 0.12, WIDTH - 0.12
+        if net in across and not name.endswith("@l"):
+            low, high = 0, WIDTH
+        extent[name] = (low, high)
+
+    def apart(a, b):
+        return b[0] - a[1] >= 0.14 or a[0] - b[1] >= 0.14
+
+    unit = {name: name for name in where}
+    for left, right in MIRRORED:
+        for side in ("", "@u", "@l"):
+            one, other = left + side, right + side
+            if left != right and one in where and other in where and apart(extent[one], extent[other]):
+                unit[other] = one
+    members = {}
+    for name, group in unit.items():
+        members.setdefault(group, []).append(name)
+
+    above = {group: set() for group in members}          # groups that must lie above this one
+    for xa, net_a in upper.straps:
+        for xb, net_b in lower.straps:
+            a, b = key(upper, net_a), key(lower, net_b)
+            if net_a != net_b and abs(xa - xb) < STRAP_ROOM:
+                if unit[a] == unit[b]:
+                    sys.exit(f"{a} and {b} meet at x = {xa:.2f} on one track")
+                above[unit[b]].add(unit[a])
+
+    tracks, done = [], set()
+    while len(done) < len(members):
+        ready = sorted((group for group in members if group not in done and above[group] <= done),
+                       key=lambda group: min(extent[name][0] for name in members[group]))
+        if any(group not in LAST for group in ready):
+            ready = [group for group in ready if group not in LAST]
+        elif tracks and tracks[-1] and not set(tracks[-1]) & set(LAST):
+            tracks.append([])             # a free track between them and the rest
+        if not ready:
+            loop = set(members) - done
+            splittable = sorted(net for net in {name.split("@")[0] for name in loop}
+                                if net in columns and net not in split
+                                and any(n == net for _, n in upper.straps) and any(n == net for _, n in lower.straps))
+            if not splittable:
+                sys.exit(f"straps cross in a loop among {sorted(loop)}")
+            mirror = dict(MIRRORED + [(right, left) for left, right in MIRRORED])
+            more = {splittable[0], mirror.get(splittable[0], splittable[0])}
+            return pack_tracks(upper, lower, columns, across, tuple(split) + tuple(more & set(columns)))
+        track = []
+        for group in ready:
+            if all(apart(extent[name], extent[other]) for name in members[group] for other in track):
+                track += members[group]
+        done |= {unit[name] for name in track}
+        tracks.append(track)
+    return tracks, extent, key
+
+
+def ntap(cell, y):
+    """Well tap under the VDD column at the centre, for the PMOS rows beside it."""
+    box(cell, TAP, CENTRE - 0.215, y - 0.25, CENTRE + 0.215, y + 0.25)
+    box(cell, NSDM, CENTRE - 0.34, y - 0.375, CENTRE + 0.34, y + 0.375)
+    licons(cell, CENTRE, CENTRE, y, y)
+    mcon(cell, CENTRE, y)
+    via(cell, CENTRE, y)
+    via2(cell, CENTRE, y)
 
 
 def draw_periphery(cell):
     devices = {}
     for block, (netlist, ports) in BLOCKS.items():
-        devices[block] = read_devices(netlist, ports, block)
+        devices.update(read_devices(netlist, ports, block))
     fingers = {}
-    for _, block, names in BANDS:
-        for name in names:
-            base = name.rstrip("'").split("/")[0]
-            fingers[(block, base)] = fingers.get((block, base), 0) + 1
-    netlists = {(block, name) for block in devices for name in devices[block]}
-    if netlists != set(fingers):
-        sys.exit(f"placed but not in the netlists: {sorted(set(fingers) - netlists)}; "
-                 f"in the netlists but not placed: {sorted(netlists - set(fingers))}")
+    for channel in CHANNELS:
+        for _, names in channel:
+            for name in names:
+                base = parse(name)[0]
+                fingers[base] = fingers.get(base, 0) + 1
+    if set(devices) != set(fingers):
+        sys.exit(f"placed but not in the netlists: {sorted(set(fingers) - set(devices))}; "
+                 f"in the netlists but not placed: {sorted(set(devices) - set(fingers))}")
+    rows = [(Row(*upper, devices, fingers, -1), Row(*lower, devices, fingers, 1)) for upper, lower in CHANNELS]
 
-    # array lines drop to met3 just below the cells
-    tracks = {}          # net: [(y, [x of straps])]
-    columns = {net: [-0.25] for net in ARRAY_LINES}
+    # met3 columns: the array lines, the sense amplifier's pairs, and one over its straps for any other net
+    # that reaches more than one channel
+    reach = {}
+    for index, pair in enumerate(rows):
+        for row in pair:
+            for x, net in row.straps:
+                reach.setdefault(net, {}).setdefault(index, []).append(x)
+    column_x = {net: [x] for net, x in ARRAY_LINES.items()}
+    column_x.update(COLUMNS)
+    extent = lambda net: (-1 if net in ARRAY_LINES else min(reach[net]), max(reach[net]))
+    for net, found in reach.items():
+        if len(found) < 2 or net in column_x or net == "VSS":
+            continue
+        xs = [x for group in found.values() for x in group]
+        target = sum(xs) / len(xs)
+        first, last = extent(net)
+        taken = [x for other, places in column_x.items() for x in places
+                 if extent(other)[0] <= last and extent(other)[1] >= first]
+        candidates = [round(0.4 + 0.05 * i, 2) for i in range(int((WIDTH - 0.8) / 0.05) + 1)]
+        free = [x for x in candidates if all(abs(x - other) >= COLUMN_PITCH for other in taken)]
+        if not free:
+            sys.exit(f"no room for the column of {net}")
+        column_x[net] = [min(free, key=lambda x: abs(x - target))]
+
+    # channels from the top; the rows behind each other share a well or the substrate, and every PMOS row
+    # has a well tap behind it
+    y, behind = -0.55, None
+    spans = {}                 # net: [y of its tracks and taps]
+    tracks_drawn, vias, pads, crossed = [], {}, {}, set()
+    for index, (upper, lower) in enumerate(rows):
+        if behind == "n" and upper.kind == "n":
+            y -= 0.6
+        elif behind == "p" and upper.kind == "p":
+            ntap(cell, y - 0.55)
+            spans.setdefault("VDD", []).append(y - 0.55)
+            y -= 1.1
+        elif behind:
+            if behind == "p":
+                ntap(cell, y - 0.55)
+                spans.setdefault("VDD", []).append(y - 0.55)
+            else:
+                ntap(cell, y - 0.9)
+                spans.setdefault("VDD", []).append(y - 0.9)
+            y -= 1.45
+        elif upper.kind == "p":
+            sys.exit("the first row must be NMOS")
+        top_of_upper = y
+        upper_near = y - upper.depth
+        here = {net: xs for net, xs in column_x.items() if index in reach.get(net, {})}
+        across = [net for net in ACROSS if net not in crossed and index in reach.get(net, {})]
+        crossed.update(across)
+        tracks, extent, key = pack_tracks(upper, lower, here, across)
+        track_y = {}
+        for i, names in enumerate(tracks):
+            for name in names:
+                track_y[name] = upper_near - EDGE - TRACK_PITCH * i
+        lower_near = upper_near - 2 * EDGE - TRACK_PITCH * (len(tracks) - 1)
+        for row, near in ((upper, upper_near), (lower, lower_near)):
+            row.draw(cell, near, {net: track_y[key(row, net)] for _, net in row.straps}, vias)
+        y = lower_near - lower.depth
+
+        # wells: a PMOS row's well reaches over its tap behind it, and over the channel when both rows are PMOS
+        for row, back, near in ((upper, top_of_upper, upper_near), (lower, y, lower_near)):
+            if row.kind == "p":
+                outer = back + (0.98 if row is upper else -0.98)
+                inner = near + (-0.18 if row is upper else 0.18)
+                if upper.kind == lower.kind == "p":
+                    inner = lower_near if row is upper else upper_near
+                box(cell, NWELL, 0, outer, WIDTH, inner)
+
+        for name, ty in track_y.items():
+            net = name.split("@")[0]
+            spans.setdefault(net, []).append(ty)
+            low, high = extent[name]
+            tracks_drawn.append((net, ty, low, high))
+            if net == "VSS":
+                for x in (0.28, WIDTH - 0.28):
+                    vias.setdefault((ty, net), []).append(x)
+            for x in here.get(net, []):
+                via2(cell, x, ty)
+                pads.setdefault((ty, net), []).append((x - 0.185, x + 0.185))
+        behind = lower.kind
+
+    if behind == "p":
+        ntap(cell, y - 0.55)
+        spans.setdefault("VDD", []).append(y - 0.55)
+        box(cell, NWELL, 0, y - 0.98, WIDTH, y)
+        y -= 1.1
+
+    for net, ty, low, high in tracks_drawn:
+        box(cell, M2, low, ty - 0.07, high, ty + 0.07)
+
+    # straps of one net from both rows that land side by side share a via
+    for (ty, net), xs in vias.items():
+        xs = sorted(xs)
+        cluster = [xs[0]]
+        for x in xs[1:] + [None]:
+            if x is not None and x - cluster[-1] < 0.46:
+                cluster.append(x)
+                continue
+            via(cell, cluster[0], ty)
+            box(cell, M1, cluster[0] - 0.13, ty - 0.16, cluster[-1] + 0.13, ty + 0.16)
+            pads.setdefault((ty, net), []).append((cluster[0] - 0.16, cluster[0] + 0.16))
+            cluster = [x]
+
+    # pads of one track close together are joined at full height, which leaves no notch between them
+    for (ty, _), found in pads.items():
+        found.sort()
+        for (_, end), (start, _) in zip(found, found[1:]):
+            if 0 < start - end < 0.3:
+                box(cell, M2, end - 0.01, ty - 0.13, start + 0.01, ty + 0.13)
+    for net, xs in column_x.items():
+        ys = spans.get(net, []) + ([-0.25] if net in ARRAY_LINES else [])
+        for x in xs:
+            box(cell, M3, x - 0.165, min(ys) - 0.165, x + 0.165, max(ys) + 0.165)
+    for net in ACROSS + ("D", "OUTP", "OUTN"):
+        for name, ty, low, high in tracks_drawn:
+            if name == net:
+                label(cell, M2, net, max(low + 0.2, 0.2), ty)
+                break
+
+    # the array lines drop to met3 just below the cells
     for net, x in ARRAY_LINES.items():
         half = 0.15 if net == "VDD" else 0.115
         box(cell, M1, x - half, -0.41, x + half, 0)
         via(cell, x, -0.25)
         via2(cell, x, -0.25)
-
-    y = -0.55
-    wells = []
-    for kind, block, names in BANDS:
-        placed = []
-        for name in names:
-            base = name.rstrip("'").split("/")[0]
-            dkind, w, l, drain, gate, source = devices[block][base]
-            if dkind != kind:
-                sys.exit(f"{block} {base} is not {kind}MOS")
-            placed.append((w / fingers[(block, base)], l, name.endswith("'"), (gate, source, drain)))
-        tallest = max(w for w, _, _, _ in placed)
-
-        # devices from the left, then the row is centred where the tap leaves room
-        x0, origins = 0.0, []
-        for index, (w, l, mirror, _) in enumerate(placed):
-            origins.append(x0)
-            following = placed[index + 1][2] if index + 1 < len(placed) else mirror
-            if mirror and not following:
-                gap = 0.96                   # two gate straps side by side
-            elif following and not mirror:
-                gap = 0.27                   # two drains back to back, no strap between
-            else:
-                gap = 0.55
-            x0 += 0.57 + l + gap
-        xs = [x for origin, (_, l, mirror, _) in zip(origins, placed) for x in straps(origin, l, mirror)]
-        shift = max(CENTRE - (min(xs) + max(xs)) / 2, (1.58 if kind == "p" else 1.04) - origins[0])
-        shift = round(shift / 0.005) * 0.005          # the kit's 5 nm grid
-        origins = [origin + shift for origin in origins]
-        right = origins[-1] + 0.57 + placed[-1][1]
-        if max(xs) + shift + 0.13 > WIDTH - 0.63:
-            sys.exit(f"band of {names} is too wide")
-
-        # tracks ordered by the mean place of their straps, so mirrored nets sit mirrored in the channel
-        where = {}
-        for origin, (_, l, mirror, terminals) in zip(origins, placed):
-            for x, net in zip(straps(origin, l, mirror), terminals):
-                where.setdefault(net, []).append(x)
-        if kind == "p":
-            where.setdefault("VDD", []).append(0.9)
-        nets = sorted(where, key=lambda net: sum(where[net]) / len(where[net]))
-        track_y = {net: y - 0.25 - TRACK_PITCH * i for i, net in enumerate(nets)}
-        top_of_row = y - 0.25 - TRACK_PITCH * (len(nets) - 1) - 0.25
-        yb = top_of_row - tallest - 0.55
-
-        for origin, (w, l, mirror, terminals) in zip(origins, placed):
-            for (x, ypad), net in zip(transistor(cell, origin, yb, w, l, mirror), terminals):
-                box(cell, M1, x - 0.13, ypad - 0.145, x + 0.13, track_y[net] + 0.16)
-                via(cell, x, track_y[net])
-        implant, other = (PSDM, NSDM) if kind == "p" else (NSDM, PSDM)
-        box(cell, implant, origins[0] - 0.125, yb - 0.125, right + 0.125, yb + tallest + 0.125)
-
-        # taps
-        if kind == "n":
-            for x1, x2, xm in ((0.14, 0.57, 0.28), (WIDTH - 0.57, WIDTH - 0.14, WIDTH - 0.28)):
-                box(cell, TAP, x1, yb, x2, yb + 0.5)
-                box(cell, other, x1 - 0.125, yb - 0.125, x2 + 0.125, yb + 0.625)
-                licons(cell, (x1 + x2) / 2, (x1 + x2) / 2, yb + 0.25, yb + 0.25)
-                box(cell, LI, min(xm, x1 + 0.05) - 0.085, yb + 0.165, max(xm, x2 - 0.05) + 0.085, yb + 0.335)
-                mcon(cell, xm, yb + 0.25)
-        else:
-            box(cell, TAP, 0.685, yb, 1.115, yb + 0.5)
-            box(cell, other, 0.56, yb - 0.125, 1.24, yb + 0.625)
-            licons(cell, 0.9, 0.9, yb + 0.25, yb + 0.25)
-            mcon(cell, 0.9, yb + 0.25)
-            box(cell, M1, 0.77, yb + 0.105, 1.03, track_y["VDD"] + 0.16)
-            via(cell, 0.9, track_y["VDD"])
-            wells.append((yb - 0.18, yb + max(0.5, tallest) + 0.35, right + 0.18))
-
-        for net in nets:
-            tracks.setdefault(net, []).append((track_y[net], where[net]))
-        y = yb - 0.35
-
-    # wells; PMOS rows one above the other share their well across the channel between them
-    for bottom, top_, right in wells:
-        box(cell, NWELL, 0.505, bottom, right, top_)
-    for (bottom, _, right), (_, top_, right2) in zip(wells, wells[1:]):
-        if abs(bottom - top_) < 6:
-            box(cell, NWELL, 0.505, top_ - 0.01, min(right, right2), bottom + 0.01)
-
-    # met3 columns for nets on more than one channel: pairs first, then the rest where no column runs beside
-    column_x = dict(ARRAY_LINES)
-    for (left, right_net), distance in PAIRS.items():
-        column_x[left], column_x[right_net] = CENTRE - distance, CENTRE + distance
-    placed_columns = []
-    for net, x in column_x.items():
-        ys = columns.get(net, []) + [t for t, _ in tracks.get(net, [])]
-        if len(ys) < 2:
-            sys.exit(f"{net} has a column but reaches one channel")
-        placed_columns.append((x, min(ys), max(ys)))
-    for net, found in tracks.items():
-        if net in column_x or net == "VSS" or len(found) < 2:
-            continue
-        low, high = min(t for t, _ in found), max(t for t, _ in found)
-        x = 0.4
-        while any(abs(x - other) < COLUMN_PITCH and low < top_ + 0.5 and high > bottom - 0.5
-                  for other, bottom, top_ in placed_columns):
-            x += 0.05
-        if x > WIDTH - 0.4:
-            sys.exit(f"no room for the column of {net}")
-        column_x[net] = x
-        placed_columns.append((x, low, high))
-    for x, low, high in placed_columns:
-        box(cell, M3, x - 0.165, low - 0.165, x + 0.165, high + 0.165)
-
-    # tracks; a control line crosses the slice once, in its first channel, to keep its load down
-    for net, found in tracks.items():
-        for index, (t, xs) in enumerate(found):
-            xs = list(xs)
-            if net in column_x:
-                via2(cell, column_x[net], t)
-                xs.append(column_x[net])
-            if net == "VSS":
-                for x in (0.28, WIDTH - 0.28):
-                    via(cell, x, t)
-                xs += [0.28, WIDTH - 0.28]
-            if net in ACROSS and index == 0:
-                xs += [0.16, WIDTH - 0.16]
-            box(cell, M2, min(xs) - 0.16, t - 0.15, max(xs) + 0.16, t + 0.15)
-    for net in ACROSS + ("D", "OUTP", "OUTN"):
-        t, xs = tracks[net][0]
-        label(cell, M2, net, xs[0], t)
     return y
 
 
