@@ -202,9 +202,9 @@ CHANNELS = [
      ("p", ["write.XMPL1", "write.XMPL0", "write.XMPR0'", "write.XMPR1'"])),
     (("p", ["write.XMPW", "write.XMPI", "write.XMPLG", "write.XMPL", "write.XMPR'", "write.XMPRG'"]),
      ("n", ["write.XMNW", "write.XMNI"])),
-    (("p", ["precharge.XMPL", "sense.XMRSN", "sense.XMRON", "sense.XMROP'", "sense.XMRSP'", "precharge.XMPR'"]),
-     ("p", ["sense.XMOPP", "sense.XMUN+0.28", "precharge.XMEQ'", "sense.XMUP'", "sense.XMOPN'"])),
-    (("n", ["sense.XMONP", "sense.XMIP/0", "sense.XMT/0", "sense.XMT/1'", "sense.XMIN/0'", "sense.XMONN'"]),
+    (("p", ["sense.XMOPP", "sense.XMUN+0.28", "precharge.XMEQ'", "sense.XMUP'", "sense.XMOPN'"]),
+     ("p", ["precharge.XMPL", "sense.XMRSN", "sense.XMRON", "sense.XMROP'", "sense.XMRSP'", "precharge.XMPR'"])),
+    (("n", ["sense.XMONP", "sense.XMIP/0", "sense.XMT+0.28", "sense.XMIN/0'", "sense.XMONN'"]),
      ("n", ["sense.XMIN/1", "sense.XMLN", "sense.XMLP'", "sense.XMIP/1'"])),
 ]
 
@@ -217,8 +217,9 @@ COLUMNS = {"sense.sn": [CENTRE - 1.77], "sense.sp": [CENTRE + 1.77],
            "sense.latchn": [CENTRE - 2.4], "sense.latchp": [CENTRE + 2.4],
            "OUTP": [CENTRE - 3.03], "OUTN": [CENTRE + 3.03],
            "SAE": [CENTRE - 1.14, CENTRE + 1.14]}
-# the parts of RBL and RBLB that cross the quad keep to the bottom of its channel, away from its common nodes
-LAST = ("rbl@l", "rblb@l")
+# RBL and RBLB are joined to their columns from each row apart, and the parts that cross the quad keep to the
+# bottom of its channel, away from its common nodes
+LAST = ("rblb@l", "rbl@l")
 ACROSS = ("PCHB", "SAE", "WEN")      # control lines that run on through the neighbouring slices
 TRACK_PITCH = 0.46
 COLUMN_PITCH = 0.63
@@ -250,8 +251,8 @@ def parse(name):
 def straps(x0, l, mirror):
     """x of the gate, source and drain straps of a device whose diffusion starts at x0."""
     if mirror:
-        return x0 + 0.855 + l, x0 + 0.425 + l, x0 + 0.145
-    return x0 - 0.28, x0 + 0.145, x0 + 0.425 + l
+        return x0 + 0.885 + l, x0 + 0.455 + l, x0 + 0.145
+    return x0 - 0.28, x0 + 0.145, x0 + 0.455 + l
 
 
 class Row:
@@ -280,9 +281,9 @@ class Row:
                 gap = 0.27                   # back to back, no strap between
             else:
                 gap = 0.55
-            x0 += 0.57 + l + gap + extra
+            x0 += 0.6 + l + gap + extra
         xs = [x for origin, (_, l, mirror, _, _) in zip(origins, self.placed) for x in straps(origin, l, mirror)]
-        right = origins[-1] + 0.57 + self.placed[-1][1]
+        right = origins[-1] + 0.6 + self.placed[-1][1]
         low, high = min(min(xs) - 0.13, 0.0), max(max(xs) + 0.13, right)
         shift = CENTRE - (low + high) / 2
         if kind == "n":                      # clear of the substrate taps at both edges
@@ -308,7 +309,7 @@ class Row:
         for origin, (w, l, mirror, _, terminals) in zip(self.origins, self.placed):
             xg = origin + 0.285 + l / 2
             xgate, xs, xd = straps(origin, l, mirror)
-            self.box(cell, DIFF, origin, -w, origin + 0.57 + l, 0)
+            self.box(cell, DIFF, origin, -w, origin + 0.6 + l, 0)
             self.box(cell, POLY, xg - l / 2, -w - 0.13, xg + l / 2, 0.2)
             vc = 0.32                        # 0.235 from p diffusion
             self.box(cell, LICON, xg - 0.085, vc - 0.085, xg + 0.085, vc + 0.085)
@@ -349,6 +350,8 @@ def pack_tracks(upper, lower, columns, across, split=()):
     (row, net). A key is a net, or for a net in split its upper or lower part, each joined to its column.
     Mirrored nets share a track, and a net strapped from above lies above any net strapped from below
     beside it."""
+    both = {net for _, net in upper.straps} & {net for _, net in lower.straps}
+    split = tuple(split) + tuple(net for net in ("rbl", "rblb") if net in both and net in columns and net not in split)
     key = lambda row, net: f"{net}@{'u' if row is upper else 'l'}" if net in split else net
     where = {}
     for row in (upper, lower):
@@ -367,7 +370,7 @@ def pack_tracks(upper, lower, columns, across, split=()):
         extent[name] = (low, high)
 
     def apart(a, b):
-        return b[0] - a[1] >= 0.14 or a[0] - b[1] >= 0.14
+        return b[0] - a[1] >= 0.14 - 1e-6 or a[0] - b[1] >= 0.14 - 1e-6
 
     unit = {name: name for name in where}
     for left, right in MIRRORED:
@@ -388,14 +391,26 @@ def pack_tracks(upper, lower, columns, across, split=()):
                     sys.exit(f"{a} and {b} meet at x = {xa:.2f} on one track")
                 above[unit[b]].add(unit[a])
 
+    # nets strapped only from above come first and those strapped only from below last, to keep straps short
+    from_upper = {key(upper, net) for _, net in upper.straps}
+    from_lower = {key(lower, net) for _, net in lower.straps}
+    side = {group: (0 if not set(names) & from_lower else 2 if not set(names) & from_upper else 1)
+            for group, names in members.items()}
+    crossing = (all(name in extent for name in LAST)
+                and min(extent[name][1] for name in LAST) - max(extent[name][0] for name in LAST) > 1)
+    last = LAST if crossing else ()
     tracks, done = [], set()
     while len(done) < len(members):
         ready = sorted((group for group in members if group not in done and above[group] <= done),
                        key=lambda group: min(extent[name][0] for name in members[group]))
-        if any(group not in LAST for group in ready):
-            ready = [group for group in ready if group not in LAST]
-        elif tracks and tracks[-1] and not set(tracks[-1]) & set(LAST):
-            tracks.append([])             # a free track between them and the rest
+        if any(group not in last for group in ready):
+            ready = [group for group in ready if group not in last]
+            lowest = min(side[group] for group in ready)
+            ready = [group for group in ready if side[group] == lowest]
+        elif ready:
+            ready.sort(key=last.index)
+            if tracks and tracks[-1] and not set(tracks[-1]) & set(last):
+                tracks += [[], []]        # free tracks between them and the rest
         if not ready:
             loop = set(members) - done
             splittable = sorted(net for net in {name.split("@")[0] for name in loop}
