@@ -202,21 +202,23 @@ CHANNELS = [
      ("p", ["write.XMPL1", "write.XMPL0", "write.XMPR0'", "write.XMPR1'"])),
     (("p", ["write.XMPW", "write.XMPI", "write.XMPLG", "write.XMPL", "write.XMPR'", "write.XMPRG'"]),
      ("n", ["write.XMNW", "write.XMNI"])),
-    (("p", ["sense.XMOPP", "sense.XMUN+0.28", "precharge.XMEQ'", "sense.XMUP'", "sense.XMOPN'"]),
-     ("p", ["precharge.XMPL", "sense.XMRSN", "sense.XMRON", "sense.XMROP'", "sense.XMRSP'", "precharge.XMPR'"])),
-    (("n", ["sense.XMONP", "sense.XMIP/0", "sense.XMT+0.28", "sense.XMIN/0'", "sense.XMONN'"]),
+    (("p", ["precharge.XMPL", "sense.XMUN+0.28", "precharge.XMEQ'", "sense.XMUP'", "precharge.XMPR'"]),
+     ("p", ["sense.XMRSN", "sense.XMRON", "sense.XMRT+0.28", "sense.XMROP'", "sense.XMRSP'"])),
+    (("n", ["sense.XMIP/0", "sense.XMT/0", "sense.XMT/1'", "sense.XMIN/0'"]),
      ("n", ["sense.XMIN/1", "sense.XMLN", "sense.XMLP'", "sense.XMIP/1'"])),
+    (("n", ["sense.XMONP", "sense.XMONN'"]),
+     ("p", ["sense.XMOPP", "sense.XMOPN'"])),
 ]
 
 CENTRE = WIDTH / 2
 ARRAY_LINES = {"rbl": 1.11, "bl": 2.54, "VDD": CENTRE, "blb": 7.26, "rblb": 8.69}
 MIRRORED = [("rbl", "rblb"), ("sense.sn", "sense.sp"), ("sense.latchn", "sense.latchp"), ("OUTP", "OUTN"),
             ("sense.tail", "sense.tail"), ("SAE", "SAE")]
-# the sense amplifier's nets between its two channels, at equal distances either side of the centre
-COLUMNS = {"sense.sn": [CENTRE - 1.77], "sense.sp": [CENTRE + 1.77],
-           "sense.latchn": [CENTRE - 2.4], "sense.latchp": [CENTRE + 2.4],
-           "OUTP": [CENTRE - 3.03], "OUTN": [CENTRE + 3.03],
-           "SAE": [CENTRE - 1.14, CENTRE + 1.14]}
+# the sense amplifier's nets between its channels, at equal distances either side of the centre; the tail and
+# SAE take two each so that they stay symmetric too
+COLUMNS = {"sense.tail": [CENTRE - 0.63, CENTRE + 0.63], "SAE": [CENTRE - 1.26, CENTRE + 1.26],
+           "sense.sn": [CENTRE - 1.89], "sense.sp": [CENTRE + 1.89],
+           "sense.latchn": [CENTRE - 2.52], "sense.latchp": [CENTRE + 2.52]}
 # RBL and RBLB are joined to their columns from each row apart, and the parts that cross the quad keep to the
 # bottom of its channel, away from its common nodes
 LAST = ("rblb@l", "rbl@l")
@@ -486,7 +488,7 @@ def draw_periphery(cell):
     tracks_drawn, vias, pads, crossed = [], {}, {}, set()
     for index, (upper, lower) in enumerate(rows):
         if behind == "n" and upper.kind == "n":
-            y -= 0.6
+            y -= 0.65
         elif behind == "p" and upper.kind == "p":
             ntap(cell, y - 0.55)
             spans.setdefault("VDD", []).append(y - 0.55)
