@@ -221,6 +221,88 @@ row stays pending.
   zeros in the neighbours the loss at tt is 4.8 mV, so only about 2.3 mV depends on their data. These runs
   used the control block and the layout of an hour before the final ones.
 
+### Periphery redrawn for energy
+
+The first drawing spread the periphery over nine one-row bands and half of the 101.7 um slice, so the sense
+amplifier's and write driver's nets ran tens of micrometres on met2 tracks and met3 columns. The periphery
+is now drawn in five channels of met2 tracks, each between a row of devices drawn upside down above it and a
+row below it, so both rows strap into the same tracks. From the array down they hold the write driver's
+pull-downs and NOR gates, its keepers and local inverses, the sense amplifier's latch PMOS and resets with the
+precharge, the input quad with the tail and latch NMOS, and the two output inverters. BL and BLB end in the
+first two channels. Nets of one channel share its tracks side by side, a net strapped only from above lies
+above the others, and a net strapped from below beside a strap from above goes under it. A net that would
+need a loop is split into an upper and a lower piece, each joined to its met3 column. SAE, WEN and PCHB each
+run across the slice on one track in the channel of most of their gates.
+
+The sense amplifier's rows are mirror images about the centre with the differential nets swapped, so sn and
+sp, latchn and latchp share a track where they do not overlap, and every column of the amplifier has its
+mirror twin (the tail and SAE take two). The input pair is a quad across the two NMOS rows of one channel,
+XMIP at top left and bottom right. RBL and RBLB reach the top row of the quad on one track and the bottom row
+on two tracks at the bottom of the channel, two empty tracks below the common nodes. The slice is now
+9.8 x 89.56 um, 54.9 um2 a bit (62.3 um2 before).
+
+Wiring capacitance per slice from `signoff extract signoff/luzel_column.toml`, summed over each net's
+extracted capacitors with coupling counted at both ends:
+
+| net | first drawing | redrawn |
+|---|---|---|
+| sense amplifier's own nets, OUTP and OUTN included | 74.7 fF | 38.7 fF |
+| latchn, latchp | 11.3, 11.5 fF | 9.6, 9.0 fF |
+| sn, sp | 10.7, 9.4 fF | 5.3, 5.3 fF |
+| tail | 4.4 fF | 8.0 fF |
+| bufn, bufp | 7.7, 6.5 fF | removed |
+| OUTP, OUTN | 6.0, 7.3 fF | 0.8, 0.8 fF |
+| write driver's own nets | 48.9 fF | 23.3 fF |
+| wenb, db, gl, gr | 10.8, 12.8, 7.5, 8.3 fF | 7.5, 5.6, 2.5, 2.4 fF |
+| D | 10.9 fF | 7.0 fF |
+| BL, BLB | 22.1, 20.3 fF | 14.0, 13.8 fF |
+| RBL, RBLB | 16.4, 15.8 fF | 17.4, 17.6 fF |
+| SAE, WEN, PCHB | 13.7, 6.3, 3.6 fF | 8.8, 3.0, 2.9 fF |
+
+The tail coupled 0.61 fF to RBL and 1.27 fF to RBLB, and now couples 0.36 and 0.40 fF. sn coupled 0.47 and
+0.60 fF and sp 0.36 and 0.23 fF, and now sn couples 0.15 and 0.05 fF and sp 0.06 and 0.16 fF. The latch
+nodes together couple 1.15 fF into RBL and 1.18 fF into RBLB.
+
+- **Loops among straps.** With devices strapped into a channel from both sides, nets such as VDD, SAE and
+  PCHB had to lie both above and below each other. Nets that reach a column are now split into an upper and
+  a lower piece where that happens.
+- **Quad bitlines next to the latch.** The bottom row of the quad puts RBL at the right and RBLB at the
+  left, so both cross the channel. Placed by position they lay next to the tail (0.99 against 0.66 fF),
+  and with one empty track between them and latchp the latch nodes coupled 1.08 fF into RBL and 0.77 fF into
+  RBLB. Two empty tracks and the order RBLB above RBL bring these to 1.15 and 1.18 fF.
+- **Mirrored straps that could not share a track.** The equaliser's source and drain straps were 0.43 um
+  apart, so RBL and RBLB each took a track, and PCHB's track beside one of them coupled 0.77 fF into RBLB and
+  0.16 fF into RBL. Every diffusion is now 0.03 um longer on its drain side, which lets the two share a track.
+- **Metal notches.** Narrow 0.14 um tracks between a via pad and a via2 pad less than 0.3 um apart left
+  met2 notches (met2.2). Such pads are now joined at full height.
+- **Tap implants.** Substrate taps of two NMOS rows back to back 0.6 um apart had their p+ implants 0.35 um
+  apart (psdm.1), and a well tap's n+ implant 0.35 um from an NMOS row's (nsdm.1). The gaps are 0.65 and
+  1.45 um.
+
+### Sense amplifier and data latch
+
+The sense amplifier drives the SR latch through one inverter a side, each the inverse of the opposite latch
+node, so OUTP rises for RBL above RBLB and both outputs sit low between reads. The data I/O's SR latch is
+now built of NOR gates (OUTP high resets, OUTN high sets, DOUT is the inverse of reset), so DOUT keeps its
+polarity, and set high with reset low is still the idle state that the benches' initial conditions give.
+
+- **Decisions that followed the previous one.** With one inverter a side (0.84/0.18 um PMOS) and 1.5 um
+  input pair and latch, 4 of the 100 sense_offset samples at tt failed the 2 mV limit between the searches
+  after a 0 and after a 1, by 2.3 to 3.3 mV. The old sizes with one inverter failed 1, 0.3 um long output
+  inverters failed 5, and two inverters a side with the 1.5 um latch failed 5 of the first 60. A single run
+  showed the floating tail 0.4 mV apart at SAE after the two previous decisions. A reset PMOS on the tail
+  (0.42/0.15 um, gated by SAE) removed every failure: 100 samples, 12.71 mV sigma
+  (`signoff sim signoff/luzel.toml sense_offset --corner tt`). The tail now swings full rail on every read.
+- **Sizes.** Input pair 2/0.5 um, latch 1.5/0.3 um (NMOS and PMOS), tail 1.5/0.15 um, output inverters
+  0.42/0.3 um. Without the tail reset, a 1.5 um pair gave 13.0 mV over the 96 samples that passed and a 2 um
+  pair 11.6 mV over 97.
+
+### Write driver
+
+With the driver at the array's edge the write bitlines carry about 14 fF of wire each. The pull-downs are
+2 um (3 um before), the keepers 1 um (2 um) and the NOR gates' PMOS 0.84 um (1.26 um). `signoff sim
+signoff/luzel.toml write --corner ss` wrote every one of its 100 samples, the slowest flip in 0.36 ns.
+
 ## Benches
 
 - **Macro benches too slow.** The first read_access run took 15 minutes of CPU for 160 ns. ngspice had
