@@ -466,15 +466,15 @@ def draw_periphery(cell):
                 reach.setdefault(net, {}).setdefault(index, []).append(x)
     column_x = {net: [x] for net, x in ARRAY_LINES.items()}
     column_x.update(COLUMNS)
-    extent = lambda net: (-1 if net in ARRAY_LINES else min(reach[net]), max(reach[net]))
+    channels_of = lambda net: (-1 if net in ARRAY_LINES else min(reach[net]), max(reach[net]))
     for net, found in reach.items():
         if len(found) < 2 or net in column_x or net == "VSS":
             continue
         xs = [x for group in found.values() for x in group]
         target = sum(xs) / len(xs)
-        first, last = extent(net)
+        first, last = channels_of(net)
         taken = [x for other, places in column_x.items() for x in places
-                 if extent(other)[0] <= last and extent(other)[1] >= first]
+                 if channels_of(other)[0] <= last and channels_of(other)[1] >= first]
         candidates = [round(0.4 + 0.05 * i, 2) for i in range(int((WIDTH - 0.8) / 0.05) + 1)]
         free = [x for x in candidates if all(abs(x - other) >= COLUMN_PITCH for other in taken)]
         if not free:
