@@ -288,11 +288,12 @@ polarity, and set high with reset low is still the idle state that the benches' 
 
 - **Decisions that followed the previous one.** With one inverter a side (0.84/0.18 um PMOS) and 1.5 um
   input pair and latch, 4 of the 100 sense_offset samples at tt failed the 2 mV limit between the searches
-  after a 0 and after a 1, by 2.3 to 3.3 mV. The old sizes with one inverter failed 1, 0.3 um long output
-  inverters failed 5, and two inverters a side with the 1.5 um latch failed 5 of the first 60. A single run
-  showed the floating tail 0.4 mV apart at SAE after the two previous decisions. A reset PMOS on the tail
-  (0.42/0.15 um, gated by SAE) removed every failure: 100 samples, 12.71 mV sigma
-  (`signoff sim signoff/luzel.toml sense_offset --corner tt`). The tail now swings full rail on every read.
+  after a 0 and after a 1, by 2.3 to 3.3 mV. The old sizes with one inverter failed 1, the same 1.5 um
+  devices with 0.3 um long output inverters failed 5, and two inverters a side with the 1.5 um latch failed
+  5 of the first 60. One run showed the floating tail 0.4 mV apart at SAE after the two previous decisions.
+  A reset PMOS on the tail (0.42/0.15 um, gated by SAE) removed every failure, and the 100 samples give
+  12.71 mV sigma (`signoff sim signoff/luzel.toml sense_offset --corner tt`). The tail now swings full rail
+  on every read.
 - **Sizes.** Input pair 2/0.5 um, latch 1.5/0.3 um (NMOS and PMOS), tail 1.5/0.15 um, output inverters
   0.42/0.3 um. Without the tail reset, a 1.5 um pair gave 13.0 mV over the 96 samples that passed and a 2 um
   pair 11.6 mV over 97.
@@ -302,6 +303,24 @@ polarity, and set high with reset low is still the idle state that the benches' 
 With the driver at the array's edge the write bitlines carry about 14 fF of wire each. The pull-downs are
 2 um (3 um before), the keepers 1 um (2 um) and the NOR gates' PMOS 0.84 um (1.26 um). `signoff sim
 signoff/luzel.toml write --corner ss` wrote every one of its 100 samples, the slowest flip in 0.36 ns.
+
+### Results on the redrawn slice
+
+`signoff run signoff/luzel_column.toml` passes DRC, LVS and the planted WWL via fault, and the column
+bench splits 273.9 mV at tt, 227.6 mV at ss, 315.2 mV at ff, 225.5 mV at fs and 260.3 mV at sf. The macro
+benches with the extraction in every column gave the figures below (`signoff sim signoff/luzel.toml BENCH
+--corner CORNER`).
+
+| bench, corner | figure |
+|---|---|
+| checkerboard, tt | 512 bits correct, 159.7 uA (189.8 uA with the first drawing) |
+| bitline_split, fs | split 225.4 mV, split_same 235.4 mV, dip 95.3 mV, RWLB low 1.3 %, release margin 158.5 ps |
+| bitline_split, tt | split 274.1 mV, split_same 284.9 mV, dip 116.4 mV, RWLB low 1.2 %, release margin 123.3 ps |
+| read_access, ss | 3.731 ns at -40 C, 3.502 ns at 85 C (3.649 and 3.415 ns before) |
+
+The supply current is still above its 100 uA limit. The periphery's own wiring came down by about 60 fF a
+slice, and what is left is mostly outside the slice (the control block, the decoder, the data I/O and
+precharge switching on writes), as the ledger of the first drawing showed.
 
 ## Benches
 
