@@ -318,9 +318,8 @@ benches with the extraction in every column gave the figures below (`signoff sim
 | bitline_split, tt | split 274.1 mV, split_same 284.9 mV, dip 116.4 mV, RWLB low 1.2 %, release margin 123.3 ps |
 | read_access, ss | 3.731 ns at -40 C, 3.502 ns at 85 C (3.649 and 3.415 ns before) |
 
-The supply current is still above its 100 uA limit. The periphery's own wiring came down by about 60 fF a
-slice, and what is left is mostly outside the slice (the control block, the decoder, the data I/O and
-precharge switching on writes), as the ledger of the first drawing showed.
+The supply current is still above its 100 uA limit, although the wiring of the nets in the table came down
+by about 90 fF a slice.
 
 ## Benches
 
