@@ -5,7 +5,7 @@ XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 
 * INPUT PAIR
 * The gate area sets the pair's share of the offset and the kickback into the floating bitlines. The pair stays
-* 2 um wide beside the 1.5 um latch; before the tail reset a 1.5 um pair gave 13.0 mV of sigma against 11.6 mV.
+* 2 um wide beside the 1.5 um latch. Before the tail reset, a 1.5 um pair gave 13.0 mV of sigma against 11.6 mV.
 XMIP sn INP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIN sp INN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
