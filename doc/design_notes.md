@@ -317,6 +317,7 @@ benches with the extraction in every column gave the figures below (`signoff sim
 | bitline_split, fs | split 225.4 mV, split_same 235.4 mV, dip 95.3 mV, RWLB low 1.3 %, release margin 158.5 ps |
 | bitline_split, tt | split 274.1 mV, split_same 284.9 mV, dip 116.4 mV, RWLB low 1.2 %, release margin 123.3 ps |
 | read_access, ss | 3.731 ns at -40 C, 3.502 ns at 85 C (3.649 and 3.415 ns before) |
+| standby, ff | 948.6 nA (2163.7 nA before), the output inverters' PMOS now 0.3 um long |
 
 The supply current is still above its 100 uA limit, although the wiring of the nets in the table came down
 by about 90 fF a slice.
