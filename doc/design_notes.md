@@ -320,7 +320,20 @@ benches with the extraction in every column gave the figures below (`signoff sim
 | standby, ff | 948.6 nA (2163.7 nA before), the output inverters' PMOS now 0.3 um long |
 
 The supply current is still above its 100 uA limit, although the wiring of the nets in the table came down
-by about 90 fF a slice.
+by about 90 fF a slice. `make supply-split-extracted` splits the 159.7 uA as below, beside the split of the
+first drawing.
+
+| block | first drawing | redrawn |
+|---|---|---|
+| column (cells, precharge, sense amplifiers, write drivers) | 113.2 uA | 86.3 uA |
+| control | 45.9 uA | 41.5 uA |
+| decoder | 17.1 uA | 17.4 uA |
+| data I/O | 14.0 uA | 13.2 uA |
+| sense-enable delay | 1.3 uA | 1.3 uA |
+| total | 191.5 uA | 159.7 uA |
+
+The column still draws more than half. Its write bitlines, the cells' flips and the sense amplifiers' devices
+were not measured apart in this run.
 
 ## Benches
 
