@@ -323,7 +323,7 @@ The supply current is still above its 100 uA limit, although the wiring of the n
 by about 90 fF a slice. `make supply-split-extracted` splits the 159.7 uA as below, beside the split of the
 first drawing.
 
-| block | first drawing | redrawn |
+| block | first drawing, before the standby change | redrawn |
 |---|---|---|
 | column (cells, precharge, sense amplifiers, write drivers) | 113.2 uA | 86.3 uA |
 | control | 45.9 uA | 41.5 uA |
