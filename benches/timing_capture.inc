@@ -32,7 +32,7 @@ CPINDIN1 din1 0 10f
 VDINREST din_rest 0 0
 
 * CONTROL AND TIMING
-XCONTROL clk csb web addr0 addr1 addr2 addr3 a0 a1 a2 a3 a0b a1b a2b a3b rclk tap delayed pchb laten wclk rel sae wen
+XCONTROL clk csb web addr0 addr1 addr2 addr3 a0 a1 a2 a3 a0b a1b a2b a3b rclk tap delayed pchb laten wclk relb sae wen
 + vddm 0 luzel_control
 XDELAY rclk tap delayed vddm 0 luzel_sae_delay
 
@@ -69,8 +69,8 @@ CA2B a2b 0 10f
 CA3B a3b 0 10f
 * decoder clock inverter (2.3 um) and the foot of the decoder
 CRCLK rclk 0 10f
-* sixteen relb inverters (31 um) and the run down the rows
-CREL rel 0 60f
+* sixteen readb gate pairs (88 um) and the run down the rows
+CRELB relb 0 146f
 * sixteen WWL NAND inputs (32 um) and the run down the rows
 CWCLK wclk 0 62f
 * sixteen tails and reset devices (59 um) and the run across the columns

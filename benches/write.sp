@@ -12,7 +12,7 @@ VDDIO vddio 0 {vdd}
 VA a_in 0 0
 VAB ab_in 0 {vdd}
 VRCLK rclk_in 0 0
-VREL rel_in 0 0
+VRELB relb_in 0 0
 VWCLK wclk_in 0 pwl(0 0 2n 0 2.02n {vdd} 4n {vdd} 4.02n 0 7n 0 7.02n {vdd} 9n {vdd} 9.02n 0)
 VWEN wen_in 0 pwl(0 0 1.8n 0 1.82n {vdd} 4.6n {vdd} 4.62n 0 6.8n 0 6.82n {vdd} 9.6n {vdd} 9.62n 0)
 VD d_in 0 pwl(0 0 1n 0 1.02n {vdd} 6n {vdd} 6.02n 0)
@@ -28,7 +28,7 @@ XBA1B ab_in 0 0 vddio vddio a1b sky130_fd_sc_hd__buf_1
 XBA2B ab_in 0 0 vddio vddio a2b sky130_fd_sc_hd__buf_1
 XBA3B ab_in 0 0 vddio vddio a3b sky130_fd_sc_hd__buf_1
 XBRCLK rclk_in 0 0 vddio vddio rclk sky130_fd_sc_hd__buf_1
-XBREL rel_in 0 0 vddio vddio rel sky130_fd_sc_hd__buf_1
+XBRELB relb_in 0 0 vddio vddio relb sky130_fd_sc_hd__buf_1
 XBWCLK wclk_in 0 0 vddio vddio wclk sky130_fd_sc_hd__buf_8
 XBWEN wen_in 0 0 vddio vddio wen sky130_fd_sc_hd__buf_4
 XBD d_in 0 0 vddio vddio d sky130_fd_sc_hd__buf_2
@@ -38,7 +38,7 @@ CWCLK wclk 0 16f
 CD d 0 3f
 
 * ROW DECODER
-XDEC a0 a1 a2 a3 a0b a1b a2b a3b wclk rclk rel
+XDEC a0 a1 a2 a3 a0b a1b a2b a3b wclk rclk relb
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + vdd 0 luzel_row_decoder

@@ -1,4 +1,4 @@
-.subckt luzel_row_decoder A0 A1 A2 A3 A0B A1B A2B A3B WCLK RCLK REL
+.subckt luzel_row_decoder A0 A1 A2 A3 A0B A1B A2B A3B WCLK RCLK RELB
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + VDD VSS
@@ -7,40 +7,34 @@
 xlow A0 A1 A0B A1B p0 p1 p2 p3 VDD VSS luzel_row_decoder_predecode
 xhigh A2 A3 A2B A3B q0 q1 q2 q3 VDD VSS luzel_row_decoder_predecode
 
-* READ CLOCK BUFFER
-* Two stages on the start path match the two that REL takes in the control, so the window stays close to
-* the NMOS-timed stage of the delay at every corner.
-XMP0 rclkn RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMN0 rclkn RCLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sixteen row gates and the line down the rows
-* Every other PMOS in the decoder whose drain can sit low while the clock is stopped is 0.18 um long, since
-* at ff, 85 C pfet_01v8 leaks about 45 nA/um at 0.15 um and under 2 nA/um at 0.18 um. This one stays at
-* 0.15 um and leaks about 150 nA, because its edge into the sixteen row gates is the slowest of the read
-* start. At 0.18 um it shortened the window at sf, -40 C to 157 ps (125 mV of split), against 234 ps.
-XMP1 rowclk rclkn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1 rowclk rclkn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* GROUP CLOCKS
+* The high predecode splits WCLK and the row clock four ways, so only the four rows that hold the selected
+* word swing them.
+xgroup0 q0 WCLK RCLK wclk0 rowclk0 VDD VSS luzel_row_decoder_group
+xgroup1 q1 WCLK RCLK wclk1 rowclk1 VDD VSS luzel_row_decoder_group
+xgroup2 q2 WCLK RCLK wclk2 rowclk2 VDD VSS luzel_row_decoder_group
+xgroup3 q3 WCLK RCLK wclk3 rowclk3 VDD VSS luzel_row_decoder_group
 
 * ROWS
-xrow0 p0 q0 WCLK rowclk REL WWL0 RWLB0 VDD VSS luzel_row_decoder_row
-xrow1 p1 q0 WCLK rowclk REL WWL1 RWLB1 VDD VSS luzel_row_decoder_row
-xrow2 p2 q0 WCLK rowclk REL WWL2 RWLB2 VDD VSS luzel_row_decoder_row
-xrow3 p3 q0 WCLK rowclk REL WWL3 RWLB3 VDD VSS luzel_row_decoder_row
-xrow4 p0 q1 WCLK rowclk REL WWL4 RWLB4 VDD VSS luzel_row_decoder_row
-xrow5 p1 q1 WCLK rowclk REL WWL5 RWLB5 VDD VSS luzel_row_decoder_row
-xrow6 p2 q1 WCLK rowclk REL WWL6 RWLB6 VDD VSS luzel_row_decoder_row
-xrow7 p3 q1 WCLK rowclk REL WWL7 RWLB7 VDD VSS luzel_row_decoder_row
-xrow8 p0 q2 WCLK rowclk REL WWL8 RWLB8 VDD VSS luzel_row_decoder_row
-xrow9 p1 q2 WCLK rowclk REL WWL9 RWLB9 VDD VSS luzel_row_decoder_row
-xrow10 p2 q2 WCLK rowclk REL WWL10 RWLB10 VDD VSS luzel_row_decoder_row
-xrow11 p3 q2 WCLK rowclk REL WWL11 RWLB11 VDD VSS luzel_row_decoder_row
-xrow12 p0 q3 WCLK rowclk REL WWL12 RWLB12 VDD VSS luzel_row_decoder_row
-xrow13 p1 q3 WCLK rowclk REL WWL13 RWLB13 VDD VSS luzel_row_decoder_row
-xrow14 p2 q3 WCLK rowclk REL WWL14 RWLB14 VDD VSS luzel_row_decoder_row
-xrow15 p3 q3 WCLK rowclk REL WWL15 RWLB15 VDD VSS luzel_row_decoder_row
+xrow0 p0 q0 wclk0 rowclk0 RELB WWL0 RWLB0 VDD VSS luzel_row_decoder_row
+xrow1 p1 q0 wclk0 rowclk0 RELB WWL1 RWLB1 VDD VSS luzel_row_decoder_row
+xrow2 p2 q0 wclk0 rowclk0 RELB WWL2 RWLB2 VDD VSS luzel_row_decoder_row
+xrow3 p3 q0 wclk0 rowclk0 RELB WWL3 RWLB3 VDD VSS luzel_row_decoder_row
+xrow4 p0 q1 wclk1 rowclk1 RELB WWL4 RWLB4 VDD VSS luzel_row_decoder_row
+xrow5 p1 q1 wclk1 rowclk1 RELB WWL5 RWLB5 VDD VSS luzel_row_decoder_row
+xrow6 p2 q1 wclk1 rowclk1 RELB WWL6 RWLB6 VDD VSS luzel_row_decoder_row
+xrow7 p3 q1 wclk1 rowclk1 RELB WWL7 RWLB7 VDD VSS luzel_row_decoder_row
+xrow8 p0 q2 wclk2 rowclk2 RELB WWL8 RWLB8 VDD VSS luzel_row_decoder_row
+xrow9 p1 q2 wclk2 rowclk2 RELB WWL9 RWLB9 VDD VSS luzel_row_decoder_row
+xrow10 p2 q2 wclk2 rowclk2 RELB WWL10 RWLB10 VDD VSS luzel_row_decoder_row
+xrow11 p3 q2 wclk2 rowclk2 RELB WWL11 RWLB11 VDD VSS luzel_row_decoder_row
+xrow12 p0 q3 wclk3 rowclk3 RELB WWL12 RWLB12 VDD VSS luzel_row_decoder_row
+xrow13 p1 q3 wclk3 rowclk3 RELB WWL13 RWLB13 VDD VSS luzel_row_decoder_row
+xrow14 p2 q3 wclk3 rowclk3 RELB WWL14 RWLB14 VDD VSS luzel_row_decoder_row
+xrow15 p3 q3 wclk3 rowclk3 RELB WWL15 RWLB15 VDD VSS luzel_row_decoder_row
 
 * LINE WIRES
-* each runs down the sixteen rows, about 90 um like a bitline
-CROWCLK rowclk VSS 14f
+* the predecoded lines run down the sixteen rows, about 90 um like a bitline, and each group line a quarter of it
 CP0 p0 VSS 14f
 CP1 p1 VSS 14f
 CP2 p2 VSS 14f
@@ -49,6 +43,14 @@ CQ0 q0 VSS 14f
 CQ1 q1 VSS 14f
 CQ2 q2 VSS 14f
 CQ3 q3 VSS 14f
+CWCLK0 wclk0 VSS 3.5f
+CWCLK1 wclk1 VSS 3.5f
+CWCLK2 wclk2 VSS 3.5f
+CWCLK3 wclk3 VSS 3.5f
+CROWCLK0 rowclk0 VSS 3.5f
+CROWCLK1 rowclk1 VSS 3.5f
+CROWCLK2 rowclk2 VSS 3.5f
+CROWCLK3 rowclk3 VSS 3.5f
 .ends luzel_row_decoder
 
 
@@ -89,8 +91,32 @@ XMP11 D3 d3b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 p
 XMN11 D3 d3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends luzel_row_decoder_predecode
 
+.subckt luzel_row_decoder_group Q WCLK RCLK WCLKG ROWCLK VDD VSS
+* Both outputs sit low while the clock is stopped, so their PMOS are 0.18 um long. Both clocks are the late
+* inputs, so they sit at the top of the stacks.
 
-.subckt luzel_row_decoder_row P Q WCLK RCLK REL WWL RWLB VDD VSS
+* ROW CLOCK
+* A NAND and a driver, so RCLK reaches readb through as many stages as TAP does through the control's release.
+XMP0 rclkn RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP1 rclkn Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN0 rclkn RCLK s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3
+XMN1 s0 Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
+* four row gates and the line down the group
+XMP2 ROWCLK rclkn VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN2 ROWCLK rclkn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* WRITE CLOCK
+XMP3 wclkn WCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP4 wclkn Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN3 wclkn WCLK s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+XMN4 s1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+* four row gates and the line down the group
+XMP5 WCLKG wclkn VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN5 WCLKG wclkn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends luzel_row_decoder_group
+
+
+.subckt luzel_row_decoder_row P Q WCLK RCLK RELB WWL RWLB VDD VSS
 
 * ROW SELECT
 XMP0 selb P VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -111,21 +137,16 @@ XMP5 WWL wwlb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58
 XMN5 WWL wwlb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * READ WORD LINE
-* read = RCLK AND sel AND NOT REL, from full edges, so no pulse narrower than the clock phase passes the
-* decoder. The read starts through the series NMOS with the clock at the top, and ends through the relb PMOS.
-* The clock's own PMOS only holds readb between reads, so it is kept small to spare the clock line.
-* read sits low in standby, so its PMOS is 0.18 um long. relb's PMOS does not leak there, since readb is
-* high, but it is 0.18 um too, like REL's in the control. The release therefore crosses two of the longer
-* PMOS edges and the start one, which gives a 234 ps window at sf, -40 C. The other PMOS on readb and RWLB
-* keep 0.15 um.
-* relb falls on the release, so its NMOS is the wide one
-XMP6 relb REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN6 relb REL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* read = RCLK AND sel AND RELB, from full edges, so no pulse narrower than the clock phase passes the
+* decoder. The read starts through the series NMOS with the clock at the top, and ends through the RELB PMOS,
+* which the control drives as one line to every row. The clock's own PMOS only holds readb between reads, so
+* it is kept small to spare the clock line. read sits low in standby, so its PMOS is 0.18 um long. The RELB
+* PMOS is 0.18 um as well, since the window was set with it. The other PMOS on readb and RWLB keep 0.15 um.
 XMP7 readb RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP8 readb relb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP8 readb RELB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP9 readb sel VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN7 readb RCLK s2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3
-XMN8 s2 relb s3 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.375 pd=5.3 ps=5.3
+XMN8 s2 RELB s3 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.375 pd=5.3 ps=5.3
 XMN9 s3 sel VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58
 * 28 um of RWLB driver gates
 XMP10 read readb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58

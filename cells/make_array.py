@@ -8,14 +8,14 @@ COLUMNS = 16
 HERE = Path(__file__).resolve().parent
 
 # WIRE ESTIMATES (fF)
-# 16 columns of about 5 um, plus the run from the decoder
-ROW_WIRE = 13
-# control lines across the 16 columns and back to the control block
+# Only wire outside the drawn slices keeps an estimate, at about 0.15 fF/um. The slices' extraction carries
+# WWL and RWLB across the array and PCHB, SAE and WEN across the columns.
+# decoder or control block to the first slice, about one slice pitch (9.8 um)
+STUB_WIRE = 1.5
+# LATEN across the 16 data I/O blocks and back to the control block
 CONTROL_WIRE = 16
 # control lines from the control block down the 16 rows of the decoder, about 90 um like a bitline
 DECODER_WIRE = 14
-# RCLK to the foot of the decoder and to the delay beside the control block
-FOOT_WIRE = 6
 DATA_WIRE = 3
 ADDRESS_WIRE = 6
 
@@ -51,11 +51,11 @@ def macro():
         f".subckt luzel CLK CSB WEB {address} {bus('DIN', COLUMNS)} {bus('DOUT', COLUMNS)} VDD VSS",
         "",
         "* CONTROL AND TIMING",
-        f"xcontrol CLK CSB WEB {address} a0 a1 a2 a3 a0b a1b a2b a3b rclk tap delayed pchb laten wclk rel sae wen VDD VSS luzel_control",
+        f"xcontrol CLK CSB WEB {address} a0 a1 a2 a3 a0b a1b a2b a3b rclk tap delayed pchb laten wclk relb sae wen VDD VSS luzel_control",
         "xdelay rclk tap delayed VDD VSS luzel_sae_delay",
         "",
         "* ROWS",
-        f"xdecoder a0 a1 a2 a3 a0b a1b a2b a3b wclk rclk rel {bus('wwl', ROWS)} {bus('rwlb', ROWS)} VDD VSS luzel_row_decoder",
+        f"xdecoder a0 a1 a2 a3 a0b a1b a2b a3b wclk rclk relb {bus('wwl', ROWS)} {bus('rwlb', ROWS)} VDD VSS luzel_row_decoder",
         "",
         "* COLUMNS",
     ]
@@ -63,13 +63,13 @@ def macro():
               for bit in range(COLUMNS)]
     lines += ["", "* DATA"]
     lines += [f"xio{bit} laten DIN{bit} d{bit} outp{bit} outn{bit} DOUT{bit} VDD VSS luzel_data_io" for bit in range(COLUMNS)]
-    lines += ["", "* ROW WIRES"]
-    lines += [f"CWWL{row} wwl{row} VSS {ROW_WIRE}f" for row in range(ROWS)]
-    lines += [f"CRWLB{row} rwlb{row} VSS {ROW_WIRE}f" for row in range(ROWS)]
+    lines += ["", "* ROW STUBS"]
+    lines += [f"CWWL{row} wwl{row} VSS {STUB_WIRE}f" for row in range(ROWS)]
+    lines += [f"CRWLB{row} rwlb{row} VSS {STUB_WIRE}f" for row in range(ROWS)]
     lines += ["", "* CONTROL WIRES"]
-    lines += [f"C{name.upper()} {name} VSS {CONTROL_WIRE}f" for name in ("pchb", "sae", "wen", "laten")]
-    lines += [f"C{name.upper()} {name} VSS {DECODER_WIRE}f" for name in ("rel", "wclk")]
-    lines += [f"CRCLK rclk VSS {FOOT_WIRE}f"]
+    lines += [f"C{name.upper()} {name} VSS {STUB_WIRE}f" for name in ("pchb", "sae", "wen")]
+    lines += [f"CLATEN laten VSS {CONTROL_WIRE}f"]
+    lines += [f"C{name.upper()} {name} VSS {DECODER_WIRE}f" for name in ("relb", "wclk", "rclk")]
     lines += [f"C{name.upper()} {name} VSS {ADDRESS_WIRE}f" for name in ("a0", "a1", "a2", "a3", "a0b", "a1b", "a2b", "a3b")]
     lines += ["", "* DATA WIRES"]
     lines += [f"CD{bit} d{bit} VSS {DATA_WIRE}f" for bit in range(COLUMNS)]
