@@ -385,3 +385,89 @@ controller (26 December 2026, 02:30 to 02:45 UTC), which were not kept.
 - **Logic fault.** The descending order is decoded one element late, so down(r0,w1) runs upwards. The only
   case this leaves undetected is the idempotent coupling in which a rising aggressor below its victim
   forces the victim to 0. The bench then reports one wrong verdict.
+
+## Control and decoder for the supply current
+
+The control now raises PCHB only for reads, PCHB = (ck AND rden) OR RCLK OR SAE. It still rises before RCLK
+can, and a write leaves the read bitlines precharged. Since PCHB no longer spans a write, the input latches
+close on lnor = NOR(ck, PCHB, WEN). WEN falls only after WWL, so what the inputs captured still holds until
+WWL, WEN, RCLK and SAE are all low. The write clock, which PCHB used to gate, is gated by latchbc instead, so
+a write starts only once the input latches have closed. The latches' input delays are unchanged, and lnor's
+closing edge still comes from ck through its own NMOS.
+
+The control makes the release's inverse once and drives it as RELB to the sixteen rows, which no longer
+invert REL themselves. The decoder splits WCLK and the row clock by the high predecode (q0 to q3) into four
+group clocks, so an access swings the row gates of four rows instead of sixteen. Each group clock is a NAND
+of the clock and its q line followed by a driver, and its pull-up is 0.18 um long. The row clock's 0.15 um
+pull-up that the standby change had kept is therefore gone.
+
+The drivers are sized for the loads that the macro now carries, with the extracted slice in every column.
+
+| line | load | pull-up | pull-down | edge that matters |
+|---|---|---|---|---|
+| PCHB | 48 precharge gates, 3.6 fF of line a slice | 3 um, and 0.84 um that holds it | two 1 um in series | rise, ahead of RCLK |
+| SAE | sixteen tails and resets, 13.7 fF a slice | three 4 um | 2 um | rise, starts the decision |
+| WEN | sixteen write-driver inverters, 6.3 fF a slice | 2 um | 1 um | neither, WWL waits for the hold chain |
+| WCLK | four group gates, 14 fF run | 1.26 um | 0.65 um | fall, ahead of WEN |
+| RELB | sixteen readb gate pairs (3 um PMOS, 2.5 um NMOS), 14 fF run | 1 um | three 4 um | fall, ends the read |
+
+SAE keeps its pull-up, because the drawn slice still puts about 270 fF on it. Once the slice's SAE comes
+down to about 4 fF a slice, a third of that pull-up will give the same edge.
+
+Only wire outside the drawn blocks keeps an estimate in the macro netlist. We take about 0.15 fF/um, as the
+earlier estimates did.
+
+| capacitor | value | wire it stands for |
+|---|---|---|
+| CWWL0 to CWWL15, CRWLB0 to CRWLB15 | 1.5 fF | stub from the decoder's driver to the first slice, about one slice pitch (9.8 um) |
+| CPCHB, CSAE, CWEN | 1.5 fF | stub from the control to the first slice |
+| CLATEN | 16 fF | LATEN across the sixteen data I/O blocks and back |
+| CRCLK | 14 fF | RCLK up the decoder to the four group gates, and to the delay |
+| CWCLK | 14 fF | WCLK up the decoder to the four group gates |
+| CRELB | 14 fF | RELB down the sixteen rows |
+| CA0 to CA3, CA0B to CA3B | 6 fF | latched address from the control to the predecoders |
+| CD0 to CD15 | 3 fF | D from each data I/O block to its slice |
+
+Inside the decoder, which is still a schematic, the predecoded lines (CP0 to CP3, CQ0 to CQ3) keep 14 fF for
+the run down the sixteen rows, and each group clock line 3.5 fF for its four rows.
+
+- **Release late on the single RELB line.** The first cut (2 um pull-up on rel, 8 um pull-down on RELB) put
+  RELB's fall 181 ps after TAP at sf, -40 C, where REL and the rows' own inverters had taken 120 ps. The
+  window grew from 234 to 310 ps, the split to 406 mV and split_same to 429 mV there. RELB carries all
+  sixteen readb gate pairs, about 95 fF, and rel rises through a 0.18 um PMOS that is slow at sf. With
+  relb0's pull-down at 2 um, rel's pull-up at 5 um and RELB's pull-down at 12 um the window is 237 ps
+  again. The start edge needed no change, because the group row clock rises 208 ps after RCLK there
+  against 207 ps for the old one. These were scratch reruns of the sf, -40 C bitline_split deck with the
+  row's edges measured.
+- **Wider window at ff, -40 C.** There the group row clock rises 18 ps earlier than the old one (90 against
+  108 ps after RCLK), because its driver is light and the PMOS is fast, while the release arrives at the
+  same time. split_same rose from 336.7 to 401.4 mV, within its 450 mV limit. A 0.56 um timed pull-down in
+  the delay brought it to 376 mV in a scratch run but did not help the dip, so the delay was left alone.
+- **Dip at ff, -40 C.** The dip rose from 132.7 to 143.3 mV against the 150 mV limit. With the 13 fF row
+  estimates put back in a scratch copy it reads 131.0 mV, so the rise comes from RWLB falling faster without
+  its double-counted wire, not from the control.
+- **Read bitlines through writes.** Over the four writes that open the checkerboard at tt (a scratch copy
+  of the deck run to 105 ns with the read bitlines saved), RBL and RBLB of columns 0 to 3 peaked at 1.829 V
+  and PCHB stayed below 15 mV. A floating read bitline had reached 2.02 V in the slice run at tt.
+
+Each figure below is one `signoff sim signoff/luzel.toml BENCH --corner C -j 1` run on the extracted slice.
+
+| bench, corner | figure | before | now |
+|---|---|---|---|
+| checkerboard, tt | idd_avg_ua, bits_correct | 189.8 uA, 512 | 182.85 uA, 512 |
+| checkerboard, ss | idd_avg_ua, bits_correct | | 153.19 uA, 512 |
+| bitline_split, tt | split, split_same, dip, window | | 284.7, 309.4, 117.8 mV, 240 ps |
+| bitline_split, ss | split, split_same, dip, window | | 258.6, 262.6, 101.2 mV, 268 ps |
+| bitline_split, fs | split, split_same, dip, window | 222.0 mV split | 248.3, 263.9, 95.8 mV, 244 ps |
+| bitline_split, sf at -40 C | split, split_same, dip, window | 270.8 mV, 234 ps | 280.7, 304.1, 114.0 mV, 237 ps |
+| bitline_split, ff at -40 C | split, split_same, dip, window | 298.3, 336.7, 132.7 mV, 150 ps | 362.4, 401.4, 143.3 mV, 169 ps |
+| read_access, ss | t_access_ns at -40 C and 85 C | 3.649, 3.415 | 3.601, 3.370 |
+| write, ss, 100 samples | written | 1 | 1 |
+| standby, ff | idd_na | 2163.7 nA | 2034.8 nA |
+
+The release margin is at least 133.7 ps (ff, -40 C) and rwlb_low at most 1.8 % in every split run. The
+before figures at ff, -40 C come from a scratch run of the previous control and decoder on the same deck.
+`make supply-split-extracted` now gives the control 40.5 uA, the decoder 11.4 uA, the column 115.1 uA, the
+data I/O 14.6 uA and the delay 1.3 uA, against 45.9, 17.1, 113.2, 14.0 and 1.3 uA before the standby
+change. Most of the control's share is still SAE's 330 fF a read across the drawn slices. Input setup and
+hold (`make timing`) have not been run again.
