@@ -96,7 +96,8 @@ XMN11 D3 d3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * inputs, so they sit at the top of the stacks.
 
 * ROW CLOCK
-* A NAND and a driver, so RCLK reaches readb through as many stages as TAP does through the control's release.
+* A NAND and a driver, sized so that ROWCLK rises about 210 ps after RCLK at sf, -40 C, where the window
+* is shortest. The release in the control was sized against it.
 XMP0 rclkn RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP1 rclkn Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN0 rclkn RCLK s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3

@@ -411,8 +411,8 @@ The drivers are sized for the loads that the macro now carries, with the extract
 | WCLK | four group gates, 14 fF run | 1.26 um | 0.65 um | fall, ahead of WEN |
 | RELB | sixteen readb gate pairs (3 um PMOS, 2.5 um NMOS), 14 fF run | 1 um | three 4 um | fall, ends the read |
 
-SAE keeps its pull-up, because the drawn slice still puts about 270 fF on it. Once the slice's SAE comes
-down to about 4 fF a slice, a third of that pull-up will give the same edge.
+SAE keeps its pull-up, because the drawn slice still puts about 270 fF on it. Once the slice's SAE line
+comes down to about 4 fF a slice, the pull-up can shrink with it.
 
 Only wire outside the drawn blocks keeps an estimate in the macro netlist. We take about 0.15 fF/um, as the
 earlier estimates did.
@@ -446,6 +446,14 @@ the run down the sixteen rows, and each group clock line 3.5 fF for its four row
 - **Dip at ff, -40 C.** The dip rose from 132.7 to 143.3 mV against the 150 mV limit. With the 13 fF row
   estimates put back in a scratch copy it reads 131.0 mV, so the rise comes from RWLB falling faster without
   its double-counted wire, not from the control.
+- **Latches closing later.** With the three-input NOR and the write clock's gate on latchbc, latenc falls
+  300.1 ps after the CLK pin at ff, -40 C, against 278.2 ps before (scratch reruns of the ff, -40 C
+  bitline_split deck). The 22 ps come off the least hold margin (384 ps at ff, -40 C, Input capture), which
+  `make timing` has not measured again. A version with its own small inverter on lnor for the write clock's
+  gate, 0.84 um series PMOS in the NOR and a 0.5 um NMOS for ck brought latenc back to 284.8 ps, but its
+  checkerboard read 187.19 uA at tt and 156.67 uA at ss against 182.85 and 153.19 uA, all 512 bits correct. A
+  scratch comparison of the first four write cycles did not show where the extra charge went, and the figure
+  itself moves by about 2 uA with the time step, so that version was not kept.
 - **Read bitlines through writes.** Over the four writes that open the checkerboard at tt (a scratch copy
   of the deck run to 105 ns with the read bitlines saved), RBL and RBLB of columns 0 to 3 peaked at 1.829 V
   and PCHB stayed below 15 mV. A floating read bitline had reached 2.02 V in the slice run at tt.
@@ -456,11 +464,11 @@ Each figure below is one `signoff sim signoff/luzel.toml BENCH --corner C -j 1` 
 |---|---|---|---|
 | checkerboard, tt | idd_avg_ua, bits_correct | 189.8 uA, 512 | 182.85 uA, 512 |
 | checkerboard, ss | idd_avg_ua, bits_correct | | 153.19 uA, 512 |
-| bitline_split, tt | split, split_same, dip, window | | 284.7, 309.4, 117.8 mV, 240 ps |
-| bitline_split, ss | split, split_same, dip, window | | 258.6, 262.6, 101.2 mV, 268 ps |
-| bitline_split, fs | split, split_same, dip, window | 222.0 mV split | 248.3, 263.9, 95.8 mV, 244 ps |
-| bitline_split, sf at -40 C | split, split_same, dip, window | 270.8 mV, 234 ps | 280.7, 304.1, 114.0 mV, 237 ps |
-| bitline_split, ff at -40 C | split, split_same, dip, window | 298.3, 336.7, 132.7 mV, 150 ps | 362.4, 401.4, 143.3 mV, 169 ps |
+| bitline_split, tt | split, split_same, dip (mV), rwlb_window (ps) | | 284.7, 309.4, 117.8 mV, 240 ps |
+| bitline_split, ss | split, split_same, dip (mV), rwlb_window (ps) | | 258.6, 262.6, 101.2 mV, 268 ps |
+| bitline_split, fs | split, split_same, dip (mV), rwlb_window (ps) | 222.0 mV split | 248.3, 263.9, 95.8 mV, 244 ps |
+| bitline_split, sf at -40 C | split, split_same, dip (mV), rwlb_window (ps) | 270.8 mV, 234 ps | 280.7, 304.1, 114.0 mV, 237 ps |
+| bitline_split, ff at -40 C | split, split_same, dip (mV), rwlb_window (ps) | 298.3, 336.7, 132.7 mV, 150 ps | 362.4, 401.4, 143.3 mV, 169 ps |
 | read_access, ss | t_access_ns at -40 C and 85 C | 3.649, 3.415 | 3.601, 3.370 |
 | write, ss, 100 samples | written | 1 | 1 |
 | standby, ff | idd_na | 2163.7 nA | 2034.8 nA |
