@@ -456,7 +456,9 @@ the run down the sixteen rows, and each group clock line 3.5 fF for its four row
   itself moves by about 2 uA with the time step, so that version was not kept.
 - **Read bitlines through writes.** Over the four writes that open the checkerboard at tt (a scratch copy
   of the deck run to 105 ns with the read bitlines saved), RBL and RBLB of columns 0 to 3 peaked at 1.829 V
-  and PCHB stayed below 15 mV. A floating read bitline had reached 2.02 V in the slice run at tt.
+  and PCHB stayed below 15 mV. Run on to 456 ns, the write that follows the first read (430 to 455 ns) kept
+  every read bitline at or below 1.805 V, with PCHB below 6 mV. A floating read bitline had reached 2.02 V in
+  the slice run at tt.
 
 Each figure below is one `signoff sim signoff/luzel.toml BENCH --corner C -j 1` run on the extracted slice.
 
