@@ -41,8 +41,10 @@ XDUT sae rbl rblb outp outn vdd 0 luzel_sense_amp
 * DATA LATCH LOAD
 COUTP outp 0 0.5f  $ OUTP wire
 COUTN outn 0 0.5f  $ OUTN wire
-XNSET outn doutb 0 0 vddl vddl dout sky130_fd_sc_hd__nand2_1
-XNRST outp dout 0 0 vddl vddl doutb sky130_fd_sc_hd__nand2_1
+* The data I/O's SR latch is built of NOR gates, since the outputs sit low between reads, and each output
+* drives the inner PMOS of its stack (input B of nor2_1).
+XNSET reset outn 0 0 vddl vddl set sky130_fd_sc_hd__nor2_1
+XNRST set outp 0 0 vddl vddl reset sky130_fd_sc_hd__nor2_1
 
 * Tighter reltol because at the default the crossing moved by over 1 mV with the time steps.
 .options reltol=1e-4

@@ -37,8 +37,8 @@ XCONTROL clk csb web addr0 addr1 addr2 addr3 a0 a1 a2 a3 a0b a1b a2b a3b rclk ta
 XDELAY rclk tap delayed vddm 0 luzel_sae_delay
 
 * DATA
-* The sense amplifiers are held in reset, so every OUTP and OUTN is high.
-VSAOUT saout 0 {vdd}
+* The sense amplifiers are held in reset, so every OUTP and OUTN is low.
+VSAOUT saout 0 0
 XIO0 laten din0 d0 saout saout dout0 vddm 0 luzel_data_io
 XIO1 laten din1 d1 saout saout dout1 vddm 0 luzel_data_io
 XIO2 laten din_rest d2 saout saout dout2 vddm 0 luzel_data_io

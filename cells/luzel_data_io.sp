@@ -33,15 +33,15 @@ XMN5 D held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * OUTPUT SR LATCH
 * The sense amplifier's outputs sit low between reads, so the latch is built of NOR gates. OUTP high resets
-* and OUTN high sets, and DOUT is the inverse of reset. Each output sees one NOR input in the same place, the
-* PMOS next to VDD, so the two loads stay balanced and the inner node is already high when the feedback
-* input falls.
-XMP6 setp OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.189 as=0.3654 pd=2.82 ps=3.1
-XMP7 set reset setp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+* and OUTN high sets, and DOUT is the inverse of reset. Each output drives the inner PMOS of its NOR stack.
+* On the outer PMOS the load that an output saw depended on the latch's state, which shifted the sense
+* amplifier's offset by up to 2.3 mV with the previous decision (sense_offset, tt, sample 41).
+XMP6 setp reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+XMP7 set OUTN setp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.189 pd=3.1 ps=2.82
 XMN6 set OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN7 set reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP8 resetp OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.189 as=0.3654 pd=2.82 ps=3.1
-XMP9 reset set resetp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+XMP8 resetp set VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+XMP9 reset OUTP resetp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.189 pd=3.1 ps=2.82
 XMN8 reset OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN9 reset set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

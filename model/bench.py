@@ -18,7 +18,7 @@ from .read_error import ModelError, Parameters
 
 DECKS = Path(__file__).parent / "decks"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_8",
-             "sky130_fd_sc_hd__buf_16", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__nand2_1")
+             "sky130_fd_sc_hd__buf_16", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__nor2_1")
 COLUMNS = pattern.OPPOSITE_COLUMNS     # the read row's columns whose unselected cells hold the inverse
 DECIDED = 0.5                          # |latchp - latchn| as a share of VDD at which the latch has decided
 
@@ -366,8 +366,8 @@ def offset_fixture(index, capacitance, levels, common_mode):
         f"XDUT{index} sae rbl{index} rblb{index} outp{index} outn{index} vdd 0 luzel_sense_amp",
         f"COUTP{index} outp{index} 0 0.5f",
         f"COUTN{index} outn{index} 0 0.5f",
-        f"XNSET{index} outn{index} doutb{index} 0 0 vddl vddl dout{index} sky130_fd_sc_hd__nand2_1",
-        f"XNRST{index} outp{index} dout{index} 0 0 vddl vddl doutb{index} sky130_fd_sc_hd__nand2_1",
+        f"XNSET{index} reset{index} outn{index} 0 0 vddl vddl set{index} sky130_fd_sc_hd__nor2_1",
+        f"XNRST{index} set{index} outp{index} 0 0 vddl vddl reset{index} sky130_fd_sc_hd__nor2_1",
     ])
 
 
