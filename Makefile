@@ -162,3 +162,14 @@ supply-split-extracted: check-generated layout
 	cp -r build/layout build/supply-split-extracted/build/
 	$(PYTHON) benches/make_supply_split.py --extracted build/supply-split-extracted
 	cd build/supply-split-extracted && signoff sim $(CONFIG) checkerboard --corner tt --out build/run
+
+# The same run with an ammeter on the supply of every PMOS of the control, decoder, delay and data I/O,
+# printing each device's average current (lines DRIVER subcircuit.device uA) summed over its instances.
+.PHONY: supply-split-drivers
+supply-split-drivers: check-generated layout
+	rm -rf build/supply-split-drivers && mkdir -p build/supply-split-drivers/build
+	cp -r cells benches measure signoff build/supply-split-drivers/
+	cp -r build/layout build/supply-split-drivers/build/
+	$(PYTHON) benches/make_driver_split.py build/supply-split-drivers
+	cd build/supply-split-drivers && signoff sim $(CONFIG) checkerboard --corner tt --out build/run; \
+	status=$$?; grep -h "^DRIVER" build/run/spec/checkerboard/tt/run.log | sort -k3 -g; exit $$status

@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed against the specification before any circuit was designed, and a second reading
 of the plan added finding 10. Findings 11 to 20 come from a review of the first circuit (16 to 20 are its minor points), whose benches
 were rerun at crossings outside the corner table, with one more wire estimate, and with inputs from
-flip-flops. Each finding below has the case that failed, how serious it is, what was changed,
+flip-flops. Findings 21 to 26 come from a review of the drawn slice and the whole specification, which read
+the netlists and the slice's extraction, reran a slice at tt and tried the project from a clean clone. Each finding below has the case that failed, how serious it is, what was changed,
 and the test or run in this project that covers it. The runs named here are benches and rows of the
 sign-off configuration, and their latest figures are in the README results table.
 
@@ -22,8 +23,9 @@ sign-off configuration, and their latest figures are in the README results table
        the next word's DIN and address reach the row that was still being written, because WWL and WEN
        outlive the falling CLK edge by about 1 ns at ss.
      - serious
-     - Every input latch, DIN included, is transparent only while LATEN = NOT CLK AND NOT PCHB is high, and
-       PCHB falls only once WWL, WEN, RCLK and SAE are down.
+     - Every input latch, DIN included, is transparent only while NOT CLK AND NOT PCHB AND NOT WEN is
+       high. PCHB falls only once RCLK and SAE are down after a read, and WEN only once WWL is down after a
+       write.
      - ``checkerboard`` bench, which launches its inputs 0.2 ns after CLK falls through 32 back-to-back
        write pairs (rows ``checkerboard_tt`` and ``checkerboard``).
    * - 2
@@ -167,4 +169,51 @@ sign-off configuration, and their latest figures are in the README results table
      - None, since it is harmless. On the extracted slice it is about 77 mV at tt, and the split is always
        taken as the difference of the two bitlines.
      - The model bench's column run, whose splits are differences of RBL and RBLB.
-
+   * - 21
+     - On a clean clone ``make sim`` stopped at once, because only ``make test`` drew the slice whose
+       extraction every macro bench simulates.
+     - serious
+     - Every target that runs a macro bench draws the slice first.
+     - ``tests/test_make.py`` (``make -n`` of each such target in a copy of the tracked files must draw the
+       slice before it simulates), and a clean clone in which ``make sim`` printed 512 bits and its current.
+   * - 22
+     - 189.8 uA of supply current at tt on the extracted macro against 100 uA, because the drawn periphery
+       spread over half of the slice and SAE, WEN and PCHB ran its height.
+     - serious
+     - The periphery redrawn in channels with the write driver at the array's edge, one inverter a side
+       after the sense amplifier, a smaller write driver, precharge held through writes, the release
+       inverse made once and the decoder's clocks split by the high predecode. The row is still missed and
+       stays pending with its ledger (design notes, Supply current).
+     - ``checkerboard`` under the row ``supply_current``, ``make supply-split-extracted`` and
+       ``python3 -m measure.netcap`` for the ledger.
+   * - 23
+     - A stored 0 lost 26 % of its split between SAE and the decision and a stored 1 1.5 %, because the
+       drawn tail coupled 1.27 fF to RBLB and 0.61 fF to RBL.
+     - serious
+     - The sense amplifier is drawn as a mirror image with its tail and common nodes symmetric to both
+       read bitlines (tail 0.36 and 0.40 fF).
+     - ``bitline_split.split_decision_0_mv`` and ``split_decision_1_mv`` at every corner, the smaller
+       under the project row ``split_decision`` (at least 90 mV).
+   * - 24
+     - RBLB reached 2.02 V at tt during a write, pushed by the rising write bitline beside the floating read
+       bitline.
+     - serious
+     - PCHB rises only for reads, so the read bitlines stay precharged through writes.
+     - ``checkerboard.rbl_write_over_mv`` at every corner under the project row ``rbl_during_writes`` (at
+       most 100 mV above VDD).
+   * - 25
+     - The macro netlist added 13 to 16 fF estimates to WWL, RWLB, PCHB, SAE and WEN, which the extracted
+       slices already carry.
+     - serious
+     - Only wire outside the drawn slices keeps an estimate, the stub to the first slice among them.
+     - The list of the macro's estimates with the wire each stands for (design notes, Control and decoder
+       for the supply current), checked against ``cells/make_array.py`` by ``make check-generated``.
+   * - 26
+     - An integrator could not time or place the macro: no energy per access, no leakage at tt, no timing
+       checks in the behavioural model, a failure rate far beyond its samples, no layout, LEF or Liberty.
+     - minor
+     - The datasheet gives the energy of a read and of a write, the leakage at tt and ff and the model's
+       margin in sigma. rtl/luzel.sv checks setup and hold of every input against CLK rising and makes the
+       access unknown on a violation. The macro's layout, LEF and Liberty are later work.
+     - ``checkerboard.read_energy_pj`` and ``write_energy_pj``, ``standby`` at tt and ff, and the late-input
+       cases of the ``march`` bench.

@@ -22,6 +22,7 @@ SIMULATING = {
     "margin": "signoff sim",
     "supply-split": "signoff sim",
     "supply-split-extracted": "signoff sim",
+    "supply-split-drivers": "signoff sim",
     "edge-coupling": "signoff sim",
 }
 
