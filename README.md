@@ -9,10 +9,10 @@ hold RWLB at VDD, so their read devices draw nothing from the bitlines. A row is
 column multiplexer and no half-selected cell.
 
 The whole macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, with junction areas on every
-device and estimated wire loads as capacitors named after their wires. The column slice (sixteen cells,
-precharge, sense amplifier and write driver) is drawn by a klayout.db script, checked by DRC and LVS, and
-every macro bench simulates its extraction in all sixteen columns. The decoder, control, delay and data I/O
-stay schematic. A Python model predicts the read split and the per-bit failure rate from block runs at each
+device. Wire outside the drawn slices is estimated by capacitors named after their wires. The column slice
+(sixteen cells, precharge, sense amplifier and write driver) is drawn by a klayout.db script, checked by DRC
+and LVS, and every macro bench simulates its extraction in all sixteen columns. The decoder, control, delay and data I/O
+stay schematic. A Python model predicts the read split and its margin in sigma from block runs at each
 corner and is held to the extracted column's split. A March C- self-test controller in SystemVerilog runs
 against a behavioural model of the macro and goes through the stock OpenROAD flow on sky130_fd_sc_hd.
 doc/datasheet.md is the macro's datasheet.
@@ -70,7 +70,7 @@ macro draws the slice first. The terms below are used throughout this file and t
  | input delays, latches, |<--------| TAP, OUT        |            |
  | phase gates            |         +-----------------+            |
  +------------------------+                                        |
-   | A, AB     | WCLK, RCLK, REL | PCHB, SAE, WEN      | LATEN      |
+   | A, AB     | WCLK, RCLK, RELB| PCHB, SAE, WEN      | LATEN      |
    v           v                 v                     v            v
  +----------------+   +---------------------------+   +--------------------+
  | luzel_row_     |   | luzel_column  x16 (drawn) |   | luzel_data_io  x16 |
@@ -86,35 +86,43 @@ macro draws the slice first. The terms below are used throughout this file and t
 |---|---|---|
 | 8T cell | cells/luzel_bitcell.sp | 6T latch, two read NMOS 0.42/1.3 um on RWLB |
 | precharge | cells/luzel_precharge.sp | two PMOS to VDD and one across, minimum size |
-| sense amplifier | cells/luzel_sense_amp.sp | StrongARM latch, NMOS input pair 2/0.5 um, buffered outputs |
-| write driver | cells/luzel_write_driver.sp | one 3 um pull-down a side, keepers gated by the data |
+| sense amplifier | cells/luzel_sense_amp.sp | StrongARM latch, NMOS input pair 2/0.5 um, reset PMOS on the tail, one output inverter a side, outputs low between reads |
+| write driver | cells/luzel_write_driver.sp | one 2 um pull-down a side, 1 um keepers gated by the data |
 | column | cells/luzel_column.sp | 16 cells, precharge, sense amplifier, write driver (typed out by cells/make_array.py) |
-| column layout | layout/luzel_column.py | the slice, 9.8 x 101.7 um, cells mirrored in pairs, VSS lines along both edges |
-| data I/O | cells/luzel_data_io.sp | DIN input delay and latch on LATEN, NAND SR latch, DOUT driver |
-| row decoder | cells/luzel_row_decoder.sp | two 2-to-4 predecoders, 16 rows with separate WWL and RWLB drivers, RCLK AND NOT REL per row |
+| column layout | layout/luzel_column.py | the slice, 9.8 x 89.56 um (54.9 um2 a bit), cells mirrored in pairs, periphery in five channels of met2 tracks, VSS lines along both edges |
+| data I/O | cells/luzel_data_io.sp | DIN input delay and latch on LATEN, NOR SR latch with each sense output on the inner PMOS of its stack, DOUT driver |
+| row decoder | cells/luzel_row_decoder.sp | two 2-to-4 predecoders, four group clocks split from WCLK and RCLK by the high predecode, 16 rows with separate WWL and RWLB drivers, read on row clock AND RELB AND select |
 | sense-enable delay | cells/luzel_sae_delay.sp | one NMOS-timed stage loaded by dummy read drains, TAP, release chain |
-| control | cells/luzel_control.sp | clock buffer, delayed input latches, PCHB, LATEN, RCLK, REL, SAE, WEN, WCLK |
-| macro | cells/luzel.sp | instances and wire loads (typed out by cells/make_array.py) |
+| control | cells/luzel_control.sp | clock buffer, delayed input latches reopened on NOR(ck, PCHB, WEN), PCHB for reads only, LATEN, RCLK, RELB, SAE, WEN, WCLK |
+| macro | cells/luzel.sp | instances and estimates of the wire outside the drawn slices (typed out by cells/make_array.py) |
 | read-error model | model/read_error.py, model/bench.py | the split and failure-rate equations, and the bench that runs their block simulations |
 | self-test | rtl/luzel_march.sv | March C- controller, solid and checkerboard backgrounds |
 | macro model | rtl/luzel.sv | behavioural SystemVerilog model with the macro's pins, cycle and input setup and hold checks |
 | self-test bench | tb/ | testbench with planted memory faults, reset test, the model's own testbench with late inputs, and the `march` bench script |
 | self-test flow | flow/ | the stock OpenROAD flow on sky130_fd_sc_hd and the `march_flow` bench script |
 
-The cycle follows the architecture. CLK rising closes the input latches and raises PCHB, then the read or
-write clock starts. Each input passes a weak long-channel inverter before its latch, so it is captured on
-CLK rising with a negative hold time, and the latches stay closed until the access has shut down. A read
-raises RCLK, and the selected row's RWLB falls through a NAND of RCLK, NOT REL and its row select. REL rises
-with TAP, the inner tap of the sense-enable delay, so the development window is the skew between two full
-edges. SAE rises one release delay later, when the bitlines are still. A write turns the write drivers on
-(WEN), and WWL rises only after a delay that lets the keeper restore the far write bitline. WWL falls
-before WEN releases the bitlines.
+The cycle follows the architecture. CLK rising closes the input latches. Each input passes a weak
+long-channel inverter before its latch, so it is captured on CLK rising with a negative hold time. The
+latches reopen on NOR(ck, PCHB, WEN), so they stay closed until the access has shut down.
+
+A read raises PCHB and then RCLK. The decoder passes RCLK only to the group clock of the addressed group of
+four rows, and the selected row's RWLB falls through a NAND of that group clock, RELB and its row select.
+RELB falls after TAP, the inner tap of the sense-enable delay, so the development window is the skew between
+two full edges. The control makes RELB once for all sixteen rows. SAE rises one release delay later, when
+the bitlines are still. The sense amplifier drives the data I/O's latch through one inverter a side, and its
+outputs sit low between reads.
+
+A write leaves PCHB low, so the read bitlines stay precharged. The write clock starts once the input latches
+have closed and reaches only the addressed group of four rows. It turns the write drivers on (WEN), and WWL
+rises only after a delay that lets the keeper restore the far write bitline. WWL falls before WEN releases
+the bitlines.
 
 Setup and hold are taken against CLK rising at the pins (`make timing`, doc/timing.md, schematic control,
 delay and data I/O). Every hold time is negative at every corner, the least being -118 ps (DIN rising, fs),
 so inputs launched by a dfxtp_1 on the same edge are safe with at least 384 ps to spare (ff, -40 C). Setup
 is at most 1.73 ns (WEB falling, ss, 85 C). DOUT changes 1.44 ns after CLK at the earliest (ff, -40 C) and
-is valid 3.65 ns after it at the latest (ss, -40 C, extracted slice).
+is valid 3.65 ns after it at the latest (ss, -40 C, extracted slice). These figures come from the circuits
+before the periphery redraw and have not been run again.
 The behavioural model holds each input to the worst setup and hold of its pin over these corners. A change
 inside that window is reported as a timing violation naming the pin, and the pin is unknown for that access,
 so a read gives an unknown DOUT and a write may leave the word unknown.
@@ -122,9 +130,9 @@ so a read gives an unknown DOUT and a write may leave the word unknown.
 ## Results
 
 The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 05:16 to
-06:16 UTC on 26 December 2026), named here the CI run, on commit 13abbfd, whose circuits and benches are
-those of this commit. Every macro bench (checkerboard, read_access, bitline_split, standby, the model's
-column run and the slice's own column bench) simulates the drawn slice's extraction (Magic, capacitance only)
+06:16 UTC on 26 December 2026), named here the CI run, on commit 13abbfd, before the periphery redraw and the
+control and decoder change. It has not been run again. Every macro bench (checkerboard, read_access,
+bitline_split, standby, the model's column run and the slice's own column bench) simulates the drawn slice's extraction (Magic, capacitance only)
 in all sixteen columns, with the decoder, control, delay and data I/O as schematics; signoff labels such runs
 "on the schematic" because part of them is. The cell, sense amplifier and write benches simulate schematics.
 The corner is the one where the figure is worst, and mismatch rows use signoff's fixed seeds. The run ended
@@ -173,13 +181,13 @@ doc/timestep.md the time-step check, each written by its make target with the da
 bitline_split crossings were run again after the standby change (all met, the least split 198.8 mV at fs,
 85 C); the write, hold and checkerboard crossings, the read mismatch and the time-step runs were not, and
 their sections carry the earlier days. doc/timing.md, doc/model_sweep.md and the curves in doc/datasheet.md
-were run on the circuits of this commit.
+were run on the circuits before the periphery redraw and have not been run again.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make sim` | draws the slice, then runs the checkerboard at the typical corner and prints its figures; a missed row is named, and the verdict is left to `make test` |
+| `make sim` | draws the slice, then runs the checkerboard at the typical corner and prints its figures (bits read, supply current, energy of a read and of a write, highest read-bitline level during writes); a missed row is named, and the verdict is left to `make test` |
 | `make bench BENCH=bitline_split CORNER=ss` | one bench at one corner |
 | `make test` | the measurement tests, the layout, then `signoff run` on signoff/luzel.toml and signoff/luzel_column.toml, then the pending list |
 | `make layout` | draws the column slice into build/layout/luzel_column.gds, which every target that runs a macro bench does first |
@@ -195,6 +203,8 @@ Runs outside CI, each with its result in doc/ or the design notes:
 | `make margin` | the split at sf, -40 C and at ss, again with one delay load fewer |
 | `make supply-split` | the checkerboard at tt with every block on its own supply (schematic column with its bitline estimates) |
 | `make supply-split-extracted` | the same on the extracted slice, whose sixteen columns share one supply |
+| `make supply-split-drivers` | the checkerboard at tt on the extracted slice with the current of every PMOS of the control, decoder, delay and data I/O printed, summed over its instances |
+| `python3 -m measure.netcap NETLIST` | the capacitance of every net of the slice's extracted NETLIST, by group, and the sense amplifier's coupling to each read bitline |
 | `make edge-coupling` | three abutted slices extracted together, the middle one read beside neighbours that hold all ones |
 | `make layout-picture` | doc/luzel_column.png |
 | `make timing` | setup and hold of CSB, WEB, ADDR and DIN against CLK rising, and the earliest and last DOUT edge of a read, at every corner, at ss, 85 C and at ff, -40 C, into doc/timing.md |
