@@ -11,9 +11,9 @@ column multiplexer and no half-selected cell.
 The whole macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, with junction areas on every
 device. Wire outside the drawn slices is estimated by capacitors named after their wires. The column slice
 (sixteen cells, precharge, sense amplifier and write driver) is drawn by a klayout.db script, checked by DRC
-and LVS, and every macro bench simulates its extraction in all sixteen columns. The decoder, control, delay and data I/O
-stay schematic. A Python model predicts the read split and its margin in sigma from block runs at each
-corner and is held to the extracted column's split. A March C- self-test controller in SystemVerilog runs
+and LVS, and every macro bench simulates its extraction in all sixteen columns. The decoder, control, delay
+and data I/O stay schematic. A Python model predicts the read split and its margin in sigma from block runs at
+each corner and is held to the extracted column's split. A March C- self-test controller in SystemVerilog runs
 against a behavioural model of the macro and goes through the stock OpenROAD flow on sky130_fd_sc_hd.
 doc/datasheet.md is the macro's datasheet.
 
@@ -129,14 +129,15 @@ so a read gives an unknown DOUT and a write may leave the word unknown.
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 05:16 to
-06:16 UTC on 26 December 2026), named here the CI run, on commit 13abbfd, before the periphery redraw and the
+The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 05:16 to 06:16
+UTC on 26 December 2026), named here the CI run, on commit 13abbfd, before the periphery redraw and the
 control and decoder change. It has not been run again. Every macro bench (checkerboard, read_access,
-bitline_split, standby, the model's column run and the slice's own column bench) simulates the drawn slice's extraction (Magic, capacitance only)
-in all sixteen columns, with the decoder, control, delay and data I/O as schematics; signoff labels such runs
-"on the schematic" because part of them is. The cell, sense amplifier and write benches simulate schematics.
-The corner is the one where the figure is worst, and mismatch rows use signoff's fixed seeds. The run ended
-SIGNOFF OPEN for luzel, with every miss on the pending list, and SIGNOFF PASS for luzel_column.
+bitline_split, standby, the model's column run and the slice's own column bench) simulates the drawn slice's
+extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O as
+schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense amplifier and
+write benches simulate schematics. The corner is the one where the figure is worst, and mismatch rows use
+signoff's fixed seeds. The run ended SIGNOFF OPEN for luzel, with every miss on the pending list, and
+SIGNOFF PASS for luzel_column.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|

@@ -22,7 +22,7 @@ schematics). Unless a line says otherwise, figures come from the clean-clone CI 
  | input delays, latches, |<--------| TAP, OUT        |            |
  | phase gates            |         +-----------------+            |
  +------------------------+                                        |
-   | A, AB     | WCLK, RCLK, REL | PCHB, SAE, WEN      | LATEN      |
+   | A, AB     | WCLK, RCLK, RELB| PCHB, SAE, WEN      | LATEN      |
    v           v                 v                     v            v
  +----------------+   +---------------------------+   +--------------------+
  | luzel_row_     |   | luzel_column  x16 (drawn) |   | luzel_data_io  x16 |
@@ -52,26 +52,30 @@ SR latch has no reset, and keeps its value through writes and deselected cycles.
 
 rtl/luzel.sv is a behavioural SystemVerilog model of the macro with these pins (VDD and VSS under
 `USE_POWER_PINS`). It captures on CLK rising, writes in the same cycle, and drives DOUT unknown from 1 ns to
-5 ns after a read's CLK edge.
+5 ns after a read's CLK edge. It also checks the setup and hold of every input against CLK rising, each pin
+held to the worst figure of its column in the timing table below (parameters CSB_SETUP_NS to DIN_HOLD_NS).
+CSB is checked at every edge, WEB and ADDR whenever the macro may be selected, and DIN whenever it may write.
+A change inside a pin's window is reported as a timing violation naming the pin, and the pin is unknown for
+that access, so a read returns an unknown DOUT and a write may leave the word unknown.
 
 ## Cycle
 
 | phase | what happens |
 |---|---|
-| CLK rises | CSB, WEB, ADDR and DIN are captured, PCHB rises, then the read or write clock starts |
-| read | RWLB of the row falls for a window set by the sense-enable delay's inner tap, then SAE rises once RWLB is back up, and DOUT follows the sense amplifier |
-| write | the write drivers take the bitlines, then WWL of the row rises and stays high for the rest of the high phase |
-| CLK falls | WWL falls, then WEN, RCLK and SAE; only then PCHB falls and precharge starts |
-| CLK low | bitlines precharged and equalised, every RWLB high, every WWL low |
+| CLK rises | CSB, WEB, ADDR and DIN are captured. A read raises PCHB and then RCLK, and a write starts the write clock once the input latches have closed |
+| read | RWLB of the row falls for a window set by the sense-enable delay's inner tap and ended by RELB, then SAE rises once RWLB is back up, and the sense amplifier sets or resets the output latch through one inverter a side |
+| write | PCHB stays low, so the read bitlines stay precharged. The write drivers take the write bitlines, then WWL of the row rises and stays high for the rest of the high phase |
+| CLK falls | after a read, RCLK and SAE fall and then PCHB, and precharge starts. After a write, WWL falls and then WEN |
+| CLK low | read bitlines precharged and equalised, sense amplifier outputs low, every RWLB high, every WWL low |
 
-What the inputs captured stays put until the access has shut down, so the inputs may change at any time
-after the hold time, including while CLK is high.
+The input latches reopen on NOR(ck, PCHB, WEN), so what they captured stays put until the access has shut
+down, and the inputs may change at any time after the hold time, including while CLK is high.
 
 ```
         0 ns           12.5 ns           25 ns
 CLK     ____/~~~~~~~~~~~~~~\_______________/~~~~~~~~
 inputs  ==A==X======== B ===================X== C ===   B is captured at 25 ns, A at 0 ns
-PCHB    ____/~~~~~~~~~~~~~~~~~~\___________/~~~~~~~~   falls once the access has shut down
+PCHB    ____/~~~~~~~~~~~~~~~~~~\___________/~~~~~~~~   reads only, falls once the access has shut down
 RWLB    ~~~~~~~~\_____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~   the read row only
 SAE     ______________/~~~~~~~~\____________________
 DOUT    ==============X====== word read at 0 ns =====   valid at most 5 ns after CLK rises
@@ -84,10 +88,11 @@ corner, so inputs launched from sky130_fd_sc_hd flip-flops on the same CLK edge 
 DOUT is CLK rising to DOUT at 50 % at the flip-flop input, over all sixteen bits and both data values.
 
 The figures come from `make timing` (doc/timing.md, runs of 26 December 2026 04:35 to 05:10 UTC on the
-circuits that the CI run checked). Setup and hold are bisected to 10 ps on the schematic control, delay and
-data I/O, with CLK and each input driven through sky130_fd_sc_hd__buf_1 and the CLK pin loaded as in the
-macro benches (a 1.3 to 2.8 ns edge from 10 to 90 %). Clock to DOUT is the read access bench on the
-extracted slice. Each figure is the worse of the rising and the falling input, in ns.
+circuits that the CI run checked). They come from the circuits before the periphery redraw and have not been
+run again. Setup and hold are bisected to 10 ps on the schematic control, delay and data I/O, with CLK and
+each input driven through sky130_fd_sc_hd__buf_1 and the CLK pin loaded as in the macro benches (a 1.3 to 2.8
+ns edge from 10 to 90 %). Clock to DOUT is the read access bench on the extracted slice. Each figure is the
+worse of the rising and the falling input, in ns.
 
 | corner | CSB setup / hold | WEB setup / hold | ADDR setup / hold | DIN setup / hold | earliest DOUT | DOUT valid |
 |---|---|---|---|---|---|---|
@@ -107,6 +112,8 @@ these figures.
 
 ## Electrical characteristics
 
+The figures come from the CI run, on the circuits before the periphery redraw, and have not been run again.
+
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | read access, CLK rising to valid DOUT at the flip-flop input | at most 5 ns at ss, 1.62 V, -40 and 85 C | 3.649 ns (3.415 ns at 85 C) | ss, -40 C | extracted slice |
@@ -118,7 +125,7 @@ these figures.
 | average supply current at 40 MHz, alternating checkerboard reads and writes | at most 100 uA | 189.82 uA, missed | tt | extracted slice |
 | model split against the extracted column's | within 15 % at every corner | 7.73 % | ss | model and extracted slice |
 | standby current, clock stopped (stretch) | at most 250 nA at ff, 1.98 V, 85 C | 2163.7 nA, missed | ff | extracted slice |
-| per-bit read failure rate (stretch) | at most 1e-6 at 1.62 V | 3.4e-44 | fs | model |
+| model read margin, the smaller of a stored 0 and a stored 1 over its total spread (stretch row read_fail_rate) | at most 1e-6 Gaussian rate at 1.62 V | 13.9 sigma (3.4e-44), before the periphery redraw | fs | model |
 | sense amplifier input noise, an estimate from .noise | none | 0.56 to 1.01 mV | ss (largest) | model bench, schematic |
 | swing at release, every unselected cell holding the same data (project row) | at most 450 mV | 304.66 mV | ff | extracted slice |
 | dip of the read cell's high node (project rows) | at most 150 mV at ss, fs and at -40 C, 400 mV elsewhere | 132.88 mV (100.42 mV at ss) | ff | extracted slice |
@@ -130,6 +137,24 @@ The sense amplifier's input noise is an estimate from .noise at a mid-integratio
 and SP sit at half VDD), integrated to 1 / (2 T) with T the time from SAE to the decision. A clocked latch
 has no periodic noise analysis in ngspice, so the figure is labelled as an estimate wherever it appears.
 
+signoff still prints the stretch row read_fail_rate as the Gaussian tail of the model's margin. No sample
+count can confirm a rate that far out, so the margin in sigma is the figure to read.
+
+Two project rows were added after the CI run and have no figure yet. split_decision holds the RBL/RBLB split
+when the sense amplifier's latch has decided, the smaller of a stored 0 and a stored 1, to at least 90 mV.
+rbl_during_writes holds the highest read-bitline level above VDD during the checkerboard's writes to at most
+100 mV.
+
+## Energy and leakage
+
+Read and write energy are the checkerboard's mean supply energy over the reads and over the writes of its
+alternating section, each from one CLK rise to the next. Leakage is the standby bench's current with the
+clock stopped.
+
+| corner | read energy (pJ) | write energy (pJ) | average current at 40 MHz (uA) | leakage (nA) |
+|---|---|---|---|---|
+<!-- energy table -->
+
 ## Read margin
 
 The model (model/read_error.py) predicts the split that the sense amplifier decides on as
@@ -140,7 +165,8 @@ amplifier's offset, with the split's spread from the read charge, the offset's s
 estimate added in quadrature. Its parameters come from block runs that the model bench makes at each corner.
 
 The model bench's figures in the CI run, one run a corner (model from schematic cell and sense amplifier
-blocks and the extracted slice, against the extracted column in the macro):
+blocks and the extracted slice, against the extracted column in the macro). They come from the circuits
+before the periphery redraw and have not been run again.
 
 | corner | split at decision, 0 / 1, model | same, extracted column | error | offset mean / sigma | noise estimate | margin | failure rate per bit |
 |---|---|---|---|---|---|---|---|
@@ -153,15 +179,17 @@ blocks and the extracted slice, against the extracted column in the macro):
 The error is the worst over columns 0 to 7 of two comparisons, at SAE and at the decision.
 The offset comes from the model's own 32 samples, so it differs from the 100-sample sense_offset row
 (10.67 mV at tt). A stored 0 keeps much less of its split than a stored 1 (it loses 22 to 28 % to the
-kickback against -1 to 8 %), because the drawn sense amplifier's tail and SN couple more to RBLB than to
-RBL. The margin is the smaller of the two split margins over the total spread.
+kickback against -1 to 8 %), because the first drawing's sense amplifier coupled its tail and SN more to
+RBLB than to RBL. The redrawn slice brings the tail's coupling to 0.36 fF into RBL and 0.40 fF into RBLB.
+The margin is the smaller of the two split margins over the total spread.
 
 ## Curves
 
 The curves are drawn by `make plots` (doc/plots.py) from signoff sim runs, each named in the picture's
-footer. The read and access curves were run on the circuits that the CI run checked. The butterfly and
-offset curves come from runs of 26 December 2026 03:09 UTC, before the standby change to the decoder and
-control, and their benches hold only the cell or the sense amplifier, which did not change. The failure rate comes from `make model-sweep` (doc/model_sweep.md).
+footer. Every curve comes from the circuits before the periphery redraw and has not been run again. The
+read and access curves were run on the circuits that the CI run checked, and the butterfly and offset curves
+on those of 26 December 2026 03:09 UTC, before the standby change to the decoder and control. The failure
+rate comes from `make model-sweep` (doc/model_sweep.md).
 
 ![Read bitlines, RWLB and SAE at fs](curve_read.png)
 
@@ -196,14 +224,19 @@ of the same 32 samples grows with the input common mode (at fs from 9.6 mV at 1.
 
 ![Column slice layout](luzel_column.png)
 
-The drawn column slice (9.8 x 101.7 um): sixteen cells mirrored in pairs, precharge, the sense amplifier
-with its common-centroid input quad, and the write driver.
+The drawn column slice, 9.8 x 89.56 um (54.9 um2 a bit). The sixteen cells are mirrored in pairs, and the
+periphery below them is drawn in five channels of met2 tracks, each between two rows of devices. From the
+array down the rows hold the write driver's pull-downs and NOR gates, its keepers and local inverses, the
+sense amplifier's latch PMOS and resets with the precharge, the common-centroid input quad with the tail and
+latch NMOS, and the two output inverters.
 
 ## Changes from the published design
 
-luzel takes its cell from the conference paper on a 7 nm double-gate FinFET 8T SRAM cell with a decoupled
-differential read (Section IV). None of that paper's figures carry over, and the cell was resized and
-surrounded for planar SKY130 devices:
+luzel takes its cell from a conference paper whose copy carries no title. It is named here by its subject,
+a 7 nm double-gate FinFET 8T SRAM cell with a decoupled differential read, and the cell is that of its
+Section IV (the proposed cell and its hold, write and read operations). None of the paper's figures carry
+over, including the power and delay of Section V, Table 1, and the cell was resized and surrounded for
+planar SKY130 devices:
 
 - The devices are planar nfet_01v8 and pfet_01v8, sized continuously instead of in whole fins. The read
   NMOS are 0.42/1.3 um, long enough to bring the read current into the window that the development delay
@@ -216,9 +249,9 @@ surrounded for planar SKY130 devices:
 - Each RWLB driver sinks the read current of a whole row, sixteen cells of about 36 to 63 uA each, so the
   driver is sized to keep the read row's RWLB within 10 % of VDD of VSS (project rows rwlb_low and
   rwlb_low_cold).
-- A differential sense amplifier per column (a StrongARM latch with buffered outputs), a precharge and
-  equaliser, a write driver, a row decoder with separate WWL and RWLB drivers and an inverter-chain
-  sense-enable delay surround the array; the paper simulates the cell alone.
+- A differential sense amplifier per column (a StrongARM latch with one output inverter a side), a
+  precharge and equaliser, a write driver, a row decoder with separate WWL and RWLB drivers and an
+  inverter-chain sense-enable delay surround the array; the paper simulates the cell alone.
 
 ## Self-test
 
@@ -240,11 +273,14 @@ The self-test's own figures from the CI run (march and march_flow benches):
 
 | figure | limit | value | source |
 |---|---|---|---|
-| wrong verdicts of the self-checking bench (19 planted memory faults, 2 clean runs, 15 model checks) | 0 | 0 | Icarus, RTL against rtl/luzel.sv |
+| wrong verdicts of the self-checking bench (19 planted memory faults, 2 clean runs, 24 model checks) | 0 | 0 | Icarus, RTL against rtl/luzel.sv |
 | unknown output bits after reset | 0 | 0 | Icarus reset test |
 | worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | at least 0 ns | 17.29 ns (ss) | routed sky130_fd_sc_hd block |
 | worst hold slack, same corners | at least 0 ns | 0.25 ns (ff) | routed sky130_fd_sc_hd block |
 | detailed-route violations | 0 | 0 | routed sky130_fd_sc_hd block |
+
+The values come from the CI run, whose model bench had 15 checks before the model's setup and hold checks
+were added, and have not been run again.
 
 The routed block holds 281 standard cells (29 flip-flops, 70 taps, 44 repair buffers) on 5553 um2. Its SDC
 clocks it at 25 ns, takes 2.5 ns of setup and 0 ns of hold at the macro's inputs and 5 ns clock to DOUT,
