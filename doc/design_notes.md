@@ -335,6 +335,58 @@ first drawing.
 The column still draws more than half. Its write bitlines, the cells' flips and the sense amplifiers' devices
 were not measured apart in this run.
 
+### Sense amplifier regrouped around the quad
+
+The input quad's two rows are now drawn back to back in two neighbouring channels, XMIP at top right and
+bottom left. The upper half holds the tail device and faces the resets, so every gate on SAE is in one
+channel and SAE crosses the slice on one track with no met3 column. The lower half holds the latch NMOS and
+faces the latch PMOS, with the precharge between XMUN and XMUP. The output inverters keep their channel at
+the bottom. The slice is now 9.8 x 88.18 um.
+
+Extracted wiring per slice, before and after (`signoff run signoff/luzel_column.toml`, then
+`python3 -m measure.netcap` on its netlist):
+
+| net | before | after |
+|---|---|---|
+| sense amplifier's own nets | 37.1 fF | 34.2 fF |
+| latchn, latchp | 9.56, 9.00 fF | 8.42, 8.35 fF |
+| sn, sp | 5.34, 5.25 fF | 4.61, 4.52 fF |
+| tail | 7.99 fF | 8.34 fF |
+| OUTP and OUTN | 1.6 fF | 1.6 fF |
+| SAE | 8.8 fF | 6.2 fF |
+| PCHB | 2.9 fF | 3.6 fF |
+| RBL, RBLB | 17.4, 17.6 fF | 17.1, 17.2 fF |
+| write driver's own nets | 23.3 fF | 23.3 fF |
+| BL, BLB | 13.9, 13.8 fF | 13.9, 13.8 fF |
+
+Coupling into the read bitlines, to RBL and to RBLB:
+
+| net | before | after |
+|---|---|---|
+| latchn | 0.891, 0.258 fF | 0.711, 0.141 fF |
+| latchp | 0.255, 0.920 fF | 0.141, 0.716 fF |
+| sn | 0.150, 0.053 fF | 0.142, 0.095 fF |
+| sp | 0.056, 0.157 fF | 0.066, 0.176 fF |
+| tail | 0.358, 0.400 fF | 0.437, 0.462 fF |
+
+Every mirrored pair stays within 0.05 fF of its twin, and the latch nodes now differ by 0.07 fF in total
+(0.56 fF before). Note that sn crosses its channel above sp, so the two together couple 0.21 fF into RBL and
+0.27 fF into RBLB, against 0.21 fF each before. Both fall together at SAE, so this is a small common kick
+that the split at the decision shows for each stored value.
+
+The aims are still far off. Every sense amplifier net except SAE joins two or three channels through met3
+columns (the latch nodes about 16 um each), and the track channels leave no cheaper route. Reaching about
+15 fF needs the amplifier drawn by hand in one band with its latch, tail and common nodes on li1 and met1.
+Other changes tried on the channel drawing, each measured the same way:
+
+- Output inverters moved into the latch rows: the PMOS rows need 9.7 um of the 8.5 um available.
+- Track pitch 0.40 um instead of 0.46 um: 0.6 fF less, and the met2 spacing fails DRC.
+- No free tracks between the quad's bitline crossings and its common nodes: 1.4 fF less, but latchn couples
+  0.84 fF into RBL and latchp 1.07 fF into RBLB.
+- Sense amplifier columns at 0.70 or 0.75 um pitch instead of 0.63 um: no saving, and the latch nodes'
+  coupling into the bitlines rises to 1.1 to 1.6 fF.
+- Three other row orders of the write driver: 36 to 38 fF instead of 23.3 fF, and DRC failures.
+
 ## Benches
 
 - **Macro benches too slow.** The first read_access run took 15 minutes of CPU for 160 ns. ngspice had
