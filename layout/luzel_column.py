@@ -195,19 +195,17 @@ BLOCKS = {
 # Channels from the array down, each an upper and a lower row. A name ending in ' is drawn mirrored, with its
 # drain on the left, NAME/n is one finger of a device, and +GAP widens the space after a device. The write
 # driver sits next to the array, so the write bitlines end there. The sense amplifier's rows are mirror
-# images about the slice's centre with the differential nets swapped. Its input pair is a quad of two NMOS
-# rows drawn back to back, XMIP at top right and bottom left. The resets face the quad's upper half, which
-# holds the tail device, so SAE stays in one channel, and the latch PMOS face its lower half with the
-# precharge between them.
+# images about the slice's centre with the differential nets swapped, and the input pair is a quad across
+# its two NMOS rows.
 CHANNELS = [
     (("n", ["write.XMNL1", "write.XMNL0", "write.XMDL", "write.XMDR'", "write.XMNR0'", "write.XMNR1'"]),
      ("p", ["write.XMPL1", "write.XMPL0", "write.XMPR0'", "write.XMPR1'"])),
     (("p", ["write.XMPW", "write.XMPI", "write.XMPLG", "write.XMPL", "write.XMPR'", "write.XMPRG'"]),
      ("n", ["write.XMNW", "write.XMNI"])),
-    (("p", ["sense.XMRSN", "sense.XMRON", "sense.XMRT+0.28", "sense.XMROP'", "sense.XMRSP'"]),
-     ("n", ["sense.XMIN/0", "sense.XMT/0", "sense.XMT/1'", "sense.XMIP/0'"])),
-    (("n", ["sense.XMIP/1", "sense.XMLN", "sense.XMLP'", "sense.XMIN/1'"]),
-     ("p", ["sense.XMUN", "precharge.XMPL", "precharge.XMEQ'", "precharge.XMPR'", "sense.XMUP'"])),
+    (("p", ["precharge.XMPL", "sense.XMUN+0.28", "precharge.XMEQ'", "sense.XMUP'", "precharge.XMPR'"]),
+     ("p", ["sense.XMRSN", "sense.XMRON", "sense.XMRT+0.28", "sense.XMROP'", "sense.XMRSP'"])),
+    (("n", ["sense.XMIP/0", "sense.XMT/0", "sense.XMT/1'", "sense.XMIN/0'"]),
+     ("n", ["sense.XMIN/1", "sense.XMLN", "sense.XMLP'", "sense.XMIP/1'"])),
     (("n", ["sense.XMONP", "sense.XMONN'"]),
      ("p", ["sense.XMOPP", "sense.XMOPN'"])),
 ]
@@ -217,7 +215,7 @@ ARRAY_LINES = {"rbl": 1.11, "bl": 2.54, "VDD": CENTRE, "blb": 7.26, "rblb": 8.69
 MIRRORED = [("rbl", "rblb"), ("sense.sn", "sense.sp"), ("sense.latchn", "sense.latchp"), ("OUTP", "OUTN"),
             ("sense.tail", "sense.tail"), ("SAE", "SAE")]
 # the sense amplifier's nets between its channels, at equal distances either side of the centre; the tail and
-# SAE take two each so that they stay symmetric too, and a net kept to one channel gets none
+# SAE take two each so that they stay symmetric too
 COLUMNS = {"sense.tail": [CENTRE - 0.63, CENTRE + 0.63], "SAE": [CENTRE - 1.26, CENTRE + 1.26],
            "sense.sn": [CENTRE - 1.89], "sense.sp": [CENTRE + 1.89],
            "sense.latchn": [CENTRE - 2.52], "sense.latchp": [CENTRE + 2.52]}
@@ -467,7 +465,7 @@ def draw_periphery(cell):
             for x, net in row.straps:
                 reach.setdefault(net, {}).setdefault(index, []).append(x)
     column_x = {net: [x] for net, x in ARRAY_LINES.items()}
-    column_x.update({net: xs for net, xs in COLUMNS.items() if len(reach[net]) > 1})
+    column_x.update(COLUMNS)
     channels_of = lambda net: (-1 if net in ARRAY_LINES else min(reach[net]), max(reach[net]))
     for net, found in reach.items():
         if len(found) < 2 or net in column_x or net == "VSS":

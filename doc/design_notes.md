@@ -335,52 +335,49 @@ first drawing.
 The column still draws more than half. Its write bitlines, the cells' flips and the sense amplifiers' devices
 were not measured apart in this run.
 
-### Sense amplifier regrouped around the quad
+### A regrouped sense amplifier, not kept
 
-The input quad's two rows are now drawn back to back in two neighbouring channels, XMIP at top right and
-bottom left. The upper half holds the tail device and faces the resets, so every gate on SAE is in one
-channel and SAE crosses the slice on one track with no met3 column. The lower half holds the latch NMOS and
-faces the latch PMOS, with the precharge between XMUN and XMUP. The output inverters keep their channel at
-the bottom. The slice is now 9.8 x 88.18 um.
+We tried drawing the input quad's two rows back to back in two neighbouring channels, XMIP at top right and
+bottom left. The upper half, with the tail device, faced the resets, so every gate on SAE was in one channel
+and SAE needed no met3 column. The lower half, with the latch NMOS, faced the latch PMOS, with the precharge
+between XMUN and XMUP. It passed `signoff run signoff/luzel_column.toml` (column split 300.8 mV at tt,
+235.4 mV at ss, 357.3 mV at ff, 246.7 mV at fs, 272.1 mV at sf) and saved about 5 fF of switched wiring a
+slice:
 
-Extracted wiring per slice, before and after (`signoff run signoff/luzel_column.toml`, then
-`python3 -m measure.netcap` on its netlist):
-
-| net | before | after |
+| net | drawn | regrouped |
 |---|---|---|
 | sense amplifier's own nets | 37.1 fF | 34.2 fF |
 | latchn, latchp | 9.56, 9.00 fF | 8.42, 8.35 fF |
 | sn, sp | 5.34, 5.25 fF | 4.61, 4.52 fF |
 | tail | 7.99 fF | 8.34 fF |
-| OUTP and OUTN | 1.6 fF | 1.6 fF |
 | SAE | 8.8 fF | 6.2 fF |
 | PCHB | 2.9 fF | 3.6 fF |
 | RBL, RBLB | 17.4, 17.6 fF | 17.1, 17.2 fF |
-| write driver's own nets | 23.3 fF | 23.3 fF |
-| BL, BLB | 13.9, 13.8 fF | 13.9, 13.8 fF |
 
-Coupling into the read bitlines, to RBL and to RBLB:
+The checkerboard at tt read 512 bits and 144.9 uA (148.6 uA with the drawn slice). Every mirrored pair's
+coupling into RBL and RBLB stayed within 0.05 fF of its twin, but the split at the decision did not:
 
-| net | before | after |
+| bitline_split | drawn, stored 0 / 1 | regrouped, stored 0 / 1 |
 |---|---|---|
-| latchn | 0.891, 0.258 fF | 0.711, 0.141 fF |
-| latchp | 0.255, 0.920 fF | 0.141, 0.716 fF |
-| sn | 0.150, 0.053 fF | 0.142, 0.095 fF |
-| sp | 0.056, 0.157 fF | 0.066, 0.176 fF |
-| tail | 0.358, 0.400 fF | 0.437, 0.462 fF |
+| fs | 200.4 / 199.5 mV | 212.2 / 197.4 mV |
+| ss | 217.1 / 189.9 mV | 229.3 / 186.3 mV |
 
-Every mirrored pair stays within 0.05 fF of its twin, and the latch nodes now differ by 0.07 fF in total
-(0.56 fF before). Note that sn crosses its channel above sp, so the two together couple 0.21 fF into RBL and
-0.27 fF into RBLB, against 0.21 fF each before. Both fall together at SAE, so this is a small common kick
-that the split at the decision shows for each stored value.
+Because the quad's halves sit in different channels, sn and sp each cross one channel on a track of their
+own. sn ran next to SAE and sp next to the tail, so sn coupled 0.96 fF to SAE and 0.94 fF to the tail, and sp
+0.57 and 1.29 fF. SAE rises as the tail falls, so both kick sn up against sp, and the splits at the decision
+for the two stored values end 43 mV apart at ss and 15 mV apart at fs, against 27 and 0.9 mV on the drawn
+slice. Two free tracks either side of the pair brought the differences in SAE and tail coupling to 0.24 and
+0.18 fF, still far from the drawn slice, where sn and sp cross side by side between latchn and latchp. The
+drawn slice is kept.
 
 The aims are still far off. Every sense amplifier net except SAE joins two or three channels through met3
 columns (the latch nodes about 16 um each), and the track channels leave no cheaper route. Reaching about
-15 fF needs the amplifier drawn by hand in one band with its latch, tail and common nodes on li1 and met1.
-Other changes tried on the channel drawing, each measured the same way:
+15 fF needs the amplifier drawn by hand in one band with its latch, tail and common nodes on li1 and met1,
+and sn and sp mirror images of each other. Other changes tried on the channel drawing, each measured with
+`signoff run signoff/luzel_column.toml --only drc,lvs,pex` and `python3 -m measure.netcap`:
 
 - Output inverters moved into the latch rows: the PMOS rows need 9.7 um of the 8.5 um available.
-- Track pitch 0.40 um instead of 0.46 um: 0.6 fF less, and the met2 spacing fails DRC.
+- Track pitch 0.40 um instead of 0.46 um: 0.6 fF less, and DRC fails.
 - No free tracks between the quad's bitline crossings and its common nodes: 1.4 fF less, but latchn couples
   0.84 fF into RBL and latchp 1.07 fF into RBLB.
 - Sense amplifier columns at 0.70 or 0.75 um pitch instead of 0.63 um: no saving, and the latch nodes'
