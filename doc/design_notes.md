@@ -194,6 +194,62 @@ row stays pending.
   schematic run the operating point left all sixteen at their metastable point (set and reset near 0.9 V)
   and the data I/O drew 1.68 mA instead of about 0.13 uA. The bench now sets each latch with .ic.
 
+### Ledger of the extracted macro
+
+The ledger below splits the checkerboard's current at tt by block on the extracted macro (`make
+supply-split-extracted`, the sixteen slices on one source). The first column is the first drawing with the
+standby change (commit 2414610, run from 10:11 to 10:40 UTC on 26 December 2026 in a clean clone). The second
+is the redrawn slice with the control and decoder changes (both merged in a scratch clone, 11:36 to 11:57
+UTC). The energy of a read and of a write comes from the checkerboard's own figures at tt on the same circuits.
+
+| share at tt, 40 MHz | first drawing | redrawn slice, control and decoder |
+|---|---|---|
+| sixteen slices (cells, precharge, sense amplifiers, write drivers, their wiring) | 110.9 uA | 85.8 uA |
+| control | 46.1 uA | 36.4 uA |
+| decoder | 17.4 uA | 11.4 uA |
+| data I/O | 14.2 uA | 13.0 uA |
+| sense-enable delay | 1.3 uA | 1.2 uA |
+| total | 189.8 uA | 147.9 uA (148.6 uA with one source) |
+| energy of a read | 9.70 pJ | 7.41 pJ |
+| energy of a write | 7.38 pJ | 5.97 pJ |
+| highest read bitline during writes | 2.024 V | 1.835 V |
+
+The slice's own nets, from `python3 -m measure.netcap` on each extraction, are in the Layout section
+(sense amplifier 74.7 to 38.7 fF, write driver 48.9 to 23.3 fF, BL and BLB 21 to 14 fF, SAE 13.7 to 8.8 fF).
+Outside the slices, `make supply-split-drivers` gives the current drawn through each PMOS of the schematic
+blocks. On the redrawn circuits (the same scratch clone, 11:37 to 12:02 UTC, before the driver script was
+committed, with the scratch version of its ammeters) the largest were SAE's pull-ups 10.9 uA, RELB's pull-up
+4.3 uA, the sixteen D drivers 4.2 uA, the SR latches' PMOS 3.6 uA, WEN 3.1 uA, PCHB 3.0 uA, the row read
+path (read, readb and RWLB pull-ups) 5.8 uA, the WWL drivers 2.4 uA, LATEN 1.9 uA, the DIN input delays
+1.9 uA and RCLK 1.5 uA.
+
+The slices cannot be split by source, because the extraction has one supply. From the extracted wiring and
+the device areas we estimate their 85.8 uA as follows. These are estimates, not runs.
+
+- Sense amplifiers, about 32 uA: both common nodes (sn, sp) and the tail fall and are reset on every read
+  (about 8, 8 and 12 fF each), one latch node falls and the other dips (about 19 fF each), one output rises.
+  About half of it is wiring.
+- Write bitlines, about 16 uA: every checkerboard write flips all sixteen columns, so one write bitline a
+  column charges from 0 V, about 28 fF with its 14 fF of wire, sixteen pass-gate drains and the keeper.
+- Write drivers' own nodes (wenb, db, gl, gr), about 6 uA, and the cells' flips and fights, a few uA.
+- Read bitlines, precharge and leakage, about 3 uA.
+
+So the slices still hold about 35 uA of wiring-driven charge, the control about 17 uA in SAE, WEN and PCHB
+across the slices, and the rest of the periphery about 30 uA at the activity of the checkerboard, where
+every read returns the inverse of the last and every write flips every column. Reaching 100 uA needs about
+50 uA more: a hand-placed sense amplifier near the 15 fF aim (about 10 uA), SAE near 4 fF a slice (about
+5 uA), and a change of architecture for the rest, such as write bitlines that do not swing full rail on every
+write or fewer nodes reset on every read.
+
+| attempt | change | supply current at tt |
+|---|---|---|
+| 4 | slice periphery redrawn in channels, one inverter a side and a NOR SR latch, smaller write driver, precharge held through writes, RELB made once, group clocks in the decoder, wire estimates only outside the slices | 148.6 uA, extracted (the slice alone 159.7 uA, the control and decoder alone 182.9 uA) |
+| 5 | driver trims in the control and data I/O, RELB split by the high predecode | ATTEMPT5 |
+| 6 | sense amplifier regrouped in the channels (SAE 6.2 fF, its nets 34.2 fF a slice), not kept because the decision splits at ss moved 43 mV apart (Layout, A regrouped sense amplifier) | 144.9 uA, extracted |
+
+Attempts 1 to 3 ran on the schematic. After these three on the drawn slice the row stays pending with its
+best figure and this ledger.
+
 ## Layout
 
 - **Rule slips in the first drawing.** Magic's full rules and KLayout's deck found, in turn: a diffusion
