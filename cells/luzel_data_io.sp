@@ -36,18 +36,18 @@ XMN5 D held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * and OUTN high sets, and DOUT is the inverse of reset. Each output sees one NOR input in the same place, the
 * PMOS next to VDD, so the two loads stay balanced and the inner node is already high when the feedback
 * input falls.
-XMP6 setp OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.189 as=0.3654 pd=2.82 ps=3.1
-XMP7 set reset setp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+XMP6 setp OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+XMP7 set reset setp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.126 pd=2.26 ps=1.98
 XMN6 set OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN7 set reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP8 resetp OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.189 as=0.3654 pd=2.82 ps=3.1
-XMP9 reset set resetp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+XMP8 resetp OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+XMP9 reset set resetp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.126 pd=2.26 ps=1.98
 XMN8 reset OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN9 reset set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DOUT DRIVER
 * one dfxtp_1 D input and the wire to it
-XMP10 DOUT reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMN10 DOUT reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMP10 DOUT reset VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN10 DOUT reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends
