@@ -593,3 +593,41 @@ before figures at ff, -40 C come from a scratch run of the previous control and 
 data I/O 14.6 uA and the delay 1.3 uA, against 45.9, 17.1, 113.2, 14.0 and 1.3 uA before the standby
 change. Most of the control's share is still SAE's 330 fF a read across the drawn slices. Input setup and
 hold (`make timing`) have not been run again.
+
+## Periphery trimmed for energy
+
+A checkerboard run at tt with a 0 V source between VDD and every PMOS of the control, the decoder and the
+data I/O showed that the big pull-ups draw about what their loads need. SAE's pull-up moves about 545 fC a
+read, which is its 300 fF of load at 1.8 V, and PCHB's and WEN's are alike. Resizing those drivers can only
+save their own drains and the gates in front of them, so we trimmed where a driver was wider than its edge
+needs and left the timed edges alone.
+
+| block | change | reason |
+|---|---|---|
+| control | SAE pull-up two 4 um devices instead of three | the decision starts a little later, and the read access at ss has room for it |
+| control | saeb pull-ups 1.26 um instead of 2 um | they only end SAE, which has the CLK low phase |
+| data I/O | SR latch NOR PMOS 0.84 um instead of 1.26 um | lighter set and reset nodes, and a lighter load on the sense amplifier's outputs |
+| data I/O | DOUT driver 0.84 / 0.42 um instead of 1.26 / 0.65 um | one dfxtp_1 D input and its wire |
+
+Every PMOS that was 0.18 um long stays so. Each figure below is one `signoff sim signoff/luzel.toml BENCH
+--corner C` run on the extracted slice.
+
+| bench, corner | figure | before | now |
+|---|---|---|---|
+| checkerboard, tt | idd_avg_ua, bits_correct | 148.6 uA, 512 | 145.92 uA, 512 |
+| checkerboard, tt | read and write energy, RBL over VDD during writes | | 7.232 pJ, 5.901 pJ, 31.5 mV |
+| read_access, ss | t_access_ns at -40 C and 85 C | 3.731, 3.502 | 3.856, 3.547 |
+| bitline_split, ff at -40 C | split, split_same, dip (mV), window (ps), release margin (ps) | | 407.5, 420.5, 143.9 mV, 168.3 ps, 136.2 ps |
+
+The saving is 2.7 uA, more than we expected from the drivers' own capacitance. The smaller latch gates also
+lighten OUTP and OUTN inside every slice, which is the likely remainder, but the split by block was not run
+again. The read access lost 125 ps at -40 C to the slower SAE rise and the smaller latch PMOS together.
+
+- **Release split by the high predecode, not kept.** We tried a REL line from the control (three 4 um
+  pull-ups, relb0's pull-down at 3 um) to four group gates in the decoder, each RELB = NAND(REL, q) with
+  5 um and 6 um NMOS into the four rows of its group. The checkerboard read 144.99 uA at tt (7.099 pJ a
+  read), 0.93 uA below the trimmed version, with all 512 bits. The release came later than the start,
+  though. At ff, -40 C the window grew from 168.3 to 175.0 ps and split_same from 420.5 to 440.9 mV
+  against its 450 mV limit, and at sf, -40 C the window was 249.0 ps (split 310.4 mV, split_same
+  336.0 mV). Matching it again needs wider group gates and a wider REL driver, whose gates and drains
+  eat most of the 0.93 uA, so the rows keep the single RELB line.
