@@ -609,7 +609,8 @@ needs and left the timed edges alone.
 | data I/O | SR latch NOR PMOS 0.84 um instead of 1.26 um | lighter set and reset nodes, and a lighter load on the sense amplifier's outputs |
 | data I/O | DOUT driver 0.84 / 0.42 um instead of 1.26 / 0.65 um | one dfxtp_1 D input and its wire |
 
-Every PMOS that was 0.18 um long stays so. Each figure below is one `signoff sim signoff/luzel.toml BENCH
+Every PMOS that was 0.18 um long stays so. The least decision split is 188 mV (ss) and RWLB's time low is
+within 1.8 % in every split run. Each figure below is one `signoff sim signoff/luzel.toml BENCH
 --corner C` run on the extracted slice.
 
 | bench, corner | figure | before | now |
@@ -617,6 +618,10 @@ Every PMOS that was 0.18 um long stays so. Each figure below is one `signoff sim
 | checkerboard, tt | idd_avg_ua, bits_correct | 148.6 uA, 512 | 145.92 uA, 512 |
 | checkerboard, tt | read and write energy, RBL over VDD during writes | | 7.232 pJ, 5.901 pJ, 31.5 mV |
 | read_access, ss | t_access_ns at -40 C and 85 C | 3.731, 3.502 | 3.856, 3.547 |
+| checkerboard, ss | idd_avg_ua, bits_correct | | 123.07 uA, 512 |
+| bitline_split, fs | split, split_same, dip (mV), window (ps), release margin (ps) | | 250.5, 260.7, 97.9 mV, 243.1 ps, 219.0 ps |
+| bitline_split, ss | split, split_same, dip (mV), window (ps), release margin (ps) | | 241.1, 278.7, 102.0 mV, 267.4 ps, 333.6 ps |
+| bitline_split, sf at -40 C | split, split_same, dip (mV), window (ps), release margin (ps) | | 288.6, 314.2, 111.9 mV, 236.1 ps, 322.3 ps |
 | bitline_split, ff at -40 C | split, split_same, dip (mV), window (ps), release margin (ps) | | 407.5, 420.5, 143.9 mV, 168.3 ps, 136.2 ps |
 
 The saving is 2.7 uA, more than we expected from the drivers' own capacitance. The smaller latch gates also
@@ -628,6 +633,7 @@ again. The read access lost 125 ps at -40 C to the slower SAE rise and the small
   5 um and 6 um NMOS into the four rows of its group. The checkerboard read 144.99 uA at tt (7.099 pJ a
   read), 0.93 uA below the trimmed version, with all 512 bits. The release came later than the start,
   though. At ff, -40 C the window grew from 168.3 to 175.0 ps and split_same from 420.5 to 440.9 mV
-  against its 450 mV limit, and at sf, -40 C the window was 249.0 ps (split 310.4 mV, split_same
-  336.0 mV). Matching it again needs wider group gates and a wider REL driver, whose gates and drains
-  eat most of the 0.93 uA, so the rows keep the single RELB line.
+  against its 450 mV limit, and at sf, -40 C from 236.1 to 249.0 ps (split_same 314.2 to 336.0 mV).
+  Matching the paths again needs wider group gates and a wider REL driver, whose gates and drains would
+  take back much of the 0.93 uA by our estimate. That version was not sized or run, so the rows keep the
+  single RELB line.
