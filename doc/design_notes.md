@@ -244,7 +244,7 @@ write or fewer nodes reset on every read.
 | attempt | change | supply current at tt |
 |---|---|---|
 | 4 | slice periphery redrawn in channels, one inverter a side and a NOR SR latch, smaller write driver, precharge held through writes, RELB made once, group clocks in the decoder, wire estimates only outside the slices | 148.6 uA, extracted (the slice alone 159.7 uA, the control and decoder alone 182.9 uA) |
-| 5 | driver trims in the control and data I/O, RELB split by the high predecode | ATTEMPT5 |
+| 5 | driver trims in the control and data I/O, RELB split by the high predecode | 145.9 uA, extracted (RELB split by the high predecode gave 145.0 uA but widened the window at -40 C, so it was not kept) |
 | 6 | sense amplifier regrouped in the channels (SAE 6.2 fF, its nets 34.2 fF a slice), not kept because the decision splits at ss moved 43 mV apart (Layout, A regrouped sense amplifier) | 144.9 uA, extracted |
 
 Attempts 1 to 3 ran on the schematic. After these three on the drawn slice the row stays pending with its
