@@ -86,9 +86,19 @@ Figures are from the schematic in ngspice unless an entry says otherwise.
 - **Slow strobe edges.** SAE and PCHB edges of about 700 ps from small buffers scrambled the decisions of the
   offset bench. It now drives SAE through buf_8 and PCHB through buf_4 (170 to 185 ps).
 - **Offset that followed the last decision.** Driven straight into the NAND SR latch, whose input load depends
-  on the stored bit, the latch nodes showed about 45 mV of hysteresis. Two inverters a side now isolate them.
-- **Latch mismatch.** With 1/0.3 um latch devices the offset sigma was about 17 mV. At 2/0.3 um it is about
-  10.7 mV over 100 samples, inside the 15 mV limit but above our 8 mV aim.
+  on the stored bit, the latch nodes showed about 45 mV of hysteresis. Two inverters a side isolated them in
+  the first drawing. The redrawn slice has one inverter a side into a NOR SR latch (Layout, Sense amplifier
+  and data latch).
+- **Offset that followed the NOR latch's state.** With the sense_offset bench's load changed to the NOR
+  latch, sample 41 at tt crossed at 29.77 mV after a 0 and at 27.42 mV after a 1 (27.89 mV with no load), so
+  the row gave no figure. An output on the outer PMOS of its NOR stack sees a load that depends on whether
+  the latch will flip. Each output now drives the inner PMOS, and that sample reads 28.13 mV in both
+  searches. The 100 samples give 12.75 mV sigma (`signoff sim signoff/luzel.toml sense_offset --corner tt`,
+  12:08 UTC). Short (0.42/0.15 um) or wide (0.84/0.3 um) output inverters also cured that sample (28.36 and
+  28.59 mV), with more shift.
+- **Latch mismatch.** With 1/0.3 um latch devices the offset sigma was about 17 mV. At 2/0.3 um it was about
+  10.7 mV over 100 samples, and at the redrawn slice's 1.5/0.3 um it is 12.75 mV, inside the 15 mV limit but
+  above our 8 mV aim.
 - **Decision chatter.** Near the crossing single decisions flipped within 1 to 2 mV, which looks numerical.
   The bench tightens reltol to 1e-4, and the offset search accepts a 2 mV band.
 
