@@ -8,14 +8,14 @@ module luzel #(
 
     // Input setup and hold against CLK rising, each the worst over the corners of doc/timing.md. A negative
     // hold lets the input change that long before CLK rises and still be captured with its old value.
-    parameter real CSB_SETUP_NS   = 1.690,
-    parameter real CSB_HOLD_NS    = -0.246,
-    parameter real WEB_SETUP_NS   = 1.730,
-    parameter real WEB_HOLD_NS    = -0.325,
-    parameter real ADDR_SETUP_NS  = 1.422,
-    parameter real ADDR_HOLD_NS   = -0.186,
-    parameter real DIN_SETUP_NS   = 1.043,
-    parameter real DIN_HOLD_NS    = -0.118
+    parameter real CSB_SETUP_NS   = 1.660,
+    parameter real CSB_HOLD_NS    = -0.216,
+    parameter real WEB_SETUP_NS   = 1.700,
+    parameter real WEB_HOLD_NS    = -0.285,
+    parameter real ADDR_SETUP_NS  = 1.382,
+    parameter real ADDR_HOLD_NS   = -0.146,
+    parameter real DIN_SETUP_NS   = 1.028,
+    parameter real DIN_HOLD_NS    = -0.108
 ) (
 `ifdef USE_POWER_PINS
     inout  wire        VDD,

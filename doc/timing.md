@@ -19,47 +19,47 @@ Each figure is the larger of the rising and the falling input's, in ns. The flip
 
 | corner | CSB setup | CSB hold | WEB setup | WEB hold | ADDR setup | ADDR hold | DIN setup | DIN hold | dfxtp_1 clock to Q | earliest DOUT | last DOUT |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.082 (falling) | -0.507 (rising) | 1.111 (falling) | -0.587 (rising) | 0.903 (falling) | -0.458 (rising) | 0.654 (falling) | -0.379 (rising) | 0.295 | 2.175 | 2.224 |
-| ss, -40 C | 1.582 (falling) | -0.267 (rising) | 1.647 (falling) | -0.351 (rising) | 1.303 (falling) | -0.202 (rising) | 0.974 (falling) | -0.134 (rising) | 0.775 | 3.579 | 3.649 |
-| ss, 85 C | 1.690 (falling) | -0.741 (rising) | 1.730 (falling) | -0.871 (rising) | 1.422 (falling) | -0.662 (rising) | 1.043 (falling) | -0.554 (rising) | 0.589 | 3.338 | 3.415 |
-| ff | 0.756 (falling) | -0.526 (rising) | 0.766 (falling) | -0.616 (rising) | 0.617 (falling) | -0.497 (rising) | 0.418 (rising) | -0.408 (rising) | 0.170 | 1.602 | 1.645 |
-| ff, -40 C | 0.710 (falling) | -0.321 (rising) | 0.730 (falling) | -0.371 (rising) | 0.601 (falling) | -0.292 (rising) | 0.431 (falling) | -0.233 (rising) | 0.151 | 1.439 | 1.473 |
-| fs | 1.139 (falling) | -0.246 (rising) | 1.179 (falling) | -0.325 (rising) | 0.930 (falling) | -0.186 (rising) | 0.671 (falling) | -0.118 (rising) | 0.601 | 2.826 | 2.881 |
-| sf | 1.616 (falling) | -0.823 (rising) | 1.636 (falling) | -0.933 (rising) | 1.347 (falling) | -0.774 (rising) | 1.038 (falling) | -0.666 (rising) | 0.242 | 2.644 | 2.708 |
-| every corner | 1.690 | -0.246 | 1.730 | -0.325 | 1.422 | -0.186 | 1.043 | -0.118 | 0.151 | 1.439 | 3.649 |
+| tt | 1.072 (falling) | -0.468 (rising) | 1.082 (falling) | -0.557 (rising) | 0.883 (falling) | -0.428 (rising) | 0.644 (falling) | -0.369 (rising) | 0.295 | 2.138 | 2.252 |
+| ss, -40 C | 1.552 (falling) | -0.222 (rising) | 1.622 (falling) | -0.301 (rising) | 1.283 (falling) | -0.152 (rising) | 0.954 (falling) | -0.114 (rising) | 0.775 | 3.510 | 3.683 |
+| ss, 85 C | 1.660 (falling) | -0.691 (rising) | 1.700 (falling) | -0.821 (rising) | 1.382 (falling) | -0.622 (rising) | 1.023 (falling) | -0.534 (rising) | 0.589 | 3.292 | 3.459 |
+| ff | 0.746 (falling) | -0.507 (rising) | 0.746 (falling) | -0.586 (rising) | 0.597 (falling) | -0.477 (rising) | 0.408 (falling) | -0.398 (rising) | 0.170 | 1.573 | 1.650 |
+| ff, -40 C | 0.710 (falling) | -0.291 (rising) | 0.720 (falling) | -0.351 (rising) | 0.581 (falling) | -0.271 (rising) | 0.421 (falling) | -0.232 (rising) | 0.151 | 1.412 | 1.483 |
+| fs | 1.119 (falling) | -0.216 (rising) | 1.149 (falling) | -0.285 (rising) | 0.900 (falling) | -0.146 (rising) | 0.651 (falling) | -0.108 (rising) | 0.601 | 2.790 | 2.939 |
+| sf | 1.586 (falling) | -0.783 (rising) | 1.606 (falling) | -0.903 (rising) | 1.317 (falling) | -0.734 (rising) | 1.028 (falling) | -0.656 (rising) | 0.242 | 2.597 | 2.747 |
+| every corner | 1.660 | -0.216 | 1.700 | -0.285 | 1.382 | -0.146 | 1.028 | -0.108 | 0.151 | 1.412 | 3.683 |
 
 ## Each edge
 
 | corner | input | setup, rising | setup, falling | hold, rising | hold, falling |
 |---|---|---|---|---|---|
-| tt | CSB | 0.517 | 1.082 | -0.507 | -1.072 |
-| tt | WEB | 0.597 | 1.111 | -0.587 | -1.102 |
-| tt | ADDR | 0.468 | 0.903 | -0.458 | -0.893 |
-| tt | DIN | 0.389 | 0.654 | -0.379 | -0.644 |
-| ss, -40 C | CSB | 0.281 | 1.582 | -0.267 | -1.572 |
-| ss, -40 C | WEB | 0.361 | 1.647 | -0.351 | -1.637 |
-| ss, -40 C | ADDR | 0.212 | 1.303 | -0.202 | -1.293 |
-| ss, -40 C | DIN | 0.144 | 0.974 | -0.134 | -0.964 |
-| ss, 85 C | CSB | 0.751 | 1.690 | -0.741 | -1.680 |
-| ss, 85 C | WEB | 0.881 | 1.730 | -0.871 | -1.720 |
-| ss, 85 C | ADDR | 0.672 | 1.422 | -0.662 | -1.412 |
-| ss, 85 C | DIN | 0.564 | 1.043 | -0.554 | -1.033 |
-| ff | CSB | 0.537 | 0.756 | -0.526 | -0.746 |
-| ff | WEB | 0.626 | 0.766 | -0.616 | -0.756 |
-| ff | ADDR | 0.508 | 0.617 | -0.497 | -0.607 |
-| ff | DIN | 0.418 | 0.418 | -0.408 | -0.408 |
-| ff, -40 C | CSB | 0.331 | 0.710 | -0.321 | -0.700 |
-| ff, -40 C | WEB | 0.381 | 0.730 | -0.371 | -0.720 |
-| ff, -40 C | ADDR | 0.301 | 0.601 | -0.292 | -0.591 |
-| ff, -40 C | DIN | 0.242 | 0.431 | -0.233 | -0.421 |
-| fs | CSB | 0.256 | 1.139 | -0.246 | -1.129 |
-| fs | WEB | 0.335 | 1.179 | -0.325 | -1.169 |
-| fs | ADDR | 0.196 | 0.930 | -0.186 | -0.920 |
-| fs | DIN | 0.128 | 0.671 | -0.118 | -0.661 |
-| sf | CSB | 0.833 | 1.616 | -0.823 | -1.606 |
-| sf | WEB | 0.943 | 1.636 | -0.933 | -1.626 |
-| sf | ADDR | 0.784 | 1.347 | -0.774 | -1.337 |
-| sf | DIN | 0.676 | 1.038 | -0.666 | -1.028 |
+| tt | CSB | 0.477 | 1.072 | -0.468 | -1.062 |
+| tt | WEB | 0.567 | 1.082 | -0.557 | -1.072 |
+| tt | ADDR | 0.438 | 0.883 | -0.428 | -0.873 |
+| tt | DIN | 0.379 | 0.644 | -0.369 | -0.634 |
+| ss, -40 C | CSB | 0.232 | 1.552 | -0.222 | -1.542 |
+| ss, -40 C | WEB | 0.311 | 1.622 | -0.301 | -1.612 |
+| ss, -40 C | ADDR | 0.163 | 1.283 | -0.152 | -1.273 |
+| ss, -40 C | DIN | 0.125 | 0.954 | -0.114 | -0.944 |
+| ss, 85 C | CSB | 0.701 | 1.660 | -0.691 | -1.650 |
+| ss, 85 C | WEB | 0.831 | 1.700 | -0.821 | -1.690 |
+| ss, 85 C | ADDR | 0.632 | 1.382 | -0.622 | -1.372 |
+| ss, 85 C | DIN | 0.544 | 1.023 | -0.534 | -1.013 |
+| ff | CSB | 0.517 | 0.746 | -0.507 | -0.736 |
+| ff | WEB | 0.596 | 0.746 | -0.586 | -0.736 |
+| ff | ADDR | 0.487 | 0.597 | -0.477 | -0.587 |
+| ff | DIN | 0.408 | 0.408 | -0.398 | -0.398 |
+| ff, -40 C | CSB | 0.301 | 0.710 | -0.291 | -0.700 |
+| ff, -40 C | WEB | 0.361 | 0.720 | -0.351 | -0.710 |
+| ff, -40 C | ADDR | 0.281 | 0.581 | -0.271 | -0.570 |
+| ff, -40 C | DIN | 0.243 | 0.421 | -0.232 | -0.411 |
+| fs | CSB | 0.226 | 1.119 | -0.216 | -1.109 |
+| fs | WEB | 0.295 | 1.149 | -0.285 | -1.139 |
+| fs | ADDR | 0.156 | 0.900 | -0.146 | -0.890 |
+| fs | DIN | 0.118 | 0.651 | -0.108 | -0.641 |
+| sf | CSB | 0.793 | 1.586 | -0.783 | -1.576 |
+| sf | WEB | 0.913 | 1.606 | -0.903 | -1.596 |
+| sf | ADDR | 0.744 | 1.317 | -0.734 | -1.307 |
+| sf | DIN | 0.666 | 1.028 | -0.656 | -1.018 |
 
 ## Pin edges
 
@@ -79,18 +79,18 @@ Each figure is the larger of the rising and the falling input's, in ns. The flip
 
 | run | command | exit | ended | CPU min |
 |---|---|---|---|---|
-| clock_to_dout_tt | `signoff sim build/timing/timing.toml clock_to_dout --corner tt -j 1` | 0 | 2026-12-26 04:34 UTC | 4.6 |
-| clock_to_dout_ss_40_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ss -j 1` | 0 | 2026-12-26 04:38 UTC | 4.7 |
-| clock_to_dout_ss_85_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ss -j 1 --at temp=85` | 0 | 2026-12-26 04:43 UTC | 4.3 |
-| clock_to_dout_ff | `signoff sim build/timing/timing.toml clock_to_dout --corner ff -j 1` | 0 | 2026-12-26 04:47 UTC | 4.5 |
-| clock_to_dout_ff_40_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ff -j 1 --at temp=-40` | 0 | 2026-12-26 04:53 UTC | 5.9 |
-| clock_to_dout_fs | `signoff sim build/timing/timing.toml clock_to_dout --corner fs -j 1` | 0 | 2026-12-26 04:58 UTC | 4.7 |
-| clock_to_dout_sf | `signoff sim build/timing/timing.toml clock_to_dout --corner sf -j 1` | 0 | 2026-12-26 05:02 UTC | 4.6 |
-| capture_tt | `signoff sim build/timing/timing.toml capture --corner tt -j 1` | 0 | 2026-12-26 04:32 UTC | 2.9 |
-| capture_ss_40_c | `signoff sim build/timing/timing.toml capture --corner ss -j 1` | 0 | 2026-12-26 04:35 UTC | 3.3 |
-| capture_ss_85_c | `signoff sim build/timing/timing.toml capture --corner ss -j 1 --at temp=85` | 0 | 2026-12-26 04:38 UTC | 3.0 |
-| capture_ff | `signoff sim build/timing/timing.toml capture --corner ff -j 1` | 0 | 2026-12-26 04:41 UTC | 3.0 |
-| capture_ff_40_c | `signoff sim build/timing/timing.toml capture --corner ff -j 1 --at temp=-40` | 0 | 2026-12-26 04:46 UTC | 4.4 |
-| capture_fs | `signoff sim build/timing/timing.toml capture --corner fs -j 1` | 0 | 2026-12-26 04:48 UTC | 2.9 |
-| capture_sf | `signoff sim build/timing/timing.toml capture --corner sf -j 1` | 0 | 2026-12-26 04:51 UTC | 3.1 |
-| in all | | | | 56.1 |
+| clock_to_dout_tt | `signoff sim build/timing/timing.toml clock_to_dout --corner tt -j 1` | 0 | 2026-12-26 12:41 UTC | 4.7 |
+| clock_to_dout_ss_40_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ss -j 1` | 0 | 2026-12-26 12:41 UTC | 4.7 |
+| clock_to_dout_ss_85_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ss -j 1 --at temp=85` | 0 | 2026-12-26 12:46 UTC | 5.1 |
+| clock_to_dout_ff | `signoff sim build/timing/timing.toml clock_to_dout --corner ff -j 1` | 0 | 2026-12-26 12:46 UTC | 5.1 |
+| clock_to_dout_ff_40_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ff -j 1 --at temp=-40` | 0 | 2026-12-26 12:54 UTC | 7.5 |
+| clock_to_dout_fs | `signoff sim build/timing/timing.toml clock_to_dout --corner fs -j 1` | 0 | 2026-12-26 12:52 UTC | 5.3 |
+| clock_to_dout_sf | `signoff sim build/timing/timing.toml clock_to_dout --corner sf -j 1` | 0 | 2026-12-26 12:56 UTC | 4.8 |
+| capture_tt | `signoff sim build/timing/timing.toml capture --corner tt -j 1` | 0 | 2026-12-26 12:58 UTC | 4.8 |
+| capture_ss_40_c | `signoff sim build/timing/timing.toml capture --corner ss -j 1` | 0 | 2026-12-26 13:01 UTC | 4.7 |
+| capture_ss_85_c | `signoff sim build/timing/timing.toml capture --corner ss -j 1 --at temp=85` | 0 | 2026-12-26 13:03 UTC | 4.2 |
+| capture_ff | `signoff sim build/timing/timing.toml capture --corner ff -j 1` | 0 | 2026-12-26 13:05 UTC | 4.3 |
+| capture_ff_40_c | `signoff sim build/timing/timing.toml capture --corner ff -j 1 --at temp=-40` | 0 | 2026-12-26 13:09 UTC | 6.5 |
+| capture_fs | `signoff sim build/timing/timing.toml capture --corner fs -j 1` | 0 | 2026-12-26 13:10 UTC | 5.0 |
+| capture_sf | `signoff sim build/timing/timing.toml capture --corner sf -j 1` | 0 | 2026-12-26 13:14 UTC | 4.7 |
+| in all | | | | 71.3 |
