@@ -118,11 +118,10 @@ rises only after a delay that lets the keeper restore the far write bitline. WWL
 the bitlines.
 
 Setup and hold are taken against CLK rising at the pins (`make timing`, doc/timing.md, schematic control,
-delay and data I/O). Every hold time is negative at every corner, the least being -118 ps (DIN rising, fs),
-so inputs launched by a dfxtp_1 on the same edge are safe with at least 384 ps to spare (ff, -40 C). Setup
-is at most 1.73 ns (WEB falling, ss, 85 C). DOUT changes 1.44 ns after CLK at the earliest (ff, -40 C) and
-is valid 3.65 ns after it at the latest (ss, -40 C, extracted slice). These figures come from the circuits
-before the periphery redraw and have not been run again.
+delay and data I/O, runs of 12:38 to 13:14 UTC on 26 December 2026 on the redrawn circuits before the driver
+trims). Every hold time is negative at every corner, the least being -108 ps (DIN rising, fs), so inputs
+launched by a dfxtp_1 on the same edge are safe with at least 383 ps to spare (ff, -40 C). Setup is at most
+1.70 ns (WEB falling, ss, 85 C).
 The behavioural model holds each input to the worst setup and hold of its pin over these corners. A change
 inside that window is reported as a timing violation naming the pin, and the pin is unknown for that access,
 so a read gives an unknown DOUT and a write may leave the word unknown.
