@@ -24,111 +24,117 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## bitline_split at ss, 85 C
 
-`signoff sim signoff/luzel.toml bitline_split --corner ss -j 1 --at temp=85` exited with 0 (2026-12-26 06:20 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner ss -j 1 --at temp=85` exited with 0 (2026-12-26 13:27 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 212.39 | mV | ss temp=85.0 | 212.39 | 212.39 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 228.08 | mV | ss temp=85.0 | 228.08 | 228.08 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 98.07 | mV | ss temp=85.0 | 98.07 | 98.07 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 98.07 | mV | ss temp=85.0 | 98.07 | 98.07 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 212.39 | mV | ss temp=85.0 | 212.39 | 212.39 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 98.07 | mV | ss temp=85.0 | 98.07 | 98.07 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 98.07 | mV | ss temp=85.0 | 98.07 | 98.07 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 0.85 | % | ss temp=85.0 | 0.85 | 0.85 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 0.85 | % | ss temp=85.0 | 0.85 | 0.85 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 261.75 | ps | ss temp=85.0 | 261.75 | 261.75 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 261.75 | ps | ss temp=85.0 | 261.75 | 261.75 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 232.58 | mV | ss temp=85.0 | 232.58 | 232.58 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 241.2 | mV | ss temp=85.0 | 241.2 | 241.2 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 100.86 | mV | ss temp=85.0 | 100.86 | 100.86 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 100.86 | mV | ss temp=85.0 | 100.86 | 100.86 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 232.58 | mV | ss temp=85.0 | 232.58 | 232.58 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 100.86 | mV | ss temp=85.0 | 100.86 | 100.86 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 100.86 | mV | ss temp=85.0 | 100.86 | 100.86 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 0.84 | % | ss temp=85.0 | 0.84 | 0.84 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 0.84 | % | ss temp=85.0 | 0.84 | 0.84 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 266.66 | ps | ss temp=85.0 | 266.66 | 266.66 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 266.66 | ps | ss temp=85.0 | 266.66 | 266.66 | met on the schematic |
+| RBL/RBLB split when the sense amplifier's latch has decided, the smaller of a stored 0 and a stored 1, opposite background | at least 90 | 191.52 | mV | ss temp=85.0 | 191.52 | 191.52 | met on the schematic |
 
 ## bitline_split at ff, -40 C
 
-`signoff sim signoff/luzel.toml bitline_split --corner ff -j 1 --at temp=-40` exited with 0 (2026-12-26 06:20 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner ff -j 1 --at temp=-40` exited with 0 (2026-12-26 13:29 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 298.27 | mV | ff temp=-40.0 | 298.27 | 298.27 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 336.68 | mV | ff temp=-40.0 | 336.68 | 336.68 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 132.68 | mV | ff temp=-40.0 | 132.68 | 132.68 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 132.68 | mV | ff temp=-40.0 | 132.68 | 132.68 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 298.27 | mV | ff temp=-40.0 | 298.27 | 298.27 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 132.68 | mV | ff temp=-40.0 | 132.68 | 132.68 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 132.68 | mV | ff temp=-40.0 | 132.68 | 132.68 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.57 | % | ff temp=-40.0 | 1.57 | 1.57 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.57 | % | ff temp=-40.0 | 1.57 | 1.57 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 124.88 | ps | ff temp=-40.0 | 124.88 | 124.88 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 124.88 | ps | ff temp=-40.0 | 124.88 | 124.88 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 407.54 | mV | ff temp=-40.0 | 407.54 | 407.54 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 420.52 | mV | ff temp=-40.0 | 420.52 | 420.52 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 143.86 | mV | ff temp=-40.0 | 143.86 | 143.86 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 143.86 | mV | ff temp=-40.0 | 143.86 | 143.86 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 407.54 | mV | ff temp=-40.0 | 407.54 | 407.54 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 143.86 | mV | ff temp=-40.0 | 143.86 | 143.86 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 143.86 | mV | ff temp=-40.0 | 143.86 | 143.86 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.53 | % | ff temp=-40.0 | 1.53 | 1.53 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.53 | % | ff temp=-40.0 | 1.53 | 1.53 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 136.18 | ps | ff temp=-40.0 | 136.18 | 136.18 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 136.18 | ps | ff temp=-40.0 | 136.18 | 136.18 | met on the schematic |
+| RBL/RBLB split when the sense amplifier's latch has decided, the smaller of a stored 0 and a stored 1, opposite background | at least 90 | 319.53 | mV | ff temp=-40.0 | 319.53 | 319.53 | met on the schematic |
 
 ## bitline_split at fs, 85 C
 
-`signoff sim signoff/luzel.toml bitline_split --corner fs -j 1 --at temp=85` exited with 0 (2026-12-26 06:20 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner fs -j 1 --at temp=85` exited with 0 (2026-12-26 13:31 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 198.75 | mV | fs temp=85.0 | 198.75 | 198.75 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 212.77 | mV | fs temp=85.0 | 212.77 | 212.77 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 93.69 | mV | fs temp=85.0 | 93.69 | 93.69 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 93.69 | mV | fs temp=85.0 | 93.69 | 93.69 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 198.75 | mV | fs temp=85.0 | 198.75 | 198.75 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 93.69 | mV | fs temp=85.0 | 93.69 | 93.69 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 93.69 | mV | fs temp=85.0 | 93.69 | 93.69 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 0.89 | % | fs temp=85.0 | 0.89 | 0.89 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 0.89 | % | fs temp=85.0 | 0.89 | 0.89 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 183.65 | ps | fs temp=85.0 | 183.65 | 183.65 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 183.65 | ps | fs temp=85.0 | 183.65 | 183.65 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 223 | mV | fs temp=85.0 | 223 | 223 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 231.03 | mV | fs temp=85.0 | 231.03 | 231.03 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 95.51 | mV | fs temp=85.0 | 95.51 | 95.51 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 95.51 | mV | fs temp=85.0 | 95.51 | 95.51 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 223 | mV | fs temp=85.0 | 223 | 223 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 95.51 | mV | fs temp=85.0 | 95.51 | 95.51 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 95.51 | mV | fs temp=85.0 | 95.51 | 95.51 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 0.86 | % | fs temp=85.0 | 0.86 | 0.86 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 0.86 | % | fs temp=85.0 | 0.86 | 0.86 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 187.06 | ps | fs temp=85.0 | 187.06 | 187.06 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 187.06 | ps | fs temp=85.0 | 187.06 | 187.06 | met on the schematic |
+| RBL/RBLB split when the sense amplifier's latch has decided, the smaller of a stored 0 and a stored 1, opposite background | at least 90 | 183.6 | mV | fs temp=85.0 | 183.6 | 183.6 | met on the schematic |
 
 ## bitline_split at sf, -40 C
 
-`signoff sim signoff/luzel.toml bitline_split --corner sf -j 1 --at temp=-40` exited with 0 (2026-12-26 06:21 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner sf -j 1 --at temp=-40` exited with 0 (2026-12-26 13:33 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 270.82 | mV | sf temp=-40.0 | 270.82 | 270.82 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 287.15 | mV | sf temp=-40.0 | 287.15 | 287.15 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 111.59 | mV | sf temp=-40.0 | 111.59 | 111.59 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 111.59 | mV | sf temp=-40.0 | 111.59 | 111.59 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 270.82 | mV | sf temp=-40.0 | 270.82 | 270.82 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 111.59 | mV | sf temp=-40.0 | 111.59 | 111.59 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 111.59 | mV | sf temp=-40.0 | 111.59 | 111.59 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.82 | % | sf temp=-40.0 | 1.82 | 1.82 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.82 | % | sf temp=-40.0 | 1.82 | 1.82 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 310.1 | ps | sf temp=-40.0 | 310.1 | 310.1 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 310.1 | ps | sf temp=-40.0 | 310.1 | 310.1 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 288.58 | mV | sf temp=-40.0 | 288.58 | 288.58 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 314.19 | mV | sf temp=-40.0 | 314.19 | 314.19 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 111.87 | mV | sf temp=-40.0 | 111.87 | 111.87 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 111.87 | mV | sf temp=-40.0 | 111.87 | 111.87 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 288.58 | mV | sf temp=-40.0 | 288.58 | 288.58 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 111.87 | mV | sf temp=-40.0 | 111.87 | 111.87 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 111.87 | mV | sf temp=-40.0 | 111.87 | 111.87 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.77 | % | sf temp=-40.0 | 1.77 | 1.77 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.77 | % | sf temp=-40.0 | 1.77 | 1.77 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 322.25 | ps | sf temp=-40.0 | 322.25 | 322.25 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 322.25 | ps | sf temp=-40.0 | 322.25 | 322.25 | met on the schematic |
+| RBL/RBLB split when the sense amplifier's latch has decided, the smaller of a stored 0 and a stored 1, opposite background | at least 90 | 224.84 | mV | sf temp=-40.0 | 224.84 | 224.84 | met on the schematic |
 
 ## bitline_split at ss, 1.98 V
 
-`signoff sim signoff/luzel.toml bitline_split --corner ss -j 1 --at vdd=1.98` exited with 0 (2026-12-26 06:23 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner ss -j 1 --at vdd=1.98` exited with 0 (2026-12-26 13:37 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 276.27 | mV | ss vdd=1.98 | 276.27 | 276.27 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 305.47 | mV | ss vdd=1.98 | 305.47 | 305.47 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 131.13 | mV | ss vdd=1.98 | 131.13 | 131.13 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 131.13 | mV | ss vdd=1.98 | 131.13 | 131.13 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 276.27 | mV | ss temp=-40 vdd=1.98 | 276.27 | 276.27 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 131.13 | mV | ss temp=-40 vdd=1.98 | 131.13 | 131.13 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 131.13 | mV | ss temp=-40 vdd=1.98 | 131.13 | 131.13 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.47 | % | ss vdd=1.98 | 1.47 | 1.47 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.47 | % | ss temp=-40 vdd=1.98 | 1.47 | 1.47 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 200.21 | ps | ss vdd=1.98 | 200.21 | 200.21 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 200.21 | ps | ss temp=-40 vdd=1.98 | 200.21 | 200.21 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 343.3 | mV | ss vdd=1.98 | 343.3 | 343.3 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 357.69 | mV | ss vdd=1.98 | 357.69 | 357.69 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 134.6 | mV | ss vdd=1.98 | 134.6 | 134.6 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 134.6 | mV | ss vdd=1.98 | 134.6 | 134.6 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 343.3 | mV | ss temp=-40 vdd=1.98 | 343.3 | 343.3 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 134.6 | mV | ss temp=-40 vdd=1.98 | 134.6 | 134.6 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 134.6 | mV | ss temp=-40 vdd=1.98 | 134.6 | 134.6 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.42 | % | ss vdd=1.98 | 1.42 | 1.42 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.42 | % | ss temp=-40 vdd=1.98 | 1.42 | 1.42 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 204.69 | ps | ss vdd=1.98 | 204.69 | 204.69 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 204.69 | ps | ss temp=-40 vdd=1.98 | 204.69 | 204.69 | met on the schematic |
+| RBL/RBLB split when the sense amplifier's latch has decided, the smaller of a stored 0 and a stored 1, opposite background | at least 90 | 271.61 | mV | ss vdd=1.98 | 271.61 | 271.61 | met on the schematic |
 
 ## bitline_split at ff, 1.62 V
 
-`signoff sim signoff/luzel.toml bitline_split --corner ff -j 1 --at vdd=1.62` exited with 0 (2026-12-26 06:23 UTC).
+`signoff sim signoff/luzel.toml bitline_split --corner ff -j 1 --at vdd=1.62` exited with 0 (2026-12-26 13:40 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 225.99 | mV | ff vdd=1.62 | 225.99 | 225.99 | met on the schematic |
-| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 244.27 | mV | ff vdd=1.62 | 244.27 | 244.27 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 103.63 | mV | ff vdd=1.62 | 103.63 | 103.63 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 103.63 | mV | ff vdd=1.62 | 103.63 | 103.63 | met on the schematic |
-| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 260.39 | mV | ff temp=-40 vdd=1.62 | 260.39 | 260.39 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 107.57 | mV | ff temp=-40 vdd=1.62 | 107.57 | 107.57 | met on the schematic |
-| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 107.57 | mV | ff temp=-40 vdd=1.62 | 107.57 | 107.57 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.12 | % | ff vdd=1.62 | 1.12 | 1.12 | met on the schematic |
-| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.35 | % | ff temp=-40 vdd=1.62 | 1.35 | 1.35 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 142.85 | ps | ff vdd=1.62 | 142.85 | 142.85 | met on the schematic |
-| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 185.16 | ps | ff temp=-40 vdd=1.62 | 185.16 | 185.16 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, extracted column | at least 120 | 264.79 | mV | ff vdd=1.62 | 264.79 | 264.79 | met on the schematic |
+| RBL/RBLB swing at RWLB release with every unselected cell holding the same data, below the clamp onset | at most 450 | 270.66 | mV | ff vdd=1.62 | 270.66 | 270.66 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, slow NMOS corners | at most 150 | 106.59 | mV | ff vdd=1.62 | 106.59 | 106.59 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, below 25 % of VDD | at most 400 | 106.59 | mV | ff vdd=1.62 | 106.59 | 106.59 | met on the schematic |
+| RBL/RBLB split at SAE with every unselected cell holding the opposite data, fast NMOS at -40 C | at least 120 | 298.75 | mV | ff temp=-40 vdd=1.62 | 298.75 | 298.75 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, held to the slow corners' bound | at most 150 | 109.91 | mV | ff temp=-40 vdd=1.62 | 109.91 | 109.91 | met on the schematic |
+| dip of the selected cell's high node while RWLB falls, fast NMOS at -40 C, below 25 % of VDD | at most 400 | 109.91 | mV | ff temp=-40 vdd=1.62 | 109.91 | 109.91 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS | at least -10, at most 10 | 1.1 | % | ff vdd=1.62 | 1.1 | 1.1 | met on the schematic |
+| lowest level of the read row's RWLB as a share of VDD, negative where it undershoots VSS, fast NMOS at -40 C | at least -10, at most 10 | 1.31 | % | ff temp=-40 vdd=1.62 | 1.31 | 1.31 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD | at least 0 | 151.43 | ps | ff vdd=1.62 | 151.43 | 151.43 | met on the schematic |
+| SAE at 50 % after the read row's RWLB is back at 90 % of VDD, fast NMOS at -40 C | at least 0 | 196.1 | ps | ff temp=-40 vdd=1.62 | 196.1 | 196.1 | met on the schematic |
+| RBL/RBLB split when the sense amplifier's latch has decided, the smaller of a stored 0 and a stored 1, opposite background | at least 90 | 218.24 | mV | ff vdd=1.62 | 218.24 | 218.24 | met on the schematic |
 
 ## write, 20 samples, at ss, 85 C
 
