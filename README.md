@@ -128,60 +128,71 @@ so a read gives an unknown DOUT and a write may leave the word unknown.
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 05:16 to 06:16
-UTC on 26 December 2026), named here the CI run, on commit 13abbfd, before the periphery redraw and the
-control and decoder change. It has not been run again. Every macro bench (checkerboard, read_access,
+The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 13:12 to 14:14
+UTC on 26 December 2026), named here the CI run, on commit 12786c6. Its circuits, benches and layout are those
+of this commit. Since then only the behavioural model's setup and hold limits (from the new timing runs, with
+its own bench run again), the pending list's reasons, the crossings and the documents changed. Every macro bench (checkerboard, read_access,
 bitline_split, standby, the model's column run and the slice's own column bench) simulates the drawn slice's
-extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O as
-schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense amplifier and
-write benches simulate schematics. The corner is the one where the figure is worst, and mismatch rows use
-signoff's fixed seeds. The run ended SIGNOFF OPEN for luzel, with every miss on the pending list, and
-SIGNOFF PASS for luzel_column.
+extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O
+as schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense
+amplifier and write benches simulate schematics. The corner is the one where the figure is worst, and
+mismatch rows use signoff's fixed seeds. The run ended SIGNOFF OPEN for luzel, with its one failing row on
+the pending list, and SIGNOFF PASS for luzel_column.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| read access, CLK to valid DOUT at the flip-flop input | at most 5 ns | 3.649 ns | ss, -40 C (3.415 ns at 85 C) | extracted slice | met |
-| RBL/RBLB split at SAE, opposite background | at least 120 mV | 221.95 mV (271.1 mV at ff) | fs | extracted slice | met |
-| column split, the slice's own configuration | at least 120 mV | 221.95 mV (270.9 mV at ff) | fs | extracted slice | met; DRC, LVS and extraction pass |
+| read access, CLK to valid DOUT at the flip-flop input | at most 5 ns | 3.865 ns | ss, -40 C (3.580 ns at 85 C) | extracted slice | met |
+| RBL/RBLB split at SAE, opposite background | at least 120 mV | 241.12 mV (358.0 mV at ff) | ss | extracted slice | met |
+| column split, the slice's own configuration | at least 120 mV | 239.29 mV (358.19 mV at ff) | ss | extracted slice | met; DRC, LVS and extraction pass |
 | write within a 2 ns WWL pulse, 100 mismatch samples | 1 in every sample | 1 in all 100 | ss | schematic cell, decoder and write driver | met |
 | hold SNM, 100 mismatch samples a corner | at least 200 mV | 610.6 mV | sf | schematic cell | met |
-| sense amplifier offset sigma, 100 samples | at most 15 mV | 10.67 mV | tt | schematic | met |
+| sense amplifier offset sigma, 100 samples | at most 15 mV | 12.75 mV | tt | schematic | met |
 | checkerboard and inverse, 512 bit reads, typical | 512 | 512 | tt | extracted slice | met |
 | checkerboard and inverse, 512 bit reads, every corner | 512 | 512 at tt, ss, ff, fs and sf | every corner | extracted slice | met |
-| average supply current at 40 MHz | at most 100 uA | 189.82 uA | tt | extracted slice | missed, pending |
-| model split against the extracted column | at most 15 % | 7.73 % | ss (3.6 % at fs) | model and extracted slice | met |
+| average supply current at 40 MHz | at most 100 uA | 146.42 uA | tt | extracted slice | missed, pending |
+| model split against the extracted column | at most 15 % | 7.93 % | ss (2.1 to 2.5 % elsewhere) | model and extracted slice | met |
 | March C- bench, wrong verdicts | 0 | 0 | | RTL in Icarus | met |
 | March C- reset test, unknown outputs | 0 | 0 | | RTL in Icarus | met |
 | March C- setup slack, slow and fast, 5 % derate | at least 0 ns | 17.29 ns | ss 100 C 1.60 V | routed sky130_fd_sc_hd block | met |
 | March C- hold slack, slow and fast, 5 % derate | at least 0 ns | 0.25 ns | ff -40 C 1.95 V | routed sky130_fd_sc_hd block | met |
 | March C- detailed-route violations | 0 | 0 | | routed sky130_fd_sc_hd block | met |
-| standby current (stretch) | at most 250 nA | 2163.7 nA | ff | extracted slice | missed, gates nothing, pending |
-| read failure rate (stretch) | at most 1e-6 | 3.4e-44 | fs | model | met, gates nothing |
-| swing at release, same background (project row) | at most 450 mV | 304.7 mV | ff | extracted slice | met |
-| storage-node dip, ss and fs (project row) | at most 150 mV | 100.4 mV | ss | extracted slice | met |
-| storage-node dip, every corner (project row) | at most 400 mV | 132.9 mV | ff | extracted slice | met |
-| split at sf and ff, -40 C (project row) | at least 120 mV | 270.8 mV | sf, -40 C | extracted slice | met |
-| dip at sf and ff, -40 C (project rows) | at most 150 mV | 132.7 mV | ff, -40 C | extracted slice | met |
-| lowest RWLB level of the read row (project row) | within 10 % of VDD | 1.42 % | ss | extracted slice | met |
-| lowest RWLB level at sf and ff, -40 C (project row) | within 10 % of VDD | 1.82 % | sf, -40 C | extracted slice | met |
-| RWLB back at 90 % to SAE at 50 % (project row) | positive | 105.2 ps | ff | extracted slice | met |
-| RWLB back at 90 % to SAE at 50 %, sf and ff, -40 C (project row) | positive | 124.9 ps | ff, -40 C | extracted slice | met |
+| standby current (stretch) | at most 250 nA | 808.8 nA | ff | extracted slice | missed, gates nothing, pending |
+| read failure rate (stretch) | at most 1e-6 | 1.1e-43, a margin of 13.8 sigma | fs | model | met, gates nothing |
+| swing at release, same background (project row) | at most 450 mV | 362.3 mV | ff | extracted slice | met |
+| storage-node dip, ss and fs (project row) | at most 150 mV | 102.0 mV | ss | extracted slice | met |
+| storage-node dip, every corner (project row) | at most 400 mV | 135.0 mV | ff | extracted slice | met |
+| split at sf and ff, -40 C (project row) | at least 120 mV | 288.6 mV | sf, -40 C | extracted slice | met |
+| dip at sf and ff, -40 C (project rows) | at most 150 mV | 143.9 mV | ff, -40 C | extracted slice | met |
+| lowest RWLB level of the read row (project row) | within 10 % of VDD | 1.39 % | ss | extracted slice | met |
+| lowest RWLB level at sf and ff, -40 C (project row) | within 10 % of VDD | 1.77 % | sf, -40 C | extracted slice | met |
+| RWLB back at 90 % to SAE at 50 % (project row) | positive | 117.8 ps | ff | extracted slice | met |
+| RWLB back at 90 % to SAE at 50 %, sf and ff, -40 C (project row) | positive | 136.2 ps | ff, -40 C | extracted slice | met |
+| split at the latch's decision, the smaller of a stored 0 and a stored 1 (project row) | at least 90 mV | 188.0 mV (216.1 mV for a stored 0) | ss | extracted slice | met |
+| highest read bitline above VDD during writes (project row) | at most 100 mV | 32.6 mV | tt | extracted slice | met |
 
 The planted faults are caught: the left pass gate typed 1.5 um long fails the write row, the WWL via left
 out of the drawn slice fails LVS, the right read device of the cell schematic typed 0.65 um long fails the
 model's agreement with the drawn column, and the March C- controller's descending order decoded one element
-late fails its bench. The decoder and control now use 0.18 um PMOS wherever a drain sits low in standby,
-which brought standby from 11.2 uA to 2.2 uA; what is left is mostly in the drawn slice (design notes,
-Standby current). The extracted macro draws about 70 uA more than the schematic at tt, mostly into the
-wiring of the sense amplifier and write driver inside the slice and into SAE, WEN and PCHB across the
-sixteen slices (design notes, Supply current).
+late fails its bench.
+
+The slice is 9.8 x 89.56 um as `make layout` draws it (layout/luzel_column.py), 877.7 um2 for sixteen bits
+or 54.9 um2 a bit before the decoder and control (9.8 x 101.7 um and 62.3 um2 a bit before the redraw). At
+tt the CI run's checkerboard spends 7.215 pJ on a read of all sixteen bits and 5.962 pJ on a write of all
+sixteen, on the extracted slice, against 9.70 and 7.38 pJ for the first drawing (a checkerboard run at tt of
+commit 4d9fab6). doc/datasheet.md gives both at every corner, with the leakage.
+
+The supply current came down from 189.8 uA to 146.4 uA at tt and still misses its 100 uA limit. The design
+notes hold the ledger by block before and after (Supply current, Ledger of the extracted macro), the three
+recorded attempts on the drawn slice, and why the rest needs a change of architecture. The row stays on the
+pending list with its best figure.
 
 Outside CI, doc/crossings.md holds the crossing runs, doc/read_mismatch.md the split over mismatch and
 doc/timestep.md the time-step check, each written by its make target with the day of each run. The six
-bitline_split crossings were run again after the standby change (all met, the least split 198.8 mV at fs,
-85 C); the write, hold and checkerboard crossings, the read mismatch and the time-step runs were not, and
-their sections carry the earlier days. doc/timing.md, doc/model_sweep.md and the curves in doc/datasheet.md
-were run on the circuits before the periphery redraw and have not been run again.
+bitline_split crossings were run again on these circuits (13:27 to 13:40 UTC, all met; the least split
+223.0 mV at fs, 85 C, the most swing 420.5 mV and dip 143.9 mV at ff, -40 C). The write, hold and
+checkerboard crossings, the read mismatch and the time-step runs were not, and their sections carry the
+earlier days. doc/timing.md was run on the redrawn circuits before the driver trims (Timing), and
+doc/model_sweep.md and the curves in doc/datasheet.md come from the circuits before the redraw.
 
 ## Commands
 
@@ -218,23 +229,25 @@ time of the processes under build/, sampled every 0.25 s):
 
 | bench | runs | CPU min |
 |---|---|---|
-| checkerboard | 5 corners | 99.5 |
-| bitline_split | 5 corners, sf and ff at -40 C | 11.5 |
-| model | 5 corners | 10.4 |
-| planted fault in the cell schematic (model row at 5 corners) | 5 | 9.9 |
-| read_access | ss at -40 C and 85 C | 9.2 |
-| column (the slice's configuration) | 5 corners | 7.2 |
-| write | 100 samples at ss | 6.3 |
-| planted fault in the cell (write row, 100 samples at ss) | 100 | 5.6 |
-| sense_offset | 100 samples at tt | 5.0 |
+| checkerboard | 5 corners | 100.4 |
+| bitline_split | 5 corners, sf and ff at -40 C | 12.1 |
+| model | 5 corners | 11.2 |
+| planted fault in the cell schematic (model row at 5 corners) | 5 | 10.2 |
+| read_access | ss at -40 C and 85 C | 9.1 |
+| column (the slice's configuration) | 5 corners | 8.1 |
+| write | 100 samples at ss | 7.4 |
+| planted fault in the cell (write row, 100 samples at ss) | 100 | 7.0 |
+| sense_offset | 100 samples at tt | 4.7 |
+| standby | ff | 3.2 |
+| hold_snm | 100 samples at each of 5 corners | 1.4 |
 | march_flow (the controller through OpenROAD) | 1 | 1.1 |
-| standby | ff | 1.0 |
-| hold_snm | 100 samples at each of 5 corners | 0.9 |
 | march, the planted logic fault, DRC, LVS, extraction and the planted layout fault | | 0.1 |
-| in all | | 167.7 |
+| in all | | 176.1 |
 
-`make test` took 59 minutes on 8 cores with four runs at once, and 172.7 CPU minutes by the shell's `times`
-(169.9 user, 2.8 system), which also counts signoff's own work. The watched processes held at most 13.6 GiB
-together. The machine peaked at 17.7 GiB, with runs outside CI beside it. A checkerboard run takes about 20
-CPU minutes, since its step is held at 100 ps only through the reads (design notes, Benches). With a 0.1 ns
+`make test` took 61 minutes on 8 cores with four runs at once, and 182.6 CPU minutes by the shell's `times`
+(176.8 user, 5.8 system), which also counts signoff's own work. That is 2.6 minutes over the project's
+180-minute budget by `times` (176.1 by the sampler) and well over our aim of 150, because the five
+checkerboards still take 100 minutes. On two cores it would take about 92 minutes. The watched processes
+held at most 13.6 GiB together. The machine peaked at 18.3 GiB, with runs outside CI (the bitline_split
+crossings and a standby run) beside it. A checkerboard run takes about 20 CPU minutes, since its step is held at 100 ps only through the reads (design notes, Benches). With a 0.1 ns
 cap throughout, the five corners had taken 174 CPU minutes and the whole CI 237.

@@ -114,48 +114,54 @@ on these figures.
 
 ## Electrical characteristics
 
-The figures come from the CI run, on the circuits before the periphery redraw, and have not been run again.
+The figures come from the CI run named in the README (Results), on the circuits of the redrawn slice.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| read access, CLK rising to valid DOUT at the flip-flop input | at most 5 ns at ss, 1.62 V, -40 and 85 C | 3.649 ns (3.415 ns at 85 C) | ss, -40 C | extracted slice |
-| RBL/RBLB split at SAE, every unselected cell holding the opposite data | at least 120 mV at every corner | 221.95 mV | fs | extracted slice |
+| read access, CLK rising to valid DOUT at the flip-flop input | at most 5 ns at ss, 1.62 V, -40 and 85 C | 3.865 ns (3.580 ns at 85 C) | ss, -40 C | extracted slice |
+| RBL/RBLB split at SAE, every unselected cell holding the opposite data | at least 120 mV at every corner | 241.12 mV | ss | extracted slice |
 | cell written within a 2 ns WWL pulse, 100 mismatch samples | every sample | 100 of 100 | ss | schematic |
 | butterfly hold SNM, 100 mismatch samples a corner | at least 200 mV | 610.64 mV | sf | schematic |
-| sense amplifier offset sigma, 100 samples, untrimmed | at most 15 mV | 10.67 mV | tt | schematic |
+| sense amplifier offset sigma, 100 samples, untrimmed | at most 15 mV | 12.75 mV | tt | schematic |
 | checkerboard and inverse in all sixteen words at 40 MHz, 512 bit reads | no error, typical and every corner | 512 of 512 at tt, ss, ff, fs and sf | every corner | extracted slice |
-| average supply current at 40 MHz, alternating checkerboard reads and writes | at most 100 uA | 189.82 uA, missed | tt | extracted slice |
-| model split against the extracted column's | within 15 % at every corner | 7.73 % | ss | model and extracted slice |
-| standby current, clock stopped (stretch) | at most 250 nA at ff, 1.98 V, 85 C | 2163.7 nA, missed | ff | extracted slice |
-| model read margin, the smaller of a stored 0 and a stored 1 over its total spread (stretch row read_fail_rate) | at most 1e-6 Gaussian rate at 1.62 V | 13.9 sigma (3.4e-44), before the periphery redraw | fs | model |
-| sense amplifier input noise, an estimate from .noise | none | 0.56 to 1.01 mV | ss (largest) | model bench, schematic |
-| swing at release, every unselected cell holding the same data (project row) | at most 450 mV | 304.66 mV | ff | extracted slice |
-| dip of the read cell's high node (project rows) | at most 150 mV at ss, fs and at -40 C, 400 mV elsewhere | 132.88 mV (100.42 mV at ss) | ff | extracted slice |
-| split at sf and ff, -40 C (project row) | at least 120 mV | 270.82 mV | sf, -40 C | extracted slice |
-| lowest RWLB of the read row (project rows) | within 10 % of VDD | 1.82 % | sf, -40 C | extracted slice |
-| SAE at 50 % after RWLB is back at 90 % (project rows) | positive | 105.21 ps | ff | extracted slice |
+| average supply current at 40 MHz, alternating checkerboard reads and writes | at most 100 uA | 146.42 uA, missed | tt | extracted slice |
+| model split against the extracted column's | within 15 % at every corner | 7.93 % | ss | model and extracted slice |
+| standby current, clock stopped (stretch) | at most 250 nA at ff, 1.98 V, 85 C | 808.8 nA, missed | ff | extracted slice |
+| model read margin, the smaller of a stored 0 and a stored 1 over its total spread (stretch row read_fail_rate) | at most 1e-6 Gaussian rate at 1.62 V | 13.8 sigma | fs | model |
+| sense amplifier input noise, an estimate from .noise | none | 0.55 to 0.99 mV | ss (largest) | model bench, schematic |
+| swing at release, every unselected cell holding the same data (project row) | at most 450 mV | 362.26 mV (420.52 mV at ff, -40 C) | ff | extracted slice |
+| dip of the read cell's high node (project rows) | at most 150 mV at ss, fs and at -40 C, 400 mV elsewhere | 143.86 mV (101.98 mV at ss) | ff, -40 C | extracted slice |
+| split at sf and ff, -40 C (project row) | at least 120 mV | 288.58 mV | sf, -40 C | extracted slice |
+| lowest RWLB of the read row (project rows) | within 10 % of VDD | 1.77 % | sf, -40 C | extracted slice |
+| SAE at 50 % after RWLB is back at 90 % (project rows) | positive | 117.84 ps | ff | extracted slice |
+| split when the latch has decided, the smaller of a stored 0 and a stored 1 (project row) | at least 90 mV | 188.0 mV (216.1 mV for a stored 0) | ss | extracted slice |
+| highest RBL or RBLB above VDD during writes (project row) | at most 100 mV | 32.6 mV | tt | extracted slice |
 
 The sense amplifier's input noise is an estimate from .noise at a mid-integration bias (SAE set so that SN
 and SP sit at half VDD), integrated to 1 / (2 T) with T the time from SAE to the decision. A clocked latch
 has no periodic noise analysis in ngspice, so the figure is labelled as an estimate wherever it appears.
 
-signoff still prints the stretch row read_fail_rate as the Gaussian tail of the model's margin. No sample
-count can confirm a rate that far out, so the margin in sigma is the figure to read.
-
-Two project rows were added after the CI run and have no figure yet. split_decision holds the RBL/RBLB split
-when the sense amplifier's latch has decided, the smaller of a stored 0 and a stored 1, to at least 90 mV.
-rbl_during_writes holds the highest read-bitline level above VDD during the checkerboard's writes to at most
-100 mV.
+signoff still prints the stretch row read_fail_rate as the Gaussian tail of the model's margin (1.1e-43 at
+fs). No sample count can confirm a rate that far out, so the margin in sigma is the figure to read.
 
 ## Energy and leakage
 
 Read and write energy are the checkerboard's mean supply energy over the reads and over the writes of its
-alternating section, each from one CLK rise to the next. Leakage is the standby bench's current with the
-clock stopped.
+alternating section, each from one CLK rise to the next, in the CI run. Every checkerboard read returns the
+inverse of the last word and every write flips every bit, so these are the energies of the busiest pattern.
+Leakage is the standby bench's current with the clock stopped, at ff in the CI run and at tt in a separate
+`signoff sim signoff/luzel.toml standby --corner tt` run on the same circuits (26 December 2026, 13:13 UTC).
 
 | corner | read energy (pJ) | write energy (pJ) | average current at 40 MHz (uA) | leakage (nA) |
 |---|---|---|---|---|
-<!-- energy table -->
+| tt, 1.80 V, 27 C | 7.215 | 5.962 | 146.42 | 7.7 |
+| ss, 1.62 V, -40 C | 5.693 | 4.418 | 124.83 | |
+| ff, 1.98 V, 85 C | 9.394 | 8.307 | 178.79 | 808.8 |
+| fs, 1.62 V, -40 C | 5.768 | 4.529 | 127.13 | |
+| sf, 1.62 V, 85 C | 5.804 | 4.212 | 123.65 | |
+
+At ff, 85 C the leakage is mostly the cells' pull-ups, the sense-enable delay and the RWLB drivers' off NMOS
+(design notes, Standby current).
 
 ## Read margin
 
@@ -167,23 +173,23 @@ amplifier's offset, with the split's spread from the read charge, the offset's s
 estimate added in quadrature. Its parameters come from block runs that the model bench makes at each corner.
 
 The model bench's figures in the CI run, one run a corner (model from schematic cell and sense amplifier
-blocks and the extracted slice, against the extracted column in the macro). They come from the circuits
-before the periphery redraw and have not been run again.
+blocks and the extracted slice, against the extracted column in the macro):
 
 | corner | split at decision, 0 / 1, model | same, extracted column | error | offset mean / sigma | noise estimate | margin | failure rate per bit |
 |---|---|---|---|---|---|---|---|
-| tt | 209.3 / 287.1 mV | 213.9 / 289.5 mV | 6.9 % | 0.64 / 10.8 mV | 0.62 mV | 18.8 sigma | 2.3e-79 |
-| ss | 178.9 / 236.5 mV | 193.9 / 237.2 mV | 7.7 % | 0.53 / 10.9 mV | 1.01 mV | 15.8 sigma | 5.7e-57 |
-| ff | 250.8 / 338.0 mV | 252.3 / 338.4 mV | 3.7 % | 0.97 / 14.9 mV | 0.60 mV | 16.5 sigma | 4.4e-62 |
-| fs | 168.3 / 229.0 mV | 170.2 / 235.9 mV | 3.6 % | 0.64 / 11.8 mV | 0.56 mV | 13.9 sigma | 3.4e-44 |
-| sf | 208.7 / 278.0 mV | 208.4 / 277.6 mV | 6.7 % | 0.67 / 13.1 mV | 0.74 mV | 15.6 sigma | 2.0e-55 |
+| tt | 245.4 / 247.0 mV | 250.1 / 244.3 mV | 2.5 % | -2.58 / 15.75 mV | 0.58 mV | 15.1 sigma | 8.1e-52 |
+| ss | 198.9 / 201.2 mV | 216.1 / 188.0 mV | 7.9 % | 3.34 / 11.48 mV | 0.99 mV | 16.1 sigma | 4.1e-59 |
+| ff | 296.6 / 297.7 mV | 300.4 / 294.1 mV | 2.1 % | -2.34 / 15.20 mV | 0.59 mV | 18.9 sigma | 8.5e-80 |
+| fs | 196.8 / 198.9 mV | 199.4 / 198.4 mV | 2.3 % | -2.17 / 13.69 mV | 0.55 mV | 13.8 sigma | 1.1e-43 |
+| sf | 231.5 / 232.4 mV | 232.8 / 227.2 mV | 2.3 % | -2.46 / 15.32 mV | 0.71 mV | 14.6 sigma | 8.6e-49 |
 
-The error is the worst over columns 0 to 7 of two comparisons, at SAE and at the decision.
-The offset comes from the model's own 32 samples, so it differs from the 100-sample sense_offset row
-(10.67 mV at tt). A stored 0 keeps much less of its split than a stored 1 (it loses 22 to 28 % to the
-kickback against -1 to 8 %), because the first drawing's sense amplifier coupled its tail and SN more to
-RBLB than to RBL. The redrawn slice brings the tail's coupling to 0.36 fF into RBL and 0.40 fF into RBLB.
-The margin is the smaller of the two split margins over the total spread.
+The error is the worst over columns 0 to 7 of two comparisons, at SAE and at the decision. The offset comes
+from the model's own 32 samples, so it differs from the 100-sample sense_offset row (12.75 mV at tt). The
+redrawn sense amplifier couples its tail 0.36 fF into RBL and 0.40 fF into RBLB, so a stored 0 and a stored
+1 now keep about the same split at the decision, where the first drawing lost 22 to 28 % of a stored 0's to
+the kickback. At ss the column still decides a stored 1 on 28 mV less than a stored 0, which the model,
+built from symmetric blocks, does not predict; that is the largest error. The margin is the smaller of the
+two split margins over the total spread.
 
 ## Curves
 
