@@ -160,8 +160,8 @@ Leakage is the standby bench's current with the clock stopped, at ff in the CI r
 | fs, 1.62 V, -40 C | 5.768 | 4.529 | 127.13 | |
 | sf, 1.62 V, 85 C | 5.804 | 4.212 | 123.65 | |
 
-At ff, 85 C the leakage is mostly the cells' pull-ups, the sense-enable delay and the RWLB drivers' off NMOS
-(design notes, Standby current).
+At ff, 85 C the cells alone leak about 360 nA (design notes, Standby current), and the rest has not been
+split by block on these circuits.
 
 ## Read margin
 
