@@ -11,10 +11,12 @@ EDGE_NS = 0.1
 
 # STEP MARKS
 # Through each read's development window and sense decision, from RWLB falling at ff, -40 C (1.2 ns after
-# CLK at the bench's clock source) to SAE and the latch at ss (3.4 ns), a step of at most 100 ps.
+# CLK at the bench's clock source) to SAE and the latch at ss (3.4 ns), a step of about 100 ps at most.
+# ngspice restarts at a tenth of the gap after every mark and doubles from there, so marks 200 ps apart
+# keep the step near 100 ps with half the points that marks 100 ps apart cost.
 MARK_FROM_NS = 1.0
 MARK_TO_NS = 4.0
-MARK_STEP_NS = 0.1
+MARK_STEP_NS = 0.2
 
 
 def pwl(name, node, levels):
@@ -80,8 +82,8 @@ def stimulus(cycles):
 def step_marks(cycles):
     """A source on a node of its own whose corners fall every MARK_STEP_NS through each read's window.
 
-    ngspice lands a time point on every corner of a PWL source, so the step there stays at most 100 ps,
-    while the rest of the cycle keeps the transient's own maximum step."""
+    ngspice lands a time point on every corner of a PWL source, so the step there stays near 100 ps, while
+    the rest of the cycle keeps the transient's own maximum step."""
     points, level = ["0 0"], 0
     for index, cycle in enumerate(cycles):
         if not cycle.select or cycle.write:

@@ -493,6 +493,16 @@ and sn and sp mirror images of each other. Other changes tried on the channel dr
   (`signoff sim signoff/luzel.toml checkerboard`, extracted slice, one thread) tt read 512 bits at
   191.6 uA in 22 CPU minutes (193.95 uA with the cap), ss 512 bits at 163.1 uA in 22 minutes, and sf,
   -40 C 512 bits at 162.1 uA in 31 minutes (162.7 uA with the cap).
+- **Step marks closer than needed.** ngspice restarts at a tenth of the gap after every breakpoint and
+  doubles the step from there, so marks 100 ps apart held the step near 40 ps, and the 32 reads' marks gave
+  more than a third of the checkerboard's 11,000 time points. With marks 200 ps apart the step through the
+  reads stays at most 106 ps (median 28 ps) at ff. On the final circuits (`signoff sim
+  signoff/luzel.toml checkerboard`, one thread, four to five runs on the machine at once, 26 December 2026,
+  16:22 to 16:40 UTC) tt read 512 bits at 146.43 uA against 146.42 uA in CI with 9,080 time points against
+  11,027, and ff read 512 bits at 177.63 uA, each in about 18 minutes. Marks 250 ps apart gave 8,709 points
+  and 146.44 uA at tt, but steps up to 131 ps through the reads. Raising the largest step outside the reads
+  from 0.5 to 1 ns cut the points to 8,087 but not the time, and moved the current at ff by 0.8 %, so the
+  transient keeps 0.5 ns.
 - **Access time late at the default reltol.** `make timestep` ran read_access at ss, -40 C with every
   step at most 20 ps and reltol 1e-4 (extracted slice) and gave 3.341 ns, against 3.437 ns in the CI run,
   2.8 % less. Two runs that changed one setting each (`signoff sim signoff/luzel.toml read_access --corner
