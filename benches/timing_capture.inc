@@ -57,8 +57,9 @@ XIO14 laten din_rest d14 saout saout dout14 vddm 0 luzel_data_io
 XIO15 laten din_rest d15 saout saout dout15 vddm 0 luzel_data_io
 
 * LOADS OF THE BLOCKS LEFT OUT
-* Each is the macro's wire estimate plus the gates that the decoder or the sixteen columns hang on the line,
-* at about 1.5 fF per um of gate width.
+* Each is the gates that the decoder or the sixteen columns hang on the line, at about 1.5 fF per um of gate
+* width, plus the macro's wire estimate and, on lines that cross the slices, sixteen times the slice's
+* extracted wire.
 CA0 a0 0 10f
 CA1 a1 0 10f
 CA2 a2 0 10f
@@ -67,36 +68,36 @@ CA0B a0b 0 10f
 CA1B a1b 0 10f
 CA2B a2b 0 10f
 CA3B a3b 0 10f
-* decoder clock inverter (2.3 um) and the foot of the decoder
-CRCLK rclk 0 10f
-* sixteen readb gate pairs (88 um) and the run down the rows
+* four group row-clock NAND inputs (11.4 um) and the 14 fF run up the decoder and to the delay
+CRCLK rclk 0 31f
+* sixteen readb gate pairs (88 um) and the 14 fF run down the rows
 CRELB relb 0 146f
-* sixteen WWL NAND inputs (32 um) and the run down the rows
-CWCLK wclk 0 62f
-* sixteen tails and reset devices (59 um) and the run across the columns
-CSAE sae 0 104f
-* sixteen write-driver inverters (20 um)
-CWEN wen 0 46f
-* 48 precharge gates (20 um)
-CPCHB pchb 0 46f
+* four group write-clock NAND inputs (5.0 um) and the 14 fF run up the decoder
+CWCLK wclk 0 22f
+* sixteen tails and reset devices (58 um), 8.8 fF in each slice and the stub
+CSAE sae 0 229f
+* sixteen write-driver inverters (20 um), 3.0 fF in each slice and the stub
+CWEN wen 0 80f
+* 48 precharge gates (20 um), 2.9 fF in each slice and the stub
+CPCHB pchb 0 78f
 CLATEN laten 0 16f
-* write-driver gates on D (4.9 um) and the wire
-CD0 d0 0 10f
-CD1 d1 0 10f
-CD2 d2 0 10f
-CD3 d3 0 10f
-CD4 d4 0 10f
-CD5 d5 0 10f
-CD6 d6 0 10f
-CD7 d7 0 10f
-CD8 d8 0 10f
-CD9 d9 0 10f
-CD10 d10 0 10f
-CD11 d11 0 10f
-CD12 d12 0 10f
-CD13 d13 0 10f
-CD14 d14 0 10f
-CD15 d15 0 10f
+* write-driver gates on D (3.5 um), 7.0 fF in the slice and the stub
+CD0 d0 0 15f
+CD1 d1 0 15f
+CD2 d2 0 15f
+CD3 d3 0 15f
+CD4 d4 0 15f
+CD5 d5 0 15f
+CD6 d6 0 15f
+CD7 d7 0 15f
+CD8 d8 0 15f
+CD9 d9 0 15f
+CD10 d10 0 15f
+CD11 d11 0 15f
+CD12 d12 0 15f
+CD13 d13 0 15f
+CD14 d14 0 15f
+CD15 d15 0 15f
 * one dfxtp_1 D input and the wire
 CDOUT0 dout0 0 5f
 CDOUT1 dout1 0 5f
