@@ -166,7 +166,8 @@ def document(results, problems):
         "Every input is captured by a latch that closes on CLK rising, behind a weak long-channel inverter, so the "
         "hold time is negative and the setup time is set mostly by that inverter. The capture bench simulates the "
         "schematics of the control block, the sense-enable delay and the sixteen data I/O blocks, with the "
-        "decoder and the columns as load capacitors.", "",
+        "decoder and the columns as load capacitors, which carry the drawn slice's extracted wire on SAE, WEN, "
+        "PCHB and D.", "",
         "- CLK and each input come through sky130_fd_sc_hd__buf_1 into a 10 fF pin, and the CLK pin also carries "
         "the clock pins of the macro benches' 38 flip-flops, so its edge is theirs (table of pin edges below).",
         "- For each input and edge, the launch is bisected in nine steps from 4 ns before to 1.12 ns after CLK, "

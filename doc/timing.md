@@ -2,7 +2,7 @@
 
 Written by `make timing` (benches/timing.py) from runs of signoff sim on build/timing/timing.toml, which includes signoff/luzel.toml and adds the two benches below. Each run's day is in the last table.
 
-Every input is captured by a latch that closes on CLK rising, behind a weak long-channel inverter, so the hold time is negative and the setup time is set mostly by that inverter. The capture bench simulates the schematics of the control block, the sense-enable delay and the sixteen data I/O blocks, with the decoder and the columns as load capacitors.
+Every input is captured by a latch that closes on CLK rising, behind a weak long-channel inverter, so the hold time is negative and the setup time is set mostly by that inverter. The capture bench simulates the schematics of the control block, the sense-enable delay and the sixteen data I/O blocks, with the decoder and the columns as load capacitors, which carry the drawn slice's extracted wire on SAE, WEN, PCHB and D.
 
 - CLK and each input come through sky130_fd_sc_hd__buf_1 into a 10 fF pin, and the CLK pin also carries the clock pins of the macro benches' 38 flip-flops, so its edge is theirs (table of pin edges below).
 - For each input and edge, the launch is bisected in nine steps from 4 ns before to 1.12 ns after CLK, down to a 10 ps bracket. Each step reads what the input latch holds 4 ns after CLK rises.
@@ -19,14 +19,14 @@ Each figure is the larger of the rising and the falling input's, in ns. The flip
 
 | corner | CSB setup | CSB hold | WEB setup | WEB hold | ADDR setup | ADDR hold | DIN setup | DIN hold | dfxtp_1 clock to Q | earliest DOUT | last DOUT |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.072 (falling) | -0.468 (rising) | 1.082 (falling) | -0.557 (rising) | 0.883 (falling) | -0.428 (rising) | 0.644 (falling) | -0.369 (rising) | 0.295 | 2.138 | 2.252 |
-| ss, -40 C | 1.552 (falling) | -0.222 (rising) | 1.622 (falling) | -0.301 (rising) | 1.283 (falling) | -0.152 (rising) | 0.954 (falling) | -0.114 (rising) | 0.775 | 3.510 | 3.683 |
-| ss, 85 C | 1.660 (falling) | -0.691 (rising) | 1.700 (falling) | -0.821 (rising) | 1.382 (falling) | -0.622 (rising) | 1.023 (falling) | -0.534 (rising) | 0.589 | 3.292 | 3.459 |
-| ff | 0.746 (falling) | -0.507 (rising) | 0.746 (falling) | -0.586 (rising) | 0.597 (falling) | -0.477 (rising) | 0.408 (falling) | -0.398 (rising) | 0.170 | 1.573 | 1.650 |
-| ff, -40 C | 0.710 (falling) | -0.291 (rising) | 0.720 (falling) | -0.351 (rising) | 0.581 (falling) | -0.271 (rising) | 0.421 (falling) | -0.232 (rising) | 0.151 | 1.412 | 1.483 |
-| fs | 1.119 (falling) | -0.216 (rising) | 1.149 (falling) | -0.285 (rising) | 0.900 (falling) | -0.146 (rising) | 0.651 (falling) | -0.108 (rising) | 0.601 | 2.790 | 2.939 |
-| sf | 1.586 (falling) | -0.783 (rising) | 1.606 (falling) | -0.903 (rising) | 1.317 (falling) | -0.734 (rising) | 1.028 (falling) | -0.656 (rising) | 0.242 | 2.597 | 2.747 |
-| every corner | 1.660 | -0.216 | 1.700 | -0.285 | 1.382 | -0.146 | 1.028 | -0.108 | 0.151 | 1.412 | 3.683 |
+| tt | 1.072 (falling) | -0.468 (rising) | 1.082 (falling) | -0.557 (rising) | 0.883 (falling) | -0.428 (rising) | 0.644 (falling) | -0.369 (rising) | 0.295 | 2.192 | 2.323 |
+| ss, -40 C | 1.552 (falling) | -0.222 (rising) | 1.622 (falling) | -0.301 (rising) | 1.283 (falling) | -0.152 (rising) | 0.954 (falling) | -0.114 (rising) | 0.775 | 3.616 | 3.865 |
+| ss, 85 C | 1.660 (falling) | -0.691 (rising) | 1.700 (falling) | -0.821 (rising) | 1.382 (falling) | -0.622 (rising) | 1.023 (falling) | -0.524 (rising) | 0.589 | 3.357 | 3.580 |
+| ff | 0.746 (falling) | -0.507 (rising) | 0.746 (falling) | -0.586 (rising) | 0.597 (falling) | -0.477 (rising) | 0.408 (falling) | -0.398 (rising) | 0.170 | 1.603 | 1.694 |
+| ff, -40 C | 0.710 (falling) | -0.291 (rising) | 0.720 (falling) | -0.351 (rising) | 0.581 (falling) | -0.271 (rising) | 0.421 (falling) | -0.232 (rising) | 0.151 | 1.449 | 1.533 |
+| fs | 1.119 (falling) | -0.216 (rising) | 1.149 (falling) | -0.285 (rising) | 0.900 (falling) | -0.146 (rising) | 0.651 (falling) | -0.108 (rising) | 0.601 | 2.873 | 3.050 |
+| sf | 1.586 (falling) | -0.793 (rising) | 1.606 (falling) | -0.903 (rising) | 1.317 (falling) | -0.734 (rising) | 1.028 (falling) | -0.646 (rising) | 0.242 | 2.659 | 2.825 |
+| every corner | 1.660 | -0.216 | 1.700 | -0.285 | 1.382 | -0.146 | 1.028 | -0.108 | 0.151 | 1.449 | 3.865 |
 
 ## Each edge
 
@@ -43,7 +43,7 @@ Each figure is the larger of the rising and the falling input's, in ns. The flip
 | ss, 85 C | CSB | 0.701 | 1.660 | -0.691 | -1.650 |
 | ss, 85 C | WEB | 0.831 | 1.700 | -0.821 | -1.690 |
 | ss, 85 C | ADDR | 0.632 | 1.382 | -0.622 | -1.372 |
-| ss, 85 C | DIN | 0.544 | 1.023 | -0.534 | -1.013 |
+| ss, 85 C | DIN | 0.534 | 1.023 | -0.524 | -1.013 |
 | ff | CSB | 0.517 | 0.746 | -0.507 | -0.736 |
 | ff | WEB | 0.596 | 0.746 | -0.586 | -0.736 |
 | ff | ADDR | 0.487 | 0.597 | -0.477 | -0.587 |
@@ -56,10 +56,10 @@ Each figure is the larger of the rising and the falling input's, in ns. The flip
 | fs | WEB | 0.295 | 1.149 | -0.285 | -1.139 |
 | fs | ADDR | 0.156 | 0.900 | -0.146 | -0.890 |
 | fs | DIN | 0.118 | 0.651 | -0.108 | -0.641 |
-| sf | CSB | 0.793 | 1.586 | -0.783 | -1.576 |
+| sf | CSB | 0.803 | 1.586 | -0.793 | -1.576 |
 | sf | WEB | 0.913 | 1.606 | -0.903 | -1.596 |
 | sf | ADDR | 0.744 | 1.317 | -0.734 | -1.307 |
-| sf | DIN | 0.666 | 1.028 | -0.656 | -1.018 |
+| sf | DIN | 0.656 | 1.028 | -0.646 | -1.018 |
 
 ## Pin edges
 
@@ -79,18 +79,18 @@ Each figure is the larger of the rising and the falling input's, in ns. The flip
 
 | run | command | exit | ended | CPU min |
 |---|---|---|---|---|
-| clock_to_dout_tt | `signoff sim build/timing/timing.toml clock_to_dout --corner tt -j 1` | 0 | 2026-12-26 12:41 UTC | 4.7 |
-| clock_to_dout_ss_40_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ss -j 1` | 0 | 2026-12-26 12:41 UTC | 4.7 |
-| clock_to_dout_ss_85_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ss -j 1 --at temp=85` | 0 | 2026-12-26 12:46 UTC | 5.1 |
-| clock_to_dout_ff | `signoff sim build/timing/timing.toml clock_to_dout --corner ff -j 1` | 0 | 2026-12-26 12:46 UTC | 5.1 |
-| clock_to_dout_ff_40_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ff -j 1 --at temp=-40` | 0 | 2026-12-26 12:54 UTC | 7.5 |
-| clock_to_dout_fs | `signoff sim build/timing/timing.toml clock_to_dout --corner fs -j 1` | 0 | 2026-12-26 12:52 UTC | 5.3 |
-| clock_to_dout_sf | `signoff sim build/timing/timing.toml clock_to_dout --corner sf -j 1` | 0 | 2026-12-26 12:56 UTC | 4.8 |
-| capture_tt | `signoff sim build/timing/timing.toml capture --corner tt -j 1` | 0 | 2026-12-26 12:58 UTC | 4.8 |
-| capture_ss_40_c | `signoff sim build/timing/timing.toml capture --corner ss -j 1` | 0 | 2026-12-26 13:01 UTC | 4.7 |
-| capture_ss_85_c | `signoff sim build/timing/timing.toml capture --corner ss -j 1 --at temp=85` | 0 | 2026-12-26 13:03 UTC | 4.2 |
-| capture_ff | `signoff sim build/timing/timing.toml capture --corner ff -j 1` | 0 | 2026-12-26 13:05 UTC | 4.3 |
-| capture_ff_40_c | `signoff sim build/timing/timing.toml capture --corner ff -j 1 --at temp=-40` | 0 | 2026-12-26 13:09 UTC | 6.5 |
-| capture_fs | `signoff sim build/timing/timing.toml capture --corner fs -j 1` | 0 | 2026-12-26 13:10 UTC | 5.0 |
-| capture_sf | `signoff sim build/timing/timing.toml capture --corner sf -j 1` | 0 | 2026-12-26 13:14 UTC | 4.7 |
-| in all | | | | 71.3 |
+| clock_to_dout_tt | `signoff sim build/timing/timing.toml clock_to_dout --corner tt -j 1` | 0 | 2026-12-26 16:47 UTC | 5.5 |
+| clock_to_dout_ss_40_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ss -j 1` | 0 | 2026-12-26 16:47 UTC | 5.7 |
+| clock_to_dout_ss_85_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ss -j 1 --at temp=85` | 0 | 2026-12-26 16:51 UTC | 4.4 |
+| clock_to_dout_ff | `signoff sim build/timing/timing.toml clock_to_dout --corner ff -j 1` | 0 | 2026-12-26 16:52 UTC | 5.2 |
+| clock_to_dout_ff_40_c | `signoff sim build/timing/timing.toml clock_to_dout --corner ff -j 1 --at temp=-40` | 0 | 2026-12-26 16:58 UTC | 7.1 |
+| clock_to_dout_fs | `signoff sim build/timing/timing.toml clock_to_dout --corner fs -j 1` | 0 | 2026-12-26 16:57 UTC | 5.1 |
+| clock_to_dout_sf | `signoff sim build/timing/timing.toml clock_to_dout --corner sf -j 1` | 0 | 2026-12-26 17:02 UTC | 5.1 |
+| capture_tt | `signoff sim build/timing/timing.toml capture --corner tt -j 1` | 0 | 2026-12-26 17:02 UTC | 4.1 |
+| capture_ss_40_c | `signoff sim build/timing/timing.toml capture --corner ss -j 1` | 0 | 2026-12-26 17:07 UTC | 4.6 |
+| capture_ss_85_c | `signoff sim build/timing/timing.toml capture --corner ss -j 1 --at temp=85` | 0 | 2026-12-26 17:07 UTC | 4.4 |
+| capture_ff | `signoff sim build/timing/timing.toml capture --corner ff -j 1` | 0 | 2026-12-26 17:11 UTC | 4.1 |
+| capture_ff_40_c | `signoff sim build/timing/timing.toml capture --corner ff -j 1 --at temp=-40` | 0 | 2026-12-26 17:12 UTC | 5.3 |
+| capture_fs | `signoff sim build/timing/timing.toml capture --corner fs -j 1` | 0 | 2026-12-26 17:15 UTC | 4.6 |
+| capture_sf | `signoff sim build/timing/timing.toml capture --corner sf -j 1` | 0 | 2026-12-26 17:16 UTC | 4.2 |
+| in all | | | | 69.3 |
