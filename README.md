@@ -117,11 +117,12 @@ have closed and reaches only the addressed group of four rows. It turns the writ
 rises only after a delay that lets the keeper restore the far write bitline. WWL falls before WEN releases
 the bitlines.
 
-Setup and hold are taken against CLK rising at the pins (`make timing`, doc/timing.md, schematic control,
-delay and data I/O, runs of 12:38 to 13:14 UTC on 26 December 2026 on the redrawn circuits before the driver
-trims). Every hold time is negative at every corner, the least being -108 ps (DIN rising, fs), so inputs
-launched by a dfxtp_1 on the same edge are safe with at least 383 ps to spare (ff, -40 C). Setup is at most
-1.70 ns (WEB falling, ss, 85 C).
+Setup and hold are taken against CLK rising at the pins (`make timing`, doc/timing.md, runs of 16:41 to
+17:16 UTC on 26 December 2026 on the final circuits). The capture bench simulates the schematic control,
+delay and data I/O, and the loads that stand for the columns carry the extracted slice's wire. Every hold
+time is negative at every corner, the least being -108 ps (DIN rising, fs), so inputs launched by a dfxtp_1
+on the same edge are safe with at least 383 ps to spare (ff, -40 C). Setup is at most 1.70 ns (WEB falling,
+ss, 85 C).
 The behavioural model holds each input to the worst setup and hold of its pin over these corners. A change
 inside that window is reported as a timing violation naming the pin, and the pin is unknown for that access,
 so a read gives an unknown DOUT and a write may leave the word unknown.
@@ -131,13 +132,14 @@ so a read gives an unknown DOUT and a write may leave the word unknown.
 The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 13:12 to 14:14
 UTC on 26 December 2026), named here the CI run, on commit 12786c6. Its circuits, benches and layout are those
 of this commit. Since then only the behavioural model's setup and hold limits (from the new timing runs, with
-its own bench run again), the pending list's reasons, the crossings and the documents changed. Every macro bench (checkerboard, read_access,
-bitline_split, standby, the model's column run and the slice's own column bench) simulates the drawn slice's
-extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O
-as schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense
-amplifier and write benches simulate schematics. The corner is the one where the figure is worst, and
-mismatch rows use signoff's fixed seeds. The run ended SIGNOFF OPEN for luzel, with its one failing row on
-the pending list, and SIGNOFF PASS for luzel_column.
+its own bench run again), the loads in the timing capture bench (outside CI), the pending list's reasons, the
+crossings and the documents changed. Every macro bench (checkerboard, read_access, bitline_split, standby, the
+model's column run and the slice's own column bench) simulates the drawn slice's extraction (Magic,
+capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O as schematics; signoff
+labels such runs "on the schematic" because part of them is. The cell, sense amplifier and write benches
+simulate schematics. The corner is the one where the figure is worst, and mismatch rows use signoff's fixed
+seeds. The run ended SIGNOFF OPEN for luzel, with its one failing row on the pending list, and SIGNOFF PASS
+for luzel_column.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
@@ -191,8 +193,9 @@ doc/timestep.md the time-step check, each written by its make target with the da
 bitline_split crossings were run again on these circuits (13:27 to 13:40 UTC, all met; the least split
 223.0 mV at fs, 85 C, the most swing 420.5 mV and dip 143.9 mV at ff, -40 C). The write, hold and
 checkerboard crossings, the read mismatch and the time-step runs were not, and their sections carry the
-earlier days. doc/timing.md was run on the redrawn circuits before the driver trims (Timing), and
-doc/model_sweep.md and the curves in doc/datasheet.md come from the circuits before the redraw.
+earlier days. doc/timing.md was run again on these circuits (16:41 to 17:16 UTC, with the clock to DOUT
+on the extracted slice), and doc/model_sweep.md and the curves in doc/datasheet.md come from the circuits
+before the redraw.
 
 ## Commands
 

@@ -87,25 +87,23 @@ Setup and hold are taken at 50 % of VDD on the pins against CLK rising. The hold
 corner, so inputs launched from sky130_fd_sc_hd flip-flops on the same CLK edge are always safe. Clock to
 DOUT is CLK rising to DOUT at 50 % at the flip-flop input, over all sixteen bits and both data values.
 
-The figures come from `make timing` (doc/timing.md, runs of 26 December 2026 12:38 to 13:14 UTC on commit
-d550735, the redrawn slice with the new control and decoder). The driver trims and the SR latch's input
-order that followed change neither the input latches nor their delays, but they move DOUT by tens of
-picoseconds, so the clock to DOUT columns are from that commit and the read access row of the electrical
-table is the final one. Setup and hold are bisected to 10 ps on the schematic control, delay and data I/O,
-with CLK and each input driven through sky130_fd_sc_hd__buf_1 and the CLK pin loaded as in the macro benches
-(a 1.3 to 2.8 ns edge from 10 to 90 %). Clock to DOUT is the read access bench on the extracted slice. Each
-figure is the worse of the rising and the falling input, in ns.
+The figures come from `make timing` (doc/timing.md, runs of 26 December 2026 16:41 to 17:16 UTC on the final
+circuits). Setup and hold are bisected to 10 ps on the schematic control, delay and data I/O, with CLK and
+each input driven through sky130_fd_sc_hd__buf_1 and the CLK pin loaded as in the macro benches (a 1.3 to
+2.8 ns edge from 10 to 90 %). The decoder and the columns are load capacitors there, and those on SAE, WEN,
+PCHB and D include the extracted slice's wire. Clock to DOUT is the read access bench on the extracted slice.
+Each figure is the worse of the rising and the falling input, in ns.
 
 | corner | CSB setup / hold | WEB setup / hold | ADDR setup / hold | DIN setup / hold | earliest DOUT | DOUT valid |
 |---|---|---|---|---|---|---|
-| tt | 1.072 / -0.468 | 1.082 / -0.557 | 0.883 / -0.428 | 0.644 / -0.369 | 2.138 | 2.252 |
-| ss, -40 C | 1.552 / -0.222 | 1.622 / -0.301 | 1.283 / -0.152 | 0.954 / -0.114 | 3.510 | 3.683 |
-| ss, 85 C | 1.660 / -0.691 | 1.700 / -0.821 | 1.382 / -0.622 | 1.023 / -0.534 | 3.292 | 3.459 |
-| ff | 0.746 / -0.507 | 0.746 / -0.586 | 0.597 / -0.477 | 0.408 / -0.398 | 1.573 | 1.650 |
-| ff, -40 C | 0.710 / -0.291 | 0.720 / -0.351 | 0.581 / -0.271 | 0.421 / -0.232 | 1.412 | 1.483 |
-| fs | 1.119 / -0.216 | 1.149 / -0.285 | 0.900 / -0.146 | 0.651 / -0.108 | 2.790 | 2.939 |
-| sf | 1.586 / -0.783 | 1.606 / -0.903 | 1.317 / -0.734 | 1.028 / -0.656 | 2.597 | 2.747 |
-| every corner | 1.660 / -0.216 | 1.700 / -0.285 | 1.382 / -0.146 | 1.028 / -0.108 | 1.412 | 3.683 |
+| tt | 1.072 / -0.468 | 1.082 / -0.557 | 0.883 / -0.428 | 0.644 / -0.369 | 2.192 | 2.323 |
+| ss, -40 C | 1.552 / -0.222 | 1.622 / -0.301 | 1.283 / -0.152 | 0.954 / -0.114 | 3.616 | 3.865 |
+| ss, 85 C | 1.660 / -0.691 | 1.700 / -0.821 | 1.382 / -0.622 | 1.023 / -0.524 | 3.357 | 3.580 |
+| ff | 0.746 / -0.507 | 0.746 / -0.586 | 0.597 / -0.477 | 0.408 / -0.398 | 1.603 | 1.694 |
+| ff, -40 C | 0.710 / -0.291 | 0.720 / -0.351 | 0.581 / -0.271 | 0.421 / -0.232 | 1.449 | 1.533 |
+| fs | 1.119 / -0.216 | 1.149 / -0.285 | 0.900 / -0.146 | 0.651 / -0.108 | 2.873 | 3.050 |
+| sf | 1.586 / -0.793 | 1.606 / -0.903 | 1.317 / -0.734 | 1.028 / -0.646 | 2.659 | 2.825 |
+| every corner | 1.660 / -0.216 | 1.700 / -0.285 | 1.382 / -0.146 | 1.028 / -0.108 | 1.449 | 3.865 |
 
 The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, fs 1.62 V
 -40 C, sf 1.62 V 85 C), with ss at 85 C and ff at -40 C added. A dfxtp_1 on the same CLK pin takes at least

@@ -46,6 +46,31 @@ Figures are from the schematic in ngspice unless an entry says otherwise.
   given -368 ps (ADDR) and -328 ps (DIN) at ff, -40 C before the standby change slowed the clock buffer. The
   price is setup time, up to 1.73 ns for a falling input (WEB, ss, 85 C).
 - **DIN latches toggled on reads.** LATEN now opens the DIN latches only ahead of a selected write.
+- **Capture loads left from the old periphery.** The capture bench of `make timing` still loaded WCLK with
+  sixteen WWL NAND inputs, and SAE, WEN and PCHB with the old 16 fF line estimate instead of the slice's
+  extracted wire. Each load is now the gates on the line at about 1.5 fF per um of width, the macro netlist's
+  wire estimate and, on lines that cross the slices, sixteen times the slice's extracted wire (table below).
+  In the run of 16:41 to 17:16 UTC on 26 December 2026 no worst figure over the corners moved, so the
+  behavioural model keeps its limits. Three edges moved by one 10 ps step of the search, setup and hold
+  together: DIN rising at ss, 85 C (hold -534 to -524 ps) and at sf (-656 to -646 ps), and CSB rising at sf
+  (-783 to -793 ps). Every other setup and hold is unchanged, which fits latches that close from ck through
+  lnor's own NMOS, ahead of every line in the table. The least margin to a dfxtp_1 stays 383 ps (ff, -40 C).
+  Clock to DOUT comes from the read access bench, so it moved with the driver trims and the SR latch's input
+  order, not with these loads. The last DOUT edge went from 3.683 to 3.865 ns (ss, -40 C) and the earliest
+  from 1.412 to 1.449 ns (ff, -40 C).
+
+| line | before | now | what the load stands for |
+|---|---|---|---|
+| RCLK | 10 fF | 31 fF | four group row-clock NAND inputs (11.4 um) and the 14 fF run |
+| WCLK | 62 fF | 22 fF | four group write-clock NAND inputs (5.0 um) and the 14 fF run |
+| RELB | 146 fF | 146 fF | sixteen readb gate pairs (88 um) and the 14 fF run |
+| SAE | 104 fF | 229 fF | sixteen tails and resets (58 um), 8.8 fF a slice and the 1.5 fF stub |
+| WEN | 46 fF | 80 fF | sixteen write-driver inverters (20 um), 3.0 fF a slice and the stub |
+| PCHB | 46 fF | 78 fF | 48 precharge gates (20 um), 2.9 fF a slice and the stub |
+| D0 to D15 | 10 fF | 15 fF | write-driver gates (3.5 um), 7.0 fF in the slice and the 3 fF stub |
+
+The slice's wire is what `python3 -m measure.netcap` gives on the extraction that
+`signoff extract signoff/luzel.toml luzel_column` writes.
 
 ## Write path
 
