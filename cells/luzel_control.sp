@@ -113,7 +113,7 @@ XMP26 saeb DELAYED VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.
 XMP27 saeb RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMN26 saeb DELAYED s7 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
 XMN27 s7 RCLK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
-* sixteen sense amplifier tails and resets and the line across the slices, about 270 fF on the drawn slice
+* sixteen sense amplifier tails and resets and the line across the slices, about 230 fF on the drawn slice
 * The rise starts the decision. The fall only has to come before precharge resumes, so the NMOS is smaller.
 * Nearly all of SAE's charge is its load, so a third 4 um pull-up only added its own drain and saeb's gate
 * for a faster decision that the read access does not need.

@@ -40,8 +40,8 @@ Figures are from the schematic in ngspice unless an entry says otherwise.
   data and the next. Each latch now has a weak long-channel inverter in front of it (NMOS 0.42/3 um, PMOS
   0.42/1 um), which delays the input by more than CLK takes to close the latch. `make timing` bisects the
   launch of each input against CLK rising at every corner (doc/timing.md), with the CLK pin loaded as in
-  the macro benches. Every hold is negative, the least being -118 ps (DIN rising, fs), and the least
-  margin to a dfxtp_1 on the same CLK pin is 384 ps at ff, -40 C (DIN rising at -233 ps against 151 ps).
+  the macro benches. Every hold is negative, the least being -108 ps (DIN, worst over corners), and the
+  least margin to a dfxtp_1 on the same CLK pin is 383 ps at ff, -40 C (DIN rising) on the final circuits.
   An earlier scratch deck of the control block, the delay and the data I/O, with a lighter CLK pin, had
   given -368 ps (ADDR) and -328 ps (DIN) at ff, -40 C before the standby change slowed the clock buffer. The
   price is setup time, up to 1.73 ns for a falling input (WEB, ss, 85 C).
@@ -712,8 +712,8 @@ the run down the sixteen rows, and each group clock line 3.5 fF for its four row
   its double-counted wire, not from the control.
 - **Latches closing later.** With the three-input NOR and the write clock's gate on latchbc, latenc falls
   300.1 ps after the CLK pin at ff, -40 C, against 278.2 ps before (scratch reruns of the ff, -40 C
-  bitline_split deck). The 22 ps come off the least hold margin (384 ps at ff, -40 C, Input capture), which
-  `make timing` has not measured again. A version with its own small inverter on lnor for the write clock's
+  bitline_split deck). The 22 ps come off the least hold margin (384 ps at ff, -40 C, Input capture), and
+  `make timing` on the final circuits gives 383 ps there (Input capture). A version with its own small inverter on lnor for the write clock's
   gate, 0.84 um series PMOS in the NOR and a 0.5 um NMOS for ck brought latenc back to 284.8 ps, but its
   checkerboard read 187.19 uA at tt and 156.67 uA at ss against 182.85 and 153.19 uA, all 512 bits correct. A
   scratch comparison of the first four write cycles did not show where the extra charge went, and the figure
@@ -744,7 +744,7 @@ before figures at ff, -40 C come from a scratch run of the previous control and 
 `make supply-split-extracted` now gives the control 40.5 uA, the decoder 11.4 uA, the column 115.1 uA, the
 data I/O 14.6 uA and the delay 1.3 uA, against 45.9, 17.1, 113.2, 14.0 and 1.3 uA before the standby
 change. Most of the control's share is still SAE's 330 fF a read across the drawn slices. Input setup and
-hold (`make timing`) have not been run again.
+hold were run again later on the final circuits (Input capture).
 
 ## Periphery trimmed for energy
 
