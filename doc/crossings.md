@@ -4,23 +4,25 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## checkerboard at sf, -40 C
 
-`signoff sim signoff/luzel.toml checkerboard --corner sf -j 1 --at temp=-40` exited with 1 (2026-12-25 18:54 UTC).
+`signoff sim signoff/luzel.toml checkerboard --corner sf -j 1 --at temp=-40` exited with 1 (2026-12-26 17:29 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read in all 16 words at 40 MHz, transistors, typical alone | at least 512 | 512 |  | sf temp=-40.0 | 512 | 512 | met on the schematic |
 | checkerboard and inverse written and read in all 16 words at 40 MHz, transistors, every corner | at least 512 | 512 |  | sf temp=-40.0 | 512 | 512 | met on the schematic |
-| average VDD current at 40 MHz, alternating checkerboard reads and writes | at most 100 | 162.05 | uA | sf temp=-40.0 | 162.05 | 162.05 | missed on the schematic |
+| average VDD current at 40 MHz, alternating checkerboard reads and writes | at most 100 | 118.86 | uA | sf temp=-40.0 | 118.86 | 118.86 | missed on the schematic |
+| highest RBL or RBLB level above VDD during the checkerboard's writes | at most 100 | 19.75 | mV | sf temp=-40.0 | 19.75 | 19.75 | met on the schematic |
 
 ## checkerboard at ff, -40 C
 
-`signoff sim signoff/luzel.toml checkerboard --corner ff -j 1 --at temp=-40` exited with 1 (2026-12-25 19:38 UTC).
+`signoff sim signoff/luzel.toml checkerboard --corner ff -j 1 --at temp=-40` exited with 1 (2026-12-26 17:50 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read in all 16 words at 40 MHz, transistors, typical alone | at least 512 | 512 |  | ff temp=-40.0 | 512 | 512 | met on the schematic |
 | checkerboard and inverse written and read in all 16 words at 40 MHz, transistors, every corner | at least 512 | 512 |  | ff temp=-40.0 | 512 | 512 | met on the schematic |
-| average VDD current at 40 MHz, alternating checkerboard reads and writes | at most 100 | 210.03 | uA | ff temp=-40.0 | 210.03 | 210.03 | missed on the schematic |
+| average VDD current at 40 MHz, alternating checkerboard reads and writes | at most 100 | 160.55 | uA | ff temp=-40.0 | 160.55 | 160.55 | missed on the schematic |
+| highest RBL or RBLB level above VDD during the checkerboard's writes | at most 100 | 39.66 | mV | ff temp=-40.0 | 39.66 | 39.66 | met on the schematic |
 
 ## bitline_split at ss, 85 C
 
@@ -138,7 +140,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## write, 20 samples, at ss, 85 C
 
-`signoff sim signoff/luzel.toml write --corner ss -j 1 --at temp=85 --samples 20` exited with 0 (2026-12-25 19:44 UTC).
+`signoff sim signoff/luzel.toml write --corner ss -j 1 --at temp=85 --samples 20` exited with 0 (2026-12-26 17:04 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -146,7 +148,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## write, 20 samples, at ff, -40 C
 
-`signoff sim signoff/luzel.toml write --corner ff -j 1 --at temp=-40 --samples 20` exited with 0 (2026-12-25 19:45 UTC).
+`signoff sim signoff/luzel.toml write --corner ff -j 1 --at temp=-40 --samples 20` exited with 0 (2026-12-26 17:07 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -154,7 +156,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## write, 20 samples, at fs, 85 C
 
-`signoff sim signoff/luzel.toml write --corner fs -j 1 --at temp=85 --samples 20` exited with 0 (2026-12-25 19:46 UTC).
+`signoff sim signoff/luzel.toml write --corner fs -j 1 --at temp=85 --samples 20` exited with 0 (2026-12-26 17:09 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -162,7 +164,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## write, 20 samples, at sf, -40 C
 
-`signoff sim signoff/luzel.toml write --corner sf -j 1 --at temp=-40 --samples 20` exited with 0 (2026-12-25 19:47 UTC).
+`signoff sim signoff/luzel.toml write --corner sf -j 1 --at temp=-40 --samples 20` exited with 0 (2026-12-26 17:11 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -170,7 +172,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## write, 20 samples, at ss, 1.98 V
 
-`signoff sim signoff/luzel.toml write --corner ss -j 1 --at vdd=1.98 --samples 20` exited with 0 (2026-12-25 19:47 UTC).
+`signoff sim signoff/luzel.toml write --corner ss -j 1 --at vdd=1.98 --samples 20` exited with 0 (2026-12-26 17:14 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -178,7 +180,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## write, 20 samples, at ff, 1.62 V
 
-`signoff sim signoff/luzel.toml write --corner ff -j 1 --at vdd=1.62 --samples 20` exited with 0 (2026-12-25 19:48 UTC).
+`signoff sim signoff/luzel.toml write --corner ff -j 1 --at vdd=1.62 --samples 20` exited with 0 (2026-12-26 17:16 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -186,7 +188,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## hold_snm, 100 samples, at ss, 85 C
 
-`signoff sim signoff/luzel.toml hold_snm --corner ss -j 1 --at temp=85 --samples 100` exited with 0 (2026-12-25 19:48 UTC).
+`signoff sim signoff/luzel.toml hold_snm --corner ss -j 1 --at temp=85 --samples 100` exited with 0 (2026-12-26 17:17 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -194,7 +196,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## hold_snm, 100 samples, at ff, -40 C
 
-`signoff sim signoff/luzel.toml hold_snm --corner ff -j 1 --at temp=-40 --samples 100` exited with 0 (2026-12-25 19:49 UTC).
+`signoff sim signoff/luzel.toml hold_snm --corner ff -j 1 --at temp=-40 --samples 100` exited with 0 (2026-12-26 17:18 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -202,7 +204,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## hold_snm, 100 samples, at fs, 85 C
 
-`signoff sim signoff/luzel.toml hold_snm --corner fs -j 1 --at temp=85 --samples 100` exited with 0 (2026-12-25 19:49 UTC).
+`signoff sim signoff/luzel.toml hold_snm --corner fs -j 1 --at temp=85 --samples 100` exited with 0 (2026-12-26 17:19 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -210,7 +212,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## hold_snm, 100 samples, at sf, -40 C
 
-`signoff sim signoff/luzel.toml hold_snm --corner sf -j 1 --at temp=-40 --samples 100` exited with 0 (2026-12-25 19:49 UTC).
+`signoff sim signoff/luzel.toml hold_snm --corner sf -j 1 --at temp=-40 --samples 100` exited with 0 (2026-12-26 17:20 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -218,7 +220,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## hold_snm, 100 samples, at ss, 1.98 V
 
-`signoff sim signoff/luzel.toml hold_snm --corner ss -j 1 --at vdd=1.98 --samples 100` exited with 0 (2026-12-25 19:50 UTC).
+`signoff sim signoff/luzel.toml hold_snm --corner ss -j 1 --at vdd=1.98 --samples 100` exited with 0 (2026-12-26 17:21 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -226,7 +228,7 @@ Written by `make crossings` (benches/sweeps.py) from runs of signoff sim on sign
 
 ## hold_snm, 100 samples, at ff, 1.62 V
 
-`signoff sim signoff/luzel.toml hold_snm --corner ff -j 1 --at vdd=1.62 --samples 100` exited with 0 (2026-12-25 19:50 UTC).
+`signoff sim signoff/luzel.toml hold_snm --corner ff -j 1 --at vdd=1.62 --samples 100` exited with 0 (2026-12-26 17:22 UTC).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
