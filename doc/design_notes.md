@@ -285,6 +285,35 @@ write or fewer nodes reset on every read.
 Attempts 1 to 3 ran on the schematic. After these three on the drawn slice the row stays pending with its
 best figure and this ledger.
 
+### What the drawn slice can still give
+
+We tried to split the slices' 85.8 uA by device on the extracted macro, and neither way gave a figure. With a
+0 V source in front of each group of the slice's PMOS, or of each schematic block, the checkerboard's
+operating point at tt no longer converged in these copies of the deck (the transient stopped at its first
+step), although the same sources in front of the blocks had run in `make supply-split-extracted`. The drain
+currents that ngspice saves for the kit's PMOS changed sign with the stored data and summed to 22 uA, so they
+do not give the supply share either.
+
+Instead we edited the extracted slice in scratch copies of the checkerboard deck at tt (final circuits, step
+marks 200 ps apart, one thread, 26 December 2026, 17:24 to 18:07 UTC) and ran each through to the bench's
+own figures. These are what-if runs on an edited extraction, not drawn circuits.
+
+| change to the extracted slice | supply current at tt | read, write energy | bits read |
+|---|---|---|---|
+| none | 146.43 uA | 7.217, 5.962 pJ | 512 |
+| wiring at the floor plan's aims: every capacitor on the sense amplifier's own nets scaled to 15 fF in all, the write driver's to 10 fF, BL and BLB to 10 fF each and SAE to 4 fF | 129.53 uA | 6.077, 5.580 pJ | 512 |
+| cell pull-ups 1 um instead of 2.5 um | 136.41 uA | 7.217, 5.059 pJ | 512 |
+| both | 115.25 uA | 6.069, 4.303 pJ | 512 |
+
+A slice drawn to its wiring aims would save about 17 uA, mostly on reads. The cell's 2.5 um pull-ups cost
+about 10 uA on writes, because every write flips all sixteen columns and each write driver pulls down
+against a wide pull-up until the cell flips. Both together leave 115 uA, so the drawn slice alone cannot
+meet the row even at its aims. The 1 um pull-up was not checked against the dip rows, which set its width
+(Cell and write driver), and would need the slower RWLB fall or the replica-timed window of the next step.
+The remaining 15 uA or more must come out of the periphery outside the slice (control 36.4 uA, data I/O
+13.0 uA and decoder 11.4 uA in the ledger), where SAE's and RELB's drivers and the control's own gates and
+latches are the largest shares.
+
 ## Layout
 
 - **Rule slips in the first drawing.** Magic's full rules and KLayout's deck found, in turn: a diffusion
