@@ -185,7 +185,8 @@ sign-off configuration, and their latest figures are in the README results table
        inverse made once and the decoder's clocks split by the high predecode. The row is still missed and
        stays pending with its ledger (design notes, Supply current).
      - ``checkerboard`` under the row ``supply_current``, ``make supply-split-extracted`` and
-       ``python3 -m measure.netcap`` for the ledger.
+       ``python3 -m measure.netcap`` for the ledger, and checkerboard runs of the extraction edited to the
+       wiring aims (design notes, What the drawn slice can still give).
    * - 23
      - A stored 0 lost 26 % of its split between SAE and the decision and a stored 1 1.5 %, because the
        drawn tail coupled 1.27 fF to RBLB and 0.61 fF to RBL.
