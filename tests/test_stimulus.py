@@ -1,4 +1,4 @@
-"""Step marks of the checkerboard's stimulus: corners only through the reads, 100 ps apart."""
+"""Step marks of the checkerboard's stimulus: corners only through the reads, 200 ps apart."""
 
 import re
 import sys
@@ -20,7 +20,7 @@ def test_marks_fall_only_in_read_windows():
     cycles = pattern.checkerboard()
     times = mark_times(cycles)
     reads = [index for index, cycle in enumerate(cycles) if cycle.select and not cycle.write]
-    assert len(times) == 31 * len(reads)
+    assert len(times) == 16 * len(reads)
     for time in times:
         cycle = int((time - pattern.FIRST_RISE_NS) // pattern.PERIOD_NS)
         offset = time - pattern.rise_ns(cycle)
@@ -28,10 +28,10 @@ def test_marks_fall_only_in_read_windows():
         assert 1.0 - 1e-9 <= offset <= 4.0 + 1e-9
 
 
-def test_marks_are_100_ps_apart_within_a_read():
+def test_marks_are_200_ps_apart_within_a_read():
     times = mark_times(pattern.checkerboard())
     steps = [later - earlier for earlier, later in zip(times, times[1:]) if later - earlier < 1.0]
-    assert steps and all(abs(step - 0.1) < 1e-6 for step in steps)
+    assert steps and all(abs(step - 0.2) < 1e-6 for step in steps)
 
 
 def test_write_only_schedule_has_no_marks():
