@@ -189,13 +189,15 @@ recorded attempts on the drawn slice, and why the rest needs a change of archite
 pending list with its best figure.
 
 Outside CI, doc/crossings.md holds the crossing runs, doc/read_mismatch.md the split over mismatch and
-doc/timestep.md the time-step check, each written by its make target with the day of each run. The six
-bitline_split crossings were run again on these circuits (13:27 to 13:40 UTC, all met; the least split
-223.0 mV at fs, 85 C, the most swing 420.5 mV and dip 143.9 mV at ff, -40 C). The write, hold and
-checkerboard crossings, the read mismatch and the time-step runs were not, and their sections carry the
-earlier days. doc/timing.md was run again on these circuits (16:41 to 17:16 UTC, with the clock to DOUT
-on the extracted slice), and doc/model_sweep.md and the curves in doc/datasheet.md come from the circuits
-before the redraw.
+doc/timestep.md the time-step check, each written by its make target with the day of each run. Every
+crossing was run again on the final circuits: the six bitline_split points (13:27 to 13:40 UTC, all met; the
+least split 223.0 mV at fs, 85 C, the most swing 420.5 mV and dip 143.9 mV at ff, -40 C), the write and hold
+points (17:04 to 17:22 UTC, every sample written, the least hold SNM 565.2 mV at sf, -40 C) and the
+checkerboard at sf and ff, -40 C (17:29 and 17:50 UTC, 512 bits each, 118.86 and 160.55 uA, read bitlines at
+most 39.7 mV above VDD). doc/timing.md was run again on the final circuits (16:41 to 17:16 UTC, with the
+clock to DOUT on the extracted slice). The read mismatch and the time-step runs were not run again, and
+carry their earlier days. Scratch runs of the checkerboard on an edited extraction show what the drawn
+slice can still give to the supply current (design notes, What the drawn slice can still give).
 
 ## Commands
 
