@@ -193,16 +193,17 @@ two split margins over the total spread.
 
 ## Curves
 
-The curves are drawn by `make plots` (doc/plots.py) from signoff sim runs, each named in the picture's
-footer. Every curve comes from the circuits before the periphery redraw and has not been run again. The
-read and access curves were run on the circuits that the CI run checked, and the butterfly and offset curves
-on those of 26 December 2026 03:09 UTC, before the standby change to the decoder and control. The failure
-rate comes from `make model-sweep` (doc/model_sweep.md).
+The curves are drawn by `make plots` (doc/plots.py) from signoff sim runs on the circuits of the redrawn
+slice, each named in the picture's footer. The read, butterfly, offset and access runs ended on 26 December
+2026 between 17:46 and 18:13 UTC. The failure rate comes from the `make model-sweep` runs in
+doc/model_sweep.md, which ended between 17:25 and 17:43 UTC the same day.
 
 ![Read bitlines, RWLB and SAE at fs](curve_read.png)
 
-The read of row 15 at fs (1.62 V, -40 C) on the extracted slice, in column 0, whose unselected cells hold
-the opposite data. RWLB is back up before SAE rises, so the bitlines are still when they are sensed.
+The read of row 15 at fs (1.62 V, -40 C) on the extracted slice, in column 1, the column with the least
+split of those whose unselected cells hold the opposite data. RWLB is back up before SAE rises, so the
+bitlines are still when they are sensed. The split at SAE is 250.48 mV, against 221.95 mV in column 0
+before the periphery redraw.
 
 ![Hold butterfly at sf](curve_butterfly.png)
 
@@ -211,7 +212,8 @@ of the smaller lobe. The worst of the 100 samples at sf is 610.6 mV.
 
 ![Sense amplifier offset](curve_offset.png)
 
-The input offset of the StrongARM sense amplifier over 100 mismatch samples at tt on the schematic.
+The input offset of the StrongARM sense amplifier over 100 mismatch samples at tt on the schematic. The
+sigma is 12.75 mV and the mean 1.41 mV. Before the redraw the amplifier gave a sigma of 10.67 mV.
 
 ![Read access against VDD and temperature](curve_access.png)
 
@@ -219,16 +221,20 @@ CLK to valid DOUT at the flip-flop input for the far word at ss on the extracted
 
 | VDD | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| 1.62 V | 3.649 | 3.489 | 3.415 |
-| 1.80 V | 2.676 | 2.695 | 2.721 |
-| 1.98 V | 2.118 | 2.209 | 2.288 |
+| 1.62 V | 3.865 | 3.680 | 3.580 |
+| 1.80 V | 2.806 | 2.814 | 2.847 |
+| 1.98 V | 2.204 | 2.300 | 2.378 |
+
+Every point is 4 to 6 % slower than before the periphery redraw.
 
 ![Read failure rate against VDD](curve_fail_rate.png)
 
 The model's per-bit read failure rate at ss and fs (-40 C) and sf (85 C). The rates are Gaussian tails far
 beyond what 64 cell samples and 32 sense amplifier samples can confirm, so the margin in sigmas in
-doc/model_sweep.md is the figure to compare. It does not fall steadily with VDD, because the offset spread
-of the same 32 samples grows with the input common mode (at fs from 9.6 mV at 1.8 V to 13.1 mV at 1.98 V).
+doc/model_sweep.md is the figure to compare. The worst margin over the sweep is 11.16 sigma (1.6e-29) at ss,
+1.71 V, where the circuits before the redraw gave 13.85 sigma at fs, 1.62 V as their worst. The margin does
+not rise steadily with VDD, because the split grows steadily while the offset sigma of the same 32 samples
+does not (at ss 11.5 mV at 1.62 V, 19.0 mV at 1.71 V and 15.3 mV at 1.80 V).
 
 ![Column slice layout](luzel_column.png)
 
