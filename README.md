@@ -195,8 +195,8 @@ least split 223.0 mV at fs, 85 C, the most swing 420.5 mV and dip 143.9 mV at ff
 points (17:04 to 17:22 UTC, every sample written, the least hold SNM 565.2 mV at sf, -40 C) and the
 checkerboard at sf and ff, -40 C (17:29 and 17:50 UTC, 512 bits each, 118.86 and 160.55 uA, read bitlines at
 most 39.7 mV above VDD). doc/timing.md was run again on the final circuits (16:41 to 17:16 UTC, with the
-clock to DOUT on the extracted slice). The read mismatch and the time-step runs were not run again, and
-carry their earlier days. Scratch runs of the checkerboard on an edited extraction show what the drawn
+clock to DOUT on the extracted slice), and so were doc/model_sweep.md and the datasheet's curves (17:25 to
+18:13 UTC). The read mismatch and the time-step runs were not run again, and carry their earlier days. Scratch runs of the checkerboard on an edited extraction show what the drawn
 slice can still give to the supply current (design notes, What the drawn slice can still give).
 
 ## Commands
