@@ -632,6 +632,12 @@ and sense amplifier and the extracted slice.
   SAE crossed half VDD only at 8.69 ns and the latch had not decided when the 9 ns column run ended. The
   model bench exited 1 at ss in a clean-clone CI run, and the model's planted fault could not be judged.
   The column run now lasts 10 ns (about 10 % more CPU a run).
+- **Offset spread jumping with VDD at ss.** In `make model-sweep` on the final circuits (17:25 to 17:43 UTC
+  on 26 December 2026) the offset sigma of the model's 32 samples at ss is 11.5 mV at 1.62 V, 19.0 mV at
+  1.71 V and 15.3 mV at 1.80 V, with the same seeds at each supply. That gives the sweep's worst margin,
+  11.16 sigma at 1.71 V. A jump of that size from one supply to the next points to a few samples rather
+  than to the whole spread, but the samples' offsets are not printed, so the cause was not found. The
+  offset row itself (100 samples at tt) reads 12.75 mV.
 
 ## Self-test logic
 
