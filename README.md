@@ -129,17 +129,15 @@ so a read gives an unknown DOUT and a write may leave the word unknown.
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 13:12 to 14:14
-UTC on 26 December 2026), named here the CI run, on commit 12786c6. Its circuits, benches and layout are those
-of this commit. Since then only the behavioural model's setup and hold limits (from the new timing runs, with
-its own bench run again), the loads in the timing capture bench (outside CI), the pending list's reasons, the
-crossings and the documents changed. Every macro bench (checkerboard, read_access, bitline_split, standby, the
-model's column run and the slice's own column bench) simulates the drawn slice's extraction (Magic,
-capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O as schematics; signoff
-labels such runs "on the schematic" because part of them is. The cell, sense amplifier and write benches
-simulate schematics. The corner is the one where the figure is worst, and mismatch rows use signoff's fixed
-seeds. The run ended SIGNOFF OPEN for luzel, with its one failing row on the pending list, and SIGNOFF PASS
-for luzel_column.
+The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 18:09 to 19:07
+UTC on 26 December 2026), named here the CI run, on commit 5a93b2f. Its circuits, benches and layout are those
+of this commit. Since then only the documents changed. Every macro bench (checkerboard, read_access,
+bitline_split, standby, the model's column run and the slice's own column bench) simulates the drawn slice's
+extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O as
+schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense amplifier and
+write benches simulate schematics. The corner is the one where the figure is worst, and mismatch rows use
+signoff's fixed seeds. The run ended SIGNOFF OPEN for luzel, with its one failing row on the pending list, and
+SIGNOFF PASS for luzel_column.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
@@ -151,7 +149,7 @@ for luzel_column.
 | sense amplifier offset sigma, 100 samples | at most 15 mV | 12.75 mV | tt | schematic | met |
 | checkerboard and inverse, 512 bit reads, typical | 512 | 512 | tt | extracted slice | met |
 | checkerboard and inverse, 512 bit reads, every corner | 512 | 512 at tt, ss, ff, fs and sf | every corner | extracted slice | met |
-| average supply current at 40 MHz | at most 100 uA | 146.42 uA | tt | extracted slice | missed, pending |
+| average supply current at 40 MHz | at most 100 uA | 146.43 uA | tt | extracted slice | missed, pending |
 | model split against the extracted column | at most 15 % | 7.93 % | ss (2.1 to 2.5 % elsewhere) | model and extracted slice | met |
 | March C- bench, wrong verdicts | 0 | 0 | | RTL in Icarus | met |
 | March C- reset test, unknown outputs | 0 | 0 | | RTL in Icarus | met |
@@ -179,14 +177,16 @@ late fails its bench.
 
 The slice is 9.8 x 89.56 um as `make layout` draws it (layout/luzel_column.py), 877.7 um2 for sixteen bits
 or 54.9 um2 a bit before the decoder and control (9.8 x 101.7 um and 62.3 um2 a bit before the redraw). At
-tt the CI run's checkerboard spends 7.215 pJ on a read of all sixteen bits and 5.962 pJ on a write of all
+tt the CI run's checkerboard spends 7.230 pJ on a read of all sixteen bits and 5.948 pJ on a write of all
 sixteen, on the extracted slice, against 9.70 and 7.38 pJ for the first drawing (a checkerboard run at tt of
 commit 4d9fab6). doc/datasheet.md gives both at every corner, with the leakage.
 
 The supply current came down from 189.8 uA to 146.4 uA at tt and still misses its 100 uA limit. The design
 notes hold the ledger by block before and after (Supply current, Ledger of the extracted macro), the three
-recorded attempts on the drawn slice, and why the rest needs a change of architecture. The row stays on the
-pending list with its best figure.
+recorded attempts on the drawn slice, and why the rest needs a change of architecture. Checkerboards on the
+extraction edited to the floor plan's wiring aims, with 1 um cell pull-ups as well, still read 115.2 uA
+(scratch runs at tt, design notes, What the drawn slice can still give). The row stays on the pending list
+with its best figure.
 
 Outside CI, doc/crossings.md holds the crossing runs, doc/read_mismatch.md the split over mismatch and
 doc/timestep.md the time-step check, each written by its make target with the day of each run. Every
@@ -234,25 +234,26 @@ time of the processes under build/, sampled every 0.25 s):
 
 | bench | runs | CPU min |
 |---|---|---|
-| checkerboard | 5 corners | 100.4 |
-| bitline_split | 5 corners, sf and ff at -40 C | 12.1 |
-| model | 5 corners | 11.2 |
-| planted fault in the cell schematic (model row at 5 corners) | 5 | 10.2 |
-| read_access | ss at -40 C and 85 C | 9.1 |
-| column (the slice's configuration) | 5 corners | 8.1 |
-| write | 100 samples at ss | 7.4 |
-| planted fault in the cell (write row, 100 samples at ss) | 100 | 7.0 |
-| sense_offset | 100 samples at tt | 4.7 |
-| standby | ff | 3.2 |
-| hold_snm | 100 samples at each of 5 corners | 1.4 |
+| checkerboard | 5 corners | 88.9 |
+| bitline_split | 5 corners, sf and ff at -40 C | 11.4 |
+| model | 5 corners | 10.8 |
+| planted fault in the cell schematic (model row at 5 corners) | 5 | 10.1 |
+| read_access | ss at -40 C and 85 C | 8.3 |
+| column (the slice's configuration) | 5 corners | 7.3 |
+| write | 100 samples at ss | 7.3 |
+| planted fault in the cell (write row, 100 samples at ss) | 100 | 6.9 |
+| sense_offset | 100 samples at tt | 5.1 |
+| standby | ff | 2.6 |
+| hold_snm | 100 samples at each of 5 corners | 1.3 |
 | march_flow (the controller through OpenROAD) | 1 | 1.1 |
 | march, the planted logic fault, DRC, LVS, extraction and the planted layout fault | | 0.1 |
-| in all | | 176.1 |
+| in all | | 161.4 |
 
-`make test` took 61 minutes on 8 cores with four runs at once, and 182.6 CPU minutes by the shell's `times`
-(176.8 user, 5.8 system), which also counts signoff's own work. That is 2.6 minutes over the project's
-180-minute budget by `times` (176.1 by the sampler) and well over our aim of 150, because the five
-checkerboards still take 100 minutes. On two cores it would take about 92 minutes. The watched processes
-held at most 13.6 GiB together. The machine peaked at 18.3 GiB, with runs outside CI (the bitline_split
-crossings and a standby run) beside it. A checkerboard run takes about 20 CPU minutes, since its step is held at 100 ps only through the reads (design notes, Benches). With a 0.1 ns
-cap throughout, the five corners had taken 174 CPU minutes and the whole CI 237.
+`make test` took 56 minutes on 8 cores with four runs at once, and 167.7 CPU minutes by the shell's `times`
+(162.0 user, 5.7 system), which also counts signoff's own work. That is within the project's 180-minute
+budget and over our aim of 150, because the five checkerboards still take 89 minutes. On two cores it would
+take about 85 minutes. The watched processes held at most 13.6 GiB together. The machine peaked at 21.1 GiB,
+with the datasheet's access runs (outside CI) beside it for the first few minutes. A checkerboard run takes
+about 18 CPU minutes, since its step is held near 100 ps only through the reads, by step marks 200 ps apart
+(design notes, Benches). Marks 100 ps apart had cost 100 CPU minutes for the five corners, and a 0.1 ns cap
+throughout 174.

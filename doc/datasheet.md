@@ -122,7 +122,7 @@ The figures come from the CI run named in the README (Results), on the circuits 
 | butterfly hold SNM, 100 mismatch samples a corner | at least 200 mV | 610.64 mV | sf | schematic |
 | sense amplifier offset sigma, 100 samples, untrimmed | at most 15 mV | 12.75 mV | tt | schematic |
 | checkerboard and inverse in all sixteen words at 40 MHz, 512 bit reads | no error, typical and every corner | 512 of 512 at tt, ss, ff, fs and sf | every corner | extracted slice |
-| average supply current at 40 MHz, alternating checkerboard reads and writes | at most 100 uA | 146.42 uA, missed | tt | extracted slice |
+| average supply current at 40 MHz, alternating checkerboard reads and writes | at most 100 uA | 146.43 uA, missed | tt | extracted slice |
 | model split against the extracted column's | within 15 % at every corner | 7.93 % | ss | model and extracted slice |
 | standby current, clock stopped (stretch) | at most 250 nA at ff, 1.98 V, 85 C | 808.8 nA, missed | ff | extracted slice |
 | model read margin, the smaller of a stored 0 and a stored 1 over its total spread (stretch row read_fail_rate) | at most 1e-6 Gaussian rate at 1.62 V | 13.8 sigma | fs | model |
@@ -152,11 +152,11 @@ Leakage is the standby bench's current with the clock stopped, at ff in the CI r
 
 | corner | read energy (pJ) | write energy (pJ) | average current at 40 MHz (uA) | leakage (nA) |
 |---|---|---|---|---|
-| tt, 1.80 V, 27 C | 7.215 | 5.962 | 146.42 | 7.7 |
-| ss, 1.62 V, -40 C | 5.693 | 4.418 | 124.83 | |
-| ff, 1.98 V, 85 C | 9.394 | 8.307 | 178.79 | 808.8 |
+| tt, 1.80 V, 27 C | 7.230 | 5.948 | 146.43 | 7.7 |
+| ss, 1.62 V, -40 C | 5.677 | 4.419 | 124.64 | |
+| ff, 1.98 V, 85 C | 9.407 | 8.177 | 177.63 | 808.8 |
 | fs, 1.62 V, -40 C | 5.768 | 4.529 | 127.13 | |
-| sf, 1.62 V, 85 C | 5.804 | 4.212 | 123.65 | |
+| sf, 1.62 V, 85 C | 5.811 | 4.166 | 123.17 | |
 
 At ff, 85 C the cells alone leak about 360 nA (design notes, Standby current), and the rest has not been
 split by block on these circuits.

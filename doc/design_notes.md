@@ -552,7 +552,7 @@ and sn and sp mirror images of each other. Other changes tried on the channel dr
   more than a third of the checkerboard's 11,000 time points. With marks 200 ps apart the step through the
   reads stays at most 106 ps (median 28 ps) at ff. On the final circuits (`signoff sim
   signoff/luzel.toml checkerboard`, one thread, four to five runs on the machine at once, 26 December 2026,
-  16:22 to 16:40 UTC) tt read 512 bits at 146.43 uA against 146.42 uA in CI with 9,080 time points against
+  16:22 to 16:40 UTC) tt read 512 bits at 146.43 uA against 146.42 uA in the CI run with marks 100 ps apart, with 9,080 time points against
   11,027, and ff read 512 bits at 177.63 uA against 178.79 uA, each in about 18 minutes. Marks 250 ps apart gave 8,709 points
   and 146.44 uA at tt, but steps up to 131 ps through the reads. Raising the largest step outside the reads
   from 0.5 to 1 ns cut the points to 8,087 but not the time, and moved the current at ff by 0.8 %, so the
