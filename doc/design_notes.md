@@ -557,6 +557,13 @@ and sn and sp mirror images of each other. Other changes tried on the channel dr
   and 146.44 uA at tt, but steps up to 131 ps through the reads. Raising the largest step outside the reads
   from 0.5 to 1 ns cut the points to 8,087 but not the time, and moved the current at ff by 0.8 %, so the
   transient keeps 0.5 ns.
+- **Where the checkerboard's time goes.** A profile of the deck at tt (ngspice's `rusage all` on scratch
+  copies) puts two thirds to three quarters of the analysis in device loading, at five to six Newton
+  iterations an accepted point, with the factorisation most of the rest. Grounding every coupling capacitor
+  of the extraction made a 460 ns run slower (164.7 against 150.4 s of analysis), so a smaller extraction
+  would not make CI cheaper. A scratch copy of a signoff deck must be run with the configuration's
+  .spiceinit (SPICE_USERINIT_DIR pointing at build/signoff/luzel/spice), because without `ngbehavior=hsa`
+  ngspice spends six minutes expanding the macro's subcircuits instead of 15 s.
 - **Access time late at the default reltol.** `make timestep` ran read_access at ss, -40 C with every
   step at most 20 ps and reltol 1e-4 (extracted slice) and gave 3.341 ns, against 3.437 ns in the CI run,
   2.8 % less. Two runs that changed one setting each (`signoff sim signoff/luzel.toml read_access --corner
