@@ -253,7 +253,9 @@ time of the processes under build/, sampled every 0.25 s):
 (162.0 user, 5.7 system), which also counts signoff's own work. That is within the project's 180-minute
 budget and over our aim of 150, because the five checkerboards still take 89 minutes. On two cores it would
 take about 85 minutes. The watched processes held at most 13.6 GiB together. The machine peaked at 21.1 GiB,
-with the datasheet's access runs (outside CI) beside it for the first few minutes. A checkerboard run takes
+with the datasheet's access runs (outside CI) beside it for the first few minutes. A second clean-clone run
+of commit a985372, with nothing beside it (19:09 to 20:05 UTC), took 55 minutes, 159.9 CPU minutes by the
+sampler and 166.1 by `times`, and the machine peaked at 14.2 GiB. A checkerboard run takes
 about 18 CPU minutes, since its step is held near 100 ps only through the reads, by step marks 200 ps apart
 (design notes, Benches). Marks 100 ps apart had cost 100 CPU minutes for the five corners, and a 0.1 ns cap
 throughout 174.

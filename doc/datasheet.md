@@ -145,7 +145,7 @@ fs). No sample count can confirm a rate that far out, so the margin in sigma is 
 ## Energy and leakage
 
 Read and write energy are the checkerboard's mean supply energy over the reads and over the writes of its
-alternating section, each from one CLK rise to the next, in the CI run. Every checkerboard read returns the
+alternating section, each from one CLK rise to the next, in the CI run, on the extracted slice. Every checkerboard read returns the
 inverse of the last word and every write flips every bit, so these are the energies of the busiest pattern.
 Leakage is the standby bench's current with the clock stopped, at ff in the CI run and at tt in a separate
 `signoff sim signoff/luzel.toml standby --corner tt` run on the same circuits (26 December 2026, 13:13 UTC).
