@@ -31,9 +31,10 @@ OFFSET_SAMPLES = 32
 # Offset search: six halvings of +-60 mV, down to 1.9 mV, fine beside a spread of about 10 mV
 OFFSET_SPAN = 0.06
 OFFSET_HALVINGS = 6
-OFFSET_PERIOD = 3.5e-9
-OFFSET_READ = 3.0e-9                   # decision read this long into each period, late in the SAE pulse
+OFFSET_PERIOD = 7e-9                   # as the PULSE sources of the offset deck
+OFFSET_READ = 6.4e-9                   # decision read this long into each period, late in the SAE pulse
 OFFSET_BELOW_VDD = 0.1                 # input common mode, as in the offset bench
+OFFSET_BAND = 2e-3                     # an undecided test may lie this close to its search's crossing
 
 NOISE_FLOOR_HZ = 1e3                   # lowest frequency of the noise integral
 
@@ -372,7 +373,7 @@ def offset_fixture(index, capacitance, levels, common_mode):
 
 
 def offset_step(env, step, capacitance, tests):
-    """Decisions of every sample for its two test inputs (after a 0 and after a 1): [(lean low, lean high)]."""
+    """Decisions of every sample for its two test inputs, after a 0 and after a 1."""
     folder = prepare(env, f"offset{step}", "offset.sp", env["mismatch_offset"])
     common_mode = env["vdd"] - OFFSET_BELOW_VDD
     fixtures = [offset_fixture(index, capacitance, (-OFFSET_SPAN, low, OFFSET_SPAN, high), common_mode)
@@ -381,36 +382,58 @@ def offset_step(env, step, capacitance, tests):
     names = " ".join(f"v(outp{index}) v(outn{index})" for index in range(len(tests)))
     (folder / "outputs.inc").write_text(f"wrdata decisions.txt {names}\n")
     simulate(folder)
-    data = table(folder, "decisions.txt")
+    return read_decisions(table(folder, "decisions.txt"), len(tests), env["vdd"])
+
+
+def read_decisions(data, samples, vdd):
+    """[((lean high, decided), (lean high, decided))] of every sample's two test inputs, read at OFFSET_READ.
+
+    The large inputs of phases 0 and 2 must be decided, and the right way."""
     time = column(data, "time")
-    vdd = env["vdd"]
     decisions = []
-    for index in range(len(tests)):
+    for index in range(samples):
         outp, outn = column(data, f"v(outp{index})"), column(data, f"v(outn{index})")
-        leans = []
+        reads = []
         for phase in range(4):
             moment = phase * OFFSET_PERIOD + OFFSET_READ
             split = at(time, outp, moment) - at(time, outn, moment)
-            if abs(split) < DECIDED * vdd and phase in (0, 2):
-                raise BenchError(f"sample {index}: the large input of phase {phase} did not resolve")
-            leans.append(split > 0)
-        if leans[0] or not leans[2]:
+            reads.append((split > 0, abs(split) >= DECIDED * vdd))
+        if not (reads[0][1] and reads[2][1]):
+            raise BenchError(f"sample {index}: a large input did not resolve")
+        if reads[0][0] or not reads[2][0]:
             raise BenchError(f"sample {index}: a large input was decided the wrong way")
-        decisions.append((leans[1], leans[3]))
+        decisions.append((reads[1], reads[3]))
     return decisions
 
 
 def offset_search(env, capacitance, samples=OFFSET_SAMPLES):
     """Bisection of every sample's offset after a 0 and after a 1; the offset is their mean, in V.
 
-    A search that ends against either end of the range has not found its crossing, which fails."""
+    A search that ends against either end of the range has not found its crossing, which fails. Every
+    sample's crossings go to offsets.txt in the run folder before they are checked."""
     bounds = [[[-OFFSET_SPAN, OFFSET_SPAN], [-OFFSET_SPAN, OFFSET_SPAN]] for _ in range(samples)]
+    undecided = [[[], []] for _ in range(samples)]
     for step in range(OFFSET_HALVINGS):
         tests = [tuple(sum(bound) / 2 for bound in sample) for sample in bounds]
-        for sample, test, decision in zip(bounds, tests, offset_step(env, step, capacitance, tests)):
+        for index, (test, decision) in enumerate(zip(tests, offset_step(env, step, capacitance, tests))):
             for search in range(2):
-                sample[search][1 if decision[search] else 0] = test[search]
-    return [sum(sum(bound) / 2 for bound in sample) / 2 for sample in searched(bounds)]
+                lean, decided = decision[search]
+                bounds[index][search][1 if lean else 0] = test[search]
+                if not decided:
+                    undecided[index][search].append(test[search])
+    crossings = [[sum(bound) / 2 for bound in sample] for sample in bounds]
+    write_offsets(env["run"] / "offsets.txt", crossings, undecided)
+    searched(bounds)
+    settled(crossings, undecided)
+    return [sum(sample) / 2 for sample in crossings]
+
+
+def write_offsets(path, crossings, undecided):
+    lines = ["sample after_0_mv after_1_mv offset_mv undecided"]
+    for index, (sample, tests) in enumerate(zip(crossings, undecided)):
+        lines.append(f"{index} {sample[0] * 1e3:.3f} {sample[1] * 1e3:.3f} {sum(sample) / 2 * 1e3:.3f} "
+                     f"{len(tests[0]) + len(tests[1])}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def searched(bounds):
@@ -420,6 +443,17 @@ def searched(bounds):
             if low <= -OFFSET_SPAN or high >= OFFSET_SPAN:
                 raise BenchError(f"sample {index}: the offset lies outside +-{OFFSET_SPAN * 1e3:.0f} mV")
     return bounds
+
+
+def settled(crossings, undecided):
+    """A latch still undecided when it was read gave only its lean. That is accepted within OFFSET_BAND of
+    the crossing, where any error is below the search's resolution, and fails farther out."""
+    for index, (sample, tests) in enumerate(zip(crossings, undecided)):
+        for middle, inputs in zip(sample, tests):
+            for test in inputs:
+                if abs(test - middle) > OFFSET_BAND:
+                    raise BenchError(f"sample {index}: undecided at {test * 1e3:.2f} mV, "
+                                     f"{abs(test - middle) * 1e3:.2f} mV from its crossing")
 
 
 # NOISE

@@ -1,9 +1,11 @@
 import math
 import os
+import re
 
 import pytest
 
 from model import bench, read_error
+from measure.waves import MeasureError
 from model.bench import BenchError
 from model.read_error import ModelError, Parameters, Side
 
@@ -207,6 +209,78 @@ def test_search_against_the_range_fails():
     assert bench.searched(inside) == inside
     with pytest.raises(BenchError):
         bench.searched([[[-0.01, -0.008], [0.058, bench.OFFSET_SPAN]]])
+
+
+def fake_steps(monkeypatch, crossings, undecided_within=0.0):
+    """offset_step replaced by ideal samples with known crossings after a 0 and after a 1, left undecided
+    within undecided_within of them."""
+    def step(env, number, capacitance, tests):
+        return [tuple((test > middle, abs(test - middle) >= undecided_within) for test, middle in zip(pair, sample))
+                for pair, sample in zip(tests, crossings)]
+    monkeypatch.setattr(bench, "offset_step", step)
+
+
+def test_search_finds_known_offsets(tmp_path, monkeypatch):
+    crossings = [(-0.0213, -0.0187), (0.0071, 0.0093), (0.0334, 0.0302)]
+    fake_steps(monkeypatch, crossings)
+    found = bench.offset_search({"run": tmp_path}, 25e-15, samples=3)
+    for offset, sample in zip(found, crossings):
+        assert offset == pytest.approx(sum(sample) / 2, abs=0.001)
+    rows = [line.split() for line in (tmp_path / "offsets.txt").read_text().splitlines()[1:]]
+    assert len(rows) == 3
+    for row, sample in zip(rows, crossings):
+        assert float(row[1]) == pytest.approx(sample[0] * 1e3, abs=1.0)
+        assert float(row[2]) == pytest.approx(sample[1] * 1e3, abs=1.0)
+
+
+def test_undecided_test_far_from_its_crossing_fails(tmp_path, monkeypatch):
+    fake_steps(monkeypatch, [(0.0213, 0.0093)], undecided_within=0.0005)
+    bench.offset_search({"run": tmp_path}, 25e-15, samples=1)
+    fake_steps(monkeypatch, [(0.0213, 0.0093)], undecided_within=0.025)
+    with pytest.raises(BenchError):
+        bench.offset_search({"run": tmp_path}, 25e-15, samples=1)
+    assert (tmp_path / "offsets.txt").is_file()
+
+
+def decision_table(splits, vdd=1.8):
+    """One sample's outputs, held at the given OUTP - OUTN through each of the four phases."""
+    time, outp, outn = [], [], []
+    for phase, split in enumerate(splits):
+        for moment in (0.1e-9, bench.OFFSET_PERIOD - 0.1e-9):
+            time.append(phase * bench.OFFSET_PERIOD + moment)
+            outp.append(max(split, 0.0))
+            outn.append(max(-split, 0.0))
+    return {"time": time, "v(outp0)": outp, "v(outn0)": outn}
+
+
+def test_decisions_are_read_with_their_resolution():
+    found = bench.read_decisions(decision_table([-1.8, -1.7, 1.8, 0.05]), 1, 1.8)
+    assert found == [((False, True), (True, False))]
+    for splits in ([1.8, -1.7, 1.8, 1.7], [-1.8, -1.7, 0.3, 1.7]):
+        with pytest.raises(BenchError):
+            bench.read_decisions(decision_table(splits), 1, 1.8)
+    with pytest.raises(MeasureError):
+        bench.read_decisions({"time": [0.0, 30e-9], "v(outp0)": [0.0, 0.0]}, 1, 1.8)
+
+
+def test_garbled_decisions_fail(tmp_path):
+    (tmp_path / "decisions.txt").write_text("time v(outp0) v(outn0)\n0 0 1.8\n1e-9 x 1.8\n2e-9 0 1.8\n")
+    with pytest.raises(BenchError):
+        bench.table(tmp_path, "decisions.txt")
+    with pytest.raises(BenchError):
+        bench.table(tmp_path, "missing.txt")
+
+
+def test_offset_deck_keeps_the_search_timing():
+    deck = (bench.DECKS / "offset.sp").read_text()
+    pulses = dict(re.findall(r"(?m)^V(PCHIN|SAEIN) \S+ 0 PULSE\(([^)]*)\)", deck))
+    for name, text in pulses.items():
+        assert bench.spice_number(text.split()[-1]) == pytest.approx(bench.OFFSET_PERIOD)
+    words = pulses["SAEIN"].split()
+    delay, rise, width = (bench.spice_number(words[index]) for index in (2, 3, 5))
+    assert delay + rise < bench.OFFSET_READ < delay + rise + width
+    stop = bench.spice_number(re.search(r"(?m)^tran \S+ (\S+)", deck).group(1))
+    assert stop >= 4 * bench.OFFSET_PERIOD
 
 
 def test_kit_cells_of_a_missing_kit_fail(tmp_path, monkeypatch):
