@@ -633,18 +633,62 @@ and sense amplifier and the extracted slice.
   is now set by bisection so that SN and SP sit at half VDD with the input pair in saturation, which gives
   0.6 mV at tt. The figure stays an estimate, since ngspice has no periodic noise analysis.
 - **Offset search too slow for CI.** 32 fixtures with their own SAE and PCHB buffers at reltol 1e-4 took
-  70 s a bisection step. With one buffer a line for all samples at the default reltol a step takes 11 s,
-  and six halvings of +-60 mV (1.9 mV) are enough beside a 10 to 12 mV sigma.
+  70 s a bisection step. With one buffer a line for all samples a step takes 11 s at the default reltol
+  and 13 to 17 s at reltol 1e-4 with the longer SAE pulse described below. Six halvings of +-60 mV
+  (1.9 mV) are enough beside a 12 to 14 mV sigma.
 - **Column run too short after the standby change.** The standby change made the read at ss slower, so
   SAE crossed half VDD only at 8.69 ns and the latch had not decided when the 9 ns column run ended. The
   model bench exited 1 at ss in a clean-clone CI run, and the model's planted fault could not be judged.
   The column run now lasts 10 ns (about 10 % more CPU a run).
-- **Offset spread jumping with VDD at ss.** In `make model-sweep` on the final circuits (17:25 to 17:43 UTC
-  on 26 December 2026) the offset sigma of the model's 32 samples at ss is 11.5 mV at 1.62 V, 19.0 mV at
-  1.71 V and 15.3 mV at 1.80 V, with the same seeds at each supply. That gives the sweep's worst margin,
-  11.16 sigma at 1.71 V. A jump of that size from one supply to the next points to a few samples rather
-  than to the whole spread, but the samples' offsets are not printed, so the cause was not found. The
-  offset row itself (100 samples at tt) reads 12.75 mV.
+- **Offset spread jumping with VDD at ss.** In `make model-sweep` (17:25 to 17:43 UTC on 26 December
+  2026) the offset sigma of the model's 32 samples at ss was 11.48 mV at 1.62 V, 19.01 mV at 1.71 V and
+  15.29 mV at 1.80 V. We ran the model bench again at those three points as the sweep does
+  (`signoff sim signoff/luzel.toml model --corner ss --at vdd=V`, commit 85dbe22, 21:10 to 21:18 UTC the
+  same day), got the same three figures, and rebuilt every sample's search from the decisions.txt files
+  kept in the run folders. The draws are the same at every supply, since the instance delvto of the input
+  pair and latch NMOS of samples 0, 13, 19 and 28 agree to every printed digit at 1.62 V and 1.71 V. The
+  spread came from the measurement, in two ways.
+
+  The first is numerical. At ss, -40 C both latch nodes fall to about 0.7 V, which leaves the latch NMOS
+  below threshold, and near the crossing they stay there for 1 to 2 ns. At ngspice's default reltol
+  (1e-3) the latch in that state followed the integration error rather than its input. We ran the offset
+  deck alone at 1.62 V with a 4.5 ns SAE pulse and every sample at one input, from -30 mV to +30 mV in
+  eleven runs (ngspice on copies of the ss run folder with signoff's spice init, 21:20 to 21:23 UTC). Of
+  the 352 decisions, 223 that lay more than 2 mV from the sample's crossing at reltol 1e-4 went the wrong
+  way. At -20 mV 25 of the 32 samples decided high, and at +20 mV 28 decided low. At reltol 1e-4 the run
+  at -20 mV decided every sample on the side of its own crossing. In our rerun at 1.62 V the search had
+  ended at +-19.7 mV after a 0 for 26 of the 32 samples and at +-6.6 mV after a 1 for 28, whatever their
+  draw. At 1.71 V and 1.80 V the default reltol stretched the large offsets. Sample 19 gave -53.4 mV and
+  -40.3 mV there, against -32.8 mV and -34.7 mV at reltol 1e-4.
+
+  The second is timing. The search read each test decision 1.1 ns after SAE's input edge and never
+  checked that the latch had decided by then. At ss, 1.62 V and reltol 1e-4 an input 2 to 4 mV from its
+  crossing takes up to 2.0 ns from that edge to reach half VDD, and one 8 to 16 mV away up to 1.2 ns. In
+  our reruns 135 of the 384 test reads at 1.62 V were undecided, 91 of them more than 2 mV from the
+  final crossing. At 1.71 V there were 94 and 39, and at 1.80 V 53 and none. With reltol 1e-4 and the old
+  1.2 ns SAE pulse the sigma at 1.71 V is 12.52 mV, so the reltol gave most of the jump there, but 25
+  samples still had an undecided read more than 2 mV out.
+
+  The offset deck now runs at reltol 1e-4 with a 7 ns period and SAE high for 4.5 ns, and reads each
+  decision 6.4 ns into its period. A test read below half VDD fails the bench unless it lies within 2 mV
+  of its search's crossing, and the bench writes every sample's two crossings, their mean and its count of
+  undecided reads to offsets.txt in its run folder. The model bench at the three points with this change
+  (same command, commit 3a4f7ec, 21:27 to 21:36 UTC) gave the figures below, from the model with the
+  offset from schematic sense amplifiers. Only 1.62 V had undecided reads (15, all within 2 mV). The
+  offset blocks alone at reltol 1e-4 (21:19 to 21:27 UTC) had given the same sample offsets at 1.62 V and
+  1.71 V. At reltol 1e-5 (21:31 to 21:35 UTC) 1.71 V gave 12.82 mV, with six searches after a 0 one
+  bisection step away from their value at 1e-4. The rest of the sweep was not rerun, so the table in
+  Read failure rate against supply still holds the old figures.
+
+  | ss, VDD | offset sigma, sweep | offset sigma, now | margin, sweep | margin, now |
+  |---|---|---|---|---|
+  | 1.62 V | 11.48 mV | 12.13 mV | 16.13 sigma | 15.60 sigma |
+  | 1.71 V | 19.01 mV | 12.93 mV | 11.16 sigma | 16.18 sigma |
+  | 1.80 V | 15.29 mV | 13.54 mV | 14.95 sigma | 16.76 sigma |
+
+  The sigma now rises slowly with VDD and sits beside the offset row's 12.75 mV at tt. Every sample but
+  one keeps its offset within one bisection step from one supply to the next, and sample 19 moves by
+  3.8 mV between 1.62 V and 1.71 V.
 
 ## Self-test logic
 
