@@ -130,8 +130,10 @@ so a read gives an unknown DOUT and a write may leave the word unknown.
 ## Results
 
 The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 18:09 to 19:07
-UTC on 26 December 2026), named here the CI run, on commit 5a93b2f. Its circuits, benches and layout are those
-of this commit. Since then only the documents changed. Every macro bench (checkerboard, read_access,
+UTC on 26 December 2026), named here the CI run, on commit 5a93b2f. Its circuits and layout are those of
+this commit. Since then the model bench's offset search has moved to reltol 1e-4 with a longer SAE pulse
+(design notes, Read-error model), so the read failure rate row and the model's CPU time below will change
+with the next CI run. Every macro bench (checkerboard, read_access,
 bitline_split, standby, the model's column run and the slice's own column bench) simulates the drawn slice's
 extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O as
 schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense amplifier and
@@ -195,8 +197,10 @@ least split 223.0 mV at fs, 85 C, the most swing 420.5 mV and dip 143.9 mV at ff
 points (17:04 to 17:22 UTC, every sample written, the least hold SNM 565.2 mV at sf, -40 C) and the
 checkerboard at sf and ff, -40 C (17:29 and 17:50 UTC, 512 bits each, 118.86 and 160.55 uA, read bitlines at
 most 39.7 mV above VDD). doc/timing.md was run again on the final circuits (16:41 to 17:16 UTC, with the
-clock to DOUT on the extracted slice), and so were doc/model_sweep.md and the datasheet's curves (17:25 to
-18:13 UTC). The read mismatch and the time-step runs were not run again, and carry their earlier days. Scratch runs of the checkerboard on an edited extraction show what the drawn
+clock to DOUT on the extracted slice), and so were the datasheet's curves (17:46 to 18:13 UTC).
+doc/model_sweep.md was run again after the change to the offset search (`make model-sweep`, 21:39 to
+22:14 UTC, model figures), and the failure-rate curve was redrawn from it. Its worst margin is 14.68 sigma
+at sf, 1.62 V. The read mismatch and the time-step runs were not run again, and carry their earlier days. Scratch runs of the checkerboard on an edited extraction show what the drawn
 slice can still give to the supply current (design notes, What the drawn slice can still give).
 
 ## Commands

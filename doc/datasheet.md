@@ -140,7 +140,9 @@ and SP sit at half VDD), integrated to 1 / (2 T) with T the time from SAE to the
 has no periodic noise analysis in ngspice, so the figure is labelled as an estimate wherever it appears.
 
 signoff still prints the stretch row read_fail_rate as the Gaussian tail of the model's margin (1.1e-43 at
-fs). No sample count can confirm a rate that far out, so the margin in sigma is the figure to read.
+fs). No sample count can confirm a rate that far out, so the margin in sigma is the figure to read. The CI
+run predates the model's offset search at reltol 1e-4 (design notes, Read-error model), so its model
+margin and failure rate will change with the next CI run.
 
 ## Energy and leakage
 
@@ -189,12 +191,19 @@ the kickback. At ss the column still decides a stored 1 on 28 mV less than a sto
 built from symmetric blocks, does not predict; that is the largest error. The margin is the smaller of the
 two split margins over the total spread.
 
+The offset sigma, margin and failure rate in this table come from the offset search before it ran at
+reltol 1e-4, and will change with the next CI run. The split and error columns do not depend on the offset.
+`make model-sweep` (21:39 to 22:14 UTC on 26 December 2026) ran the same bench on the present model at ss,
+fs and sf with the corners' own supply of 1.62 V. It gave offset sigmas of 12.13, 12.73 and 15.23 mV and
+margins of 15.60, 14.73 and 14.68 sigma, all model figures.
+
 ## Curves
 
 The curves are drawn by `make plots` (doc/plots.py) from signoff sim runs on the circuits of the redrawn
 slice, each named in the picture's footer. The read, butterfly, offset and access runs ended on 26 December
-2026 between 17:46 and 18:13 UTC. The failure rate comes from the `make model-sweep` runs in
-doc/model_sweep.md, which ended between 17:25 and 17:43 UTC the same day.
+2026 between 17:46 and 18:13 UTC. The failure-rate curve was redrawn alone (`python3 doc/plots.py
+fail_rate`, 22:16 UTC the same day) from the `make model-sweep` runs in doc/model_sweep.md, which ended
+between 21:46 and 22:14 UTC. The other curves were not redrawn, since none of them depends on the model.
 
 ![Read bitlines, RWLB and SAE at fs](curve_read.png)
 
@@ -227,12 +236,15 @@ Every point is 4 to 6 % slower than before the periphery redraw.
 
 ![Read failure rate against VDD](curve_fail_rate.png)
 
-The model's per-bit read failure rate at ss and fs (-40 C) and sf (85 C). The rates are Gaussian tails far
-beyond what 64 cell samples and 32 sense amplifier samples can confirm, so the margin in sigmas in
-doc/model_sweep.md is the figure to compare. The worst margin over the sweep is 11.16 sigma (1.6e-29) at ss,
-1.71 V, where the circuits before the redraw gave 13.85 sigma at fs, 1.62 V as their worst. The margin does
-not rise steadily with VDD, because the split grows steadily while the offset sigma of the same 32 samples
-does not (at ss 11.5 mV at 1.62 V, 19.0 mV at 1.71 V and 15.3 mV at 1.80 V).
+The model's per-bit read failure rate at ss and fs (-40 C) and sf (85 C), from the model with the offset
+search at reltol 1e-4. The rates are Gaussian tails far beyond what 64 cell samples and 32 sense amplifier
+samples can confirm, so the margin in sigmas in doc/model_sweep.md is the figure to compare. The worst
+margin over the sweep is 14.68 sigma (2.3e-49) at sf, 1.62 V, with 14.73 sigma at fs and 15.60 sigma at ss
+at the same supply. The circuits before the redraw gave 13.85 sigma at fs, 1.62 V as their worst, with the
+earlier offset search. The margin rises with VDD at every corner, except for a step of 0.05 sigma down at
+sf between 1.80 and 1.89 V. The offset sigma of the 32 samples rises slowly with VDD, from 12.13 to
+14.42 mV at ss and from 12.73 to 14.75 mV at fs. At sf it goes from 15.23 to 16.95 mV with a dip to 15.41 mV
+at 1.80 V.
 
 ![Column slice layout](luzel_column.png)
 

@@ -635,7 +635,7 @@ and sense amplifier and the extracted slice.
 - **Offset search too slow for CI.** 32 fixtures with their own SAE and PCHB buffers at reltol 1e-4 took
   70 s a bisection step. With one buffer a line for all samples a step takes 11 s at the default reltol
   and 13 to 17 s at reltol 1e-4 with the longer SAE pulse described below. Six halvings of +-60 mV
-  (1.9 mV) are enough beside a 12 to 14 mV sigma.
+  (1.9 mV) are enough beside a 12 to 17 mV sigma.
 - **Column run too short after the standby change.** The standby change made the read at ss slower, so
   SAE crossed half VDD only at 8.69 ns and the latch had not decided when the 9 ns column run ended. The
   model bench exited 1 at ss in a clean-clone CI run, and the model's planted fault could not be judged.
@@ -677,10 +677,9 @@ and sense amplifier and the extracted slice.
   offset from schematic sense amplifiers. Only 1.62 V had undecided reads (15, all within 2 mV). The
   offset blocks alone at reltol 1e-4 (21:19 to 21:27 UTC) had given the same sample offsets at 1.62 V and
   1.71 V. At reltol 1e-5 (21:31 to 21:35 UTC) 1.71 V gave 12.82 mV, with six searches after a 0 one
-  bisection step away from their value at 1e-4. The rest of the sweep was not rerun, so the table in
-  Read failure rate against supply still holds the old figures.
+  bisection step away from their value at 1e-4.
 
-  | ss, VDD | offset sigma, sweep | offset sigma, now | margin, sweep | margin, now |
+  | ss, VDD | offset sigma, old sweep | offset sigma, now | margin, old sweep | margin, now |
   |---|---|---|---|---|
   | 1.62 V | 11.48 mV | 12.13 mV | 16.13 sigma | 15.60 sigma |
   | 1.71 V | 19.01 mV | 12.93 mV | 11.16 sigma | 16.18 sigma |
@@ -689,6 +688,16 @@ and sense amplifier and the extracted slice.
   The sigma now rises slowly with VDD and sits beside the offset row's 12.75 mV at tt. Every sample but
   one keeps its offset within one bisection step from one supply to the next, and sample 19 moves by
   3.8 mV between 1.62 V and 1.71 V.
+
+  We then ran `make model-sweep JOBS=2` again in full (21:39 to 22:14 UTC the same day, exit 0), and Read
+  failure rate against supply now holds its figures, all from the model. It gave the same figures at the
+  three points at ss, and no point but ss, 1.62 V had an undecided read. The worst margin is 14.68 sigma
+  (2.3e-49 a bit) at sf, 1.62 V, then 14.73 sigma at fs, 1.62 V. The margin rises with VDD at every corner
+  except for a step of 0.05 sigma down at sf from 1.80 to 1.89 V. The offset sigma runs from 12.1 to 14.4 mV
+  at ss, 12.7 to 14.8 mV at fs and 15.2 to 17.0 mV at sf. The noise estimate at fs, 1.98 V is 2.13 mV
+  against 0.47 to 0.99 mV at the other points. It costs that point 0.16 sigma and was not looked into. The
+  end times of the first and last runs lie 28 minutes apart, against 18 minutes in the old sweep (both two
+  runs at once on a shared machine), so the model's CPU time in the CI run will change with the next CI run.
 
 ## Self-test logic
 
