@@ -30,12 +30,16 @@ XMEM clk csb web addr0 addr1 addr2 addr3
 * OUTPUT FLIP-FLOPS
 .include output_flops.inc
 
+* At reltol 1e-4, steps of up to 20 ps land within 1.4 mV of 10 ps steps in split and dip at tt and ss, in
+* about three quarters of the CPU time that 10 ps steps take at the default reltol.
+.options reltol=1e-4
+
 .control
 save v(xmem.sae) v(xmem.rwlb15) v(xmem.xcol0.rbl) v(xmem.xcol0.rblb) v(xmem.xcol1.rbl) v(xmem.xcol1.rblb) v(xmem.xcol2.rbl) v(xmem.xcol2.rblb) v(xmem.xcol3.rbl) v(xmem.xcol3.rblb) v(xmem.xcol4.rbl) v(xmem.xcol4.rblb) v(xmem.xcol5.rbl) v(xmem.xcol5.rblb) v(xmem.xcol6.rbl) v(xmem.xcol6.rblb) v(xmem.xcol7.rbl) v(xmem.xcol7.rblb) v(xmem.xcol8.rbl) v(xmem.xcol8.rblb) v(xmem.xcol9.rbl) v(xmem.xcol9.rblb) v(xmem.xcol10.rbl) v(xmem.xcol10.rblb) v(xmem.xcol11.rbl) v(xmem.xcol11.rblb) v(xmem.xcol12.rbl) v(xmem.xcol12.rblb) v(xmem.xcol13.rbl) v(xmem.xcol13.rblb) v(xmem.xcol14.rbl) v(xmem.xcol14.rblb) v(xmem.xcol15.rbl) v(xmem.xcol15.rblb) v(xmem.xcol0.xcell15_qb) v(xmem.xcol1.xcell15_q) v(xmem.xcol2.xcell15_qb) v(xmem.xcol3.xcell15_q) v(xmem.xcol4.xcell15_qb) v(xmem.xcol5.xcell15_q) v(xmem.xcol6.xcell15_qb) v(xmem.xcol7.xcell15_q) v(xmem.xcol8.xcell15_qb) v(xmem.xcol9.xcell15_q) v(xmem.xcol10.xcell15_qb) v(xmem.xcol11.xcell15_q) v(xmem.xcol12.xcell15_qb) v(xmem.xcol13.xcell15_q) v(xmem.xcol14.xcell15_qb) v(xmem.xcol15.xcell15_q) v(xmem.xcol0.xsense_latchp) v(xmem.xcol0.xsense_latchn) v(xmem.xcol1.xsense_latchp) v(xmem.xcol1.xsense_latchn) v(xmem.xcol2.xsense_latchp) v(xmem.xcol2.xsense_latchn) v(xmem.xcol3.xsense_latchp) v(xmem.xcol3.xsense_latchn) v(xmem.xcol4.xsense_latchp) v(xmem.xcol4.xsense_latchn) v(xmem.xcol5.xsense_latchp) v(xmem.xcol5.xsense_latchn) v(xmem.xcol6.xsense_latchp) v(xmem.xcol6.xsense_latchn) v(xmem.xcol7.xsense_latchp) v(xmem.xcol7.xsense_latchn)
 * The operating point at ff, -40 C had not converged after 13 minutes, so the run starts from the .ic
 * state and every other node settles before the first CLK edge. At ss the split is within 5 mV of a run
-* from the operating point. Steps above 10 ps overstate the split by 25 mV or more.
-tran 10p 12n uic
+* from the operating point. At the default reltol, steps above 10 ps overstated the split by 25 mV or more.
+tran 20p 12n uic
 
 * BITLINES AT SAE, THE READ ROW'S RWLB AND THE READ CELLS' HIGH NODES
 * The latch nodes of the opposite-data columns give the split at each one's decision.

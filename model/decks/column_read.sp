@@ -27,11 +27,13 @@ XMEM clk csb web addr0 addr1 addr2 addr3
 * OUTPUT FLIP-FLOPS
 .include project/benches/output_flops.inc
 
+.options reltol=1e-4
+
 .control
 save v(xmem.sae) v(xmem.rwlb15) v(xmem.xcol0.rbl) v(xmem.xcol0.rblb) v(xmem.xcol0.xsense_latchp) v(xmem.xcol0.xsense_latchn) v(xmem.xcol1.rbl) v(xmem.xcol1.rblb) v(xmem.xcol1.xsense_latchp) v(xmem.xcol1.xsense_latchn) v(xmem.xcol2.rbl) v(xmem.xcol2.rblb) v(xmem.xcol2.xsense_latchp) v(xmem.xcol2.xsense_latchn) v(xmem.xcol3.rbl) v(xmem.xcol3.rblb) v(xmem.xcol3.xsense_latchp) v(xmem.xcol3.xsense_latchn) v(xmem.xcol4.rbl) v(xmem.xcol4.rblb) v(xmem.xcol4.xsense_latchp) v(xmem.xcol4.xsense_latchn) v(xmem.xcol5.rbl) v(xmem.xcol5.rblb) v(xmem.xcol5.xsense_latchp) v(xmem.xcol5.xsense_latchn) v(xmem.xcol6.rbl) v(xmem.xcol6.rblb) v(xmem.xcol6.xsense_latchp) v(xmem.xcol6.xsense_latchn) v(xmem.xcol7.rbl) v(xmem.xcol7.rblb) v(xmem.xcol7.xsense_latchp) v(xmem.xcol7.xsense_latchn)
-* Started from the .ic state as in the bitline split bench, with its 10 ps step. The read's CLK edge is at
+* Started from the .ic state, with the steps and reltol of the bitline split bench. The read's CLK edge is at
 * 5 ns, and at ss, 1.62 V, -40 C SAE rises 3.7 ns after it.
-tran 10p 10n uic
+tran 20p 10n uic
 
 set wr_singlescale
 set wr_vecnames

@@ -581,6 +581,30 @@ and sn and sp mirror images of each other. Other changes tried on the channel dr
   cap already gave 1.3 % more than the marks at tt. The supply current row is missed either way, so the
   bench keeps its step and the pending row carries the note. That run exits 1 only because supply_current
   is printed and missed at ss.
+- **Split benches at reltol 1e-4.** The model's offset search at reltol 1e-4 (Read-error model) added
+  about 50 s of CPU to every model run, which put CI close to its CPU budget. The three decks that read the
+  split from a 10 or 12 ns start at `uic` (bitline_split, the column bench and the model's column run) spend
+  half their points on the settling before the CLK edge, where 10 ps steps buy nothing. They were run at
+  reltol 1e-4 with coarser steps against 10 ps steps at reltol 1e-4 (`signoff sim signoff/luzel.toml
+  bitline_split --corner C -j 1` in copies of the project, extracted slice, 26 December 2026, 21:58 to
+  22:53 UTC, with other runs on the machine):
+
+  | steps, reltol | split at tt, tt -40 C, ss | dip at tt, tt -40 C, ss | RWLB window at ss | CPU a run |
+  |---|---|---|---|---|
+  | 10 ps, 1e-4 (reference) | 303.95, 322.02, 240.81 mV | 121.16, 117.45, 102.89 mV | 267.15 ps | 117 s at tt |
+  | 10 ps, 1e-3 (before) | 304.38, 322.38, 241.12 mV | 120.40, 117.32, 101.98 mV | 267.43 ps | 98 s in CI |
+  | 20 ps, 1e-4 (now) | 302.83, 321.35, 240.70 mV | 122.51, 118.78, 102.23 mV | 267.09 ps | 67 to 78 s |
+  | 50 ps, 1e-4 | 304.89, 321.11, 246.35 mV | 121.43, 118.00, 102.04 mV | 271.73 ps | 55 to 63 s |
+
+  With 50 ps steps the RWLB window at ss grew by 4.6 ps and the split by 5.5 mV, so that setting was not
+  kept. At 20 ps every figure is within 1.4 mV of the reference, so the three decks now run at 20 ps and
+  reltol 1e-4. The time-step check's 20 ps and reltol 1e-4 are now the bitline_split bench's own. On the
+  new decks bitline_split at ff, -40 C gave 406.14 mV of split and 142.04 mV of dip (407.54 and 143.86 mV
+  before), and the model at ss gave 8.165 % of disagreement and 15.54 sigma (7.932 % and 15.60 sigma in
+  `make model-sweep` at ss, 1.62 V, which ran before the change), 22:55 to 23:03 UTC.
+- **Step marks in the split bench, not kept.** Marks every 40 ps from the CLK edge, with steps of up to
+  50 ps elsewhere at the default reltol, cut a bitline_split run at tt from about 1,200 to 899 points, but
+  moved the split by -7.3 mV at tt and +8.8 mV at tt, -40 C against 10 ps steps (same runs as above).
 
 ## Read-error model
 
