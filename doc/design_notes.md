@@ -602,6 +602,23 @@ and sn and sp mirror images of each other. Other changes tried on the channel dr
   new decks bitline_split at ff, -40 C gave 406.14 mV of split and 142.04 mV of dip (407.54 and 143.86 mV
   before), and the model at ss gave 8.165 % of disagreement and 15.54 sigma (7.932 % and 15.60 sigma in
   `make model-sweep` at ss, 1.62 V, which ran before the change), 22:55 to 23:03 UTC.
+- **Device bypass and a looser voltage tolerance, not kept.** Two checkerboard runs at tt with a solver
+  setting changed (`signoff sim signoff/luzel.toml checkerboard --corner tt` in copies of the project, 26
+  December 2026, 21:07 to 22:07 UTC, with other runs on the machine) both lost bits. With `.options
+  bypass=1` the run read 504 of 512 bits in 15.5 CPU minutes against 19.1 for the deck as it is, and with
+  vntol 1e-5 it read 496 in 22.0 minutes. Runs that saved the waves of the vntol case (22:10 to 23:22 UTC,
+  20 to 22 CPU minutes each) found the cause in the bench, not in the macro. At the CLK rise of cycle 35,
+  crossed in steps of about 0.2 ns, the master latch of the bench's WEB flip-flop (a kit dfxtp_1, whose
+  netlist has no junction areas, so its stack nodes float to -0.27 V) fell from 1.79 to 0.30 V with its
+  only pull-down path off. WEB stayed high, the macro made a correct read of address 9 instead of the
+  write, and cycle 57 read back the old word. At the default vntol the same node dips by 38 mV and the run
+  reads 512 bits. The WEB latch, LATEN, WCLK and every row line did what their inputs asked. The
+  flip-flops' internal nodes also ring by a few millivolts from point to point, as trapezoidal
+  integration does on nodes this stiff, at either vntol. The bench's result therefore hangs on the Newton
+  path at its CLK edges, which lie outside the step marks. Two changes are left open. Step marks over
+  every CLK rise would cost roughly a fifth more points in every checkerboard, which CI's CPU budget does
+  not allow now. A check of the macro's input pins against the pattern at each capture edge would report a
+  misfired driver as a bench fault instead of a misread.
 - **Step marks in the split bench, not kept.** Marks every 40 ps from the CLK edge, with steps of up to
   50 ps elsewhere at the default reltol, cut a bitline_split run at tt from about 1,200 to 899 points, but
   moved the split by -7.3 mV at tt and +8.8 mV at tt, -40 C against 10 ps steps (same runs as above).
