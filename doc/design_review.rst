@@ -88,7 +88,11 @@ sign-off configuration, and their latest figures are in the README results table
        faces the next column's. The slice is not drawn yet.
      - The slice's edge lines are drawn (``layout/luzel_column.py``, checked by the DRC and LVS of
        ``signoff/luzel_column.toml``). ``make edge-coupling`` extracts three abutted slices and reads
-       the middle one with all-ones data in its neighbours, outside CI. Its result is in the design notes.
+       the middle one with all-ones data in its neighbours, outside CI. Its result is in the design notes
+       (Layout, Neighbour coupling). On the final circuits the middle slice loses 12.8 to 16.4 mV of split,
+       about twice the first drawing's loss, and the three-slice extraction puts 1.04 fF between its RBL
+       and the left neighbour's RBLB (``make edge-coupling`` at commit 85dbe22, extracted, 26 December
+       2026, 21:25 to 21:38 UTC).
    * - 11
      - At sf, 1.62 V, -40 C the read word-line pulse RCLKP was a 151 ps runt and RWLB15 stayed low for
        68 ps, and with the 14 fF wire estimate of RCLKP RWLB only fell to 0.78 V and the split was 1.4 mV.

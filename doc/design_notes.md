@@ -29,9 +29,11 @@ Figures are from the schematic in ngspice unless an entry says otherwise.
   inverters so that both paths have the same stage count, and the window is now set by the width of the
   timed pull-down in the delay (0.5/1.3 um). With the extracted column the shortest windows are 140 ps at
   ff, -40 C and 200 ps at sf, -40 C.
-- **Delay margin.** One XMD load fewer lowers the split by 14.9 mV at sf, -40 C (220.9 to 205.9 mV) and by
-  17.1 mV at ss (208.3 to 191.3 mV), so a load is only about 5 % of the timed node and the split does not
-  collapse. These runs used the extracted column with the cell-state names fixed by hand in a copy.
+- **Delay margin.** One XMD load fewer lowers the split by 14.8 mV at sf, -40 C (288.6 to 273.8 mV) and by
+  16.2 mV at ss (241.1 to 224.9 mV), 5 and 7 %, so a load is only a small part of the timed node and the split
+  does not collapse (`make margin` on the final commit 85dbe22, extracted, 26 December 2026, 21:45 to 21:50
+  UTC). The first drawing, with the cell-state names fixed by hand in a copy, had lost 14.9 mV (220.9 to
+  205.9 mV) and 17.1 mV (208.3 to 191.3 mV).
 
 ## Input capture
 
@@ -235,19 +237,25 @@ The ledger below splits the checkerboard's current at tt by block on the extract
 supply-split-extracted`, the sixteen slices on one source). The first column is the first drawing with the
 standby change (commit 2414610, run from 10:11 to 10:40 UTC on 26 December 2026 in a clean clone). The second
 is the redrawn slice with the control and decoder changes (both merged in a scratch clone, 11:36 to 11:57
-UTC). The energy of a read and of a write comes from the checkerboard's own figures at tt on the same circuits.
+UTC). The third is the final commit (85dbe22), with the driver trims of Periphery trimmed for energy, run
+from 21:20 to 21:45 UTC on 26 December 2026. The energy of a read and of a write comes from the checkerboard's
+own figures at tt on the same circuits.
 
-| share at tt, 40 MHz | first drawing | redrawn slice, control and decoder |
-|---|---|---|
-| sixteen slices (cells, precharge, sense amplifiers, write drivers, their wiring) | 110.9 uA | 85.8 uA |
-| control | 46.1 uA | 36.4 uA |
-| decoder | 17.4 uA | 11.4 uA |
-| data I/O | 14.2 uA | 13.0 uA |
-| sense-enable delay | 1.3 uA | 1.2 uA |
-| total | 189.8 uA | 147.9 uA (148.6 uA with one source) |
-| energy of a read | 9.70 pJ | 7.41 pJ |
-| energy of a write | 7.38 pJ | 5.97 pJ |
-| highest read bitline during writes | 2.024 V | 1.835 V |
+| share at tt, 40 MHz | first drawing | redrawn slice, control and decoder | final commit |
+|---|---|---|---|
+| sixteen slices (cells, precharge, sense amplifiers, write drivers, their wiring) | 110.9 uA | 85.8 uA | 85.9 uA |
+| control | 46.1 uA | 36.4 uA | 35.9 uA |
+| decoder | 17.4 uA | 11.4 uA | 11.4 uA |
+| data I/O | 14.2 uA | 13.0 uA | 11.9 uA |
+| sense-enable delay | 1.3 uA | 1.2 uA | 1.2 uA |
+| total | 189.8 uA | 147.9 uA (148.6 uA with one source) | 146.37 uA (146.43 uA with one source) |
+| energy of a read | 9.70 pJ | 7.41 pJ | 7.23 pJ |
+| energy of a write | 7.38 pJ | 5.97 pJ | 5.94 pJ |
+| highest read bitline during writes | 2.024 V | 1.835 V | 1.836 V |
+
+In that run signoff sim exits 1 because the supply current row is missed, so the make target fails too. Against
+the second column, the trims took 1.1 uA from the data I/O and 0.5 uA from the control, and the slices did not
+move.
 
 The slice's own nets, from `python3 -m measure.netcap` on each extraction, are in the Layout section
 (sense amplifier 74.7 to 38.7 fF, write driver 48.9 to 23.3 fF, BL and BLB 21 to 14 fF, SAE 13.7 to 8.8 fF).
@@ -310,9 +318,9 @@ about 10 uA on writes, because every write flips all sixteen columns and each wr
 against a wide pull-up until the cell flips. Both together leave 115 uA, so the drawn slice alone cannot
 meet the row even at its aims. The 1 um pull-up was not checked against the dip rows, which set its width
 (Cell and write driver), and would need the slower RWLB fall or the replica-timed window of the next step.
-The remaining 15 uA or more must come out of the periphery outside the slice (control 36.4 uA, data I/O
-13.0 uA and decoder 11.4 uA in the ledger), where SAE's and RELB's drivers and the control's own gates and
-latches are the largest shares.
+The remaining 15 uA or more must come out of the periphery outside the slice (control 35.9 uA, data I/O
+11.9 uA and decoder 11.4 uA in the ledger's final column), where SAE's and RELB's drivers and the control's
+own gates and latches are the largest shares.
 
 ## Layout
 
@@ -336,10 +344,17 @@ latches are the largest shares.
   `xcol0.xcell15_q`, and the kit cells' internal nodes lose their `#`. The benches' stored states use the
   extracted names, and the column bench drives fixed inputs through buffers instead of setting flip-flops.
 - **Neighbour coupling.** With the VSS lines along both slice edges, the middle one of three abutted slices
-  reading a 1 beside neighbours that hold all ones loses 7.0 mV of split at tt (282.4 against 289.4 mV for a
-  lone slice in the same run), 5.9 mV at ss and 7.2 mV at ff (`make edge-coupling`, extracted). With all
-  zeros in the neighbours the loss at tt is 4.8 mV, so only about 2.3 mV depends on their data. These runs
-  used the control block and the layout of an hour before the final ones.
+  of the first drawing, reading a 1 beside neighbours that hold all ones, lost 7.0 mV of split at tt (282.4
+  against 289.4 mV for a lone slice in the same run), 5.9 mV at ss and 7.2 mV at ff (`make edge-coupling`,
+  extracted, 25 December 2026). With all zeros in the neighbours the loss at tt was 4.8 mV, so only about
+  2.3 mV depended on their data. On the final commit (85dbe22, `make edge-coupling`, extracted, 26 December
+  2026, 21:25 to 21:38 UTC) the loss is more than twice as large: 15.5 mV at tt (302.4 against 317.9 mV),
+  12.8 mV at ss (253.9 against 266.7 mV) and 16.4 mV at ff (326.5 against 342.9 mV). The three-slice
+  extraction puts 1.04 fF between the middle slice's RBL and the left neighbour's RBLB, and the same between
+  its RBLB and the right neighbour's RBL, against at most 0.01 fF to any other net of the neighbours. Where
+  the redrawn slice lets these lines face each other was not traced, and the all-zeros case was not run
+  again. Every macro bench repeats a lone slice, so its split at ss is about 13 mV above what a word of all
+  ones around a read column would give, which still leaves the least split far above the 120 mV row.
 
 ### Periphery redrawn for energy
 
@@ -818,9 +833,11 @@ within 1.8 % in every split run. Each figure below is one `signoff sim signoff/l
 | bitline_split, sf at -40 C | split, split_same, dip (mV), window (ps), release margin (ps) | | 288.6, 314.2, 111.9 mV, 236.1 ps, 322.3 ps |
 | bitline_split, ff at -40 C | split, split_same, dip (mV), window (ps), release margin (ps) | | 407.5, 420.5, 143.9 mV, 168.3 ps, 136.2 ps |
 
-The saving is 2.7 uA, more than we expected from the drivers' own capacitance. The smaller latch gates also
-lighten OUTP and OUTN inside every slice, which is the likely remainder, but the split by block was not run
-again. The read access lost 125 ps at -40 C to the slower SAE rise and the smaller latch PMOS together.
+The saving is 2.7 uA, more than we expected from the drivers' own capacitance. We took the smaller latch
+gates, which also lighten OUTP and OUTN inside every slice, for the likely remainder. The split by block on
+the final commit (Ledger of the extracted macro) does not bear that out, since the slices read 85.9 against
+85.8 uA and the data I/O and the control gave up 1.1 and 0.5 uA. The read access lost 125 ps at -40 C to the
+slower SAE rise and the smaller latch PMOS together.
 
 - **Release split by the high predecode, not kept.** We tried a REL line from the control (three 4 um
   pull-ups, relb0's pull-down at 3 um) to four group gates in the decoder, each RELB = NAND(REL, q) with
