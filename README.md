@@ -196,8 +196,22 @@ points (17:04 to 17:22 UTC, every sample written, the least hold SNM 565.2 mV at
 checkerboard at sf and ff, -40 C (17:29 and 17:50 UTC, 512 bits each, 118.86 and 160.55 uA, read bitlines at
 most 39.7 mV above VDD). doc/timing.md was run again on the final circuits (16:41 to 17:16 UTC, with the
 clock to DOUT on the extracted slice), and so were doc/model_sweep.md and the datasheet's curves (17:25 to
-18:13 UTC). The read mismatch and the time-step runs were not run again, and carry their earlier days. Scratch runs of the checkerboard on an edited extraction show what the drawn
-slice can still give to the supply current (design notes, What the drawn slice can still give).
+18:13 UTC). The read mismatch and time-step runs were made again on the final commit in the evening of
+26 December 2026, on the extracted slice. Over 30 mismatch samples the split at SAE has a mean of 282.8 mV
+and a sigma of 17.6 mV at sf, -40 C (least 251.2 mV), and 236.0 and 13.8 mV at ss (least 208.5 mV), against
+218.8 and 11.3 mV and 197.8 and 10.5 mV on the circuits of 25 December, and the split at the latch's decision
+is at least 159.1 mV in every sample (`make read-mismatch JOBS=2`, 21:50 to 22:48 UTC). The out-of-memory
+killer ended 12 of the samples at sf, -40 C in that run, so the case was run again (`python3
+benches/sweeps.py read_mismatch --sample-jobs 2 --title "sf, -40 C"`, 22:48 to 23:17 UTC). With
+every step at most 20 ps and reltol 1e-4 (`make timestep JOBS=3`, from 21:09 UTC), bitline_split at sf,
+-40 C and read_access at ss, -40 C moved by less than 1 %, and the checkerboard at ss read all 512 bits
+at 125.39 uA against 124.64 uA in the CI run (run again alone from 21:45 to 23:49 UTC, after the
+out-of-memory killer had ended two attempts). `make supply-split-extracted`,
+`make margin` and `make edge-coupling` were run again on the final commit too. Their figures are in the
+design notes (Ledger of the extracted macro, Periphery, Layout), where the loss of split
+beside neighbours holding all ones came out about twice that of the first drawing. Scratch runs of the
+checkerboard on an edited extraction show what the drawn slice can still give to the supply current (design
+notes, What the drawn slice can still give).
 
 ## Commands
 

@@ -586,16 +586,19 @@ and sn and sp mirror images of each other. Other changes tried on the channel dr
   reltol 1e-4 alone, so either one removes the 97 ps. The bench now sets reltol 1e-4 itself, which takes
   4.8 CPU minutes a run against 2.9, where the 20 ps step took 9.4. At ss the access was then 3.338 ns at
   -40 C and 3.163 ns at 85 C (3.285 ns before), and after the standby change 3.649 ns and 3.415 ns.
-- **Time step.** `make timestep` reran three benches on the extracted slice with every step at most
-  20 ps and reltol 1e-4 (doc/timestep.md). bitline_split at sf, -40 C moved from 221.31 to 220.38 mV of
-  split (-0.4 %), from 118.43 to 119.47 mV of dip (+0.9 %), from 1.75 to 1.78 % of VDD in the lowest RWLB
-  and from 282.94 to 282.42 ps in the release margin, each against the CI run. read_access at ss, -40 C
-  gave 3.341 ns, 0.1 % above the bench at reltol 1e-4 (above). The checkerboard at ss read all 512 bits,
-  as in CI, and took 105 CPU minutes against 22 with the step marks. Its supply current rose from 163.1 to
-  167.7 uA (+2.8 %), so the checkerboard's current is understated by about 3 % at its step, as the 0.1 ns
-  cap already gave 1.3 % more than the marks at tt. The supply current row is missed either way, so the
-  bench keeps its step and the pending row carries the note. That run exits 1 only because supply_current
-  is printed and missed at ss.
+- **Time step.** `make timestep` reruns three benches on the extracted slice with every step at most
+  20 ps and reltol 1e-4 (doc/timestep.md). On the final commit (85dbe22, `make timestep JOBS=3`, 26 December
+  2026, 21:09 to 21:23 UTC) bitline_split at sf, -40 C gave a split of 288.71 mV, a dip of 112.52 mV, the
+  lowest RWLB at 1.76 % of VDD and a release margin of 323.83 ps, against 288.58 mV, 111.87 mV, 1.77 % and
+  322.25 ps at the bench's own step (the nominal run of `make read-mismatch`, 23:17 UTC), so none moved by
+  more than 0.6 %. read_access at ss, -40 C gave 3.857 ns against 3.865 ns in the CI run (-0.2 %), since the
+  bench already sets reltol 1e-4 (above). The checkerboard at ss read all 512 bits and drew 125.39 uA against
+  124.64 uA in the CI run (+0.6 %), with 5.683 and 4.474 pJ a read and a write against 5.677 and 4.419 pJ
+  (`python3 benches/sweeps.py timestep --title checkerboard`, 21:45 to 23:49 UTC, about 120 CPU minutes).
+  Two earlier attempts in that sweep were ended by the out-of-memory killer (21:12 and 21:43 UTC). On the
+  circuits of 25 December the same check had raised the current by 2.8 %, so with step marks 200 ps apart the
+  bench's step now understates it by under 1 %. The supply current row is missed either way. That run exits
+  1 only because supply_current is printed and missed at ss.
 
 ## Read-error model
 
