@@ -189,6 +189,28 @@ def section(out, case, samples=False):
     return "\n".join(lines)
 
 
+def problems(out, case, samples=False):
+    """Why a case gave no trustworthy figure, or nothing. A run that exits non-zero only because a row is
+    missed has given its figures, as the supply current row does at every checkerboard corner."""
+    folder = folder_of(out, case)
+    status = folder / "exit.txt"
+    if not status.exists():
+        return [f"{case[0]}: not run"]
+    code = int(status.read_text().split()[0])
+    stdout = (folder / "stdout.txt").read_text() if (folder / "stdout.txt").exists() else ""
+    found = [f"{case[0]}: {line}" for line in stdout.splitlines()
+             if "failed" in line or "not measured" in line or "ERROR" in line]
+    if code != 0 and not found and not re.search(r"(?m)^row .*, missed", stdout):
+        found.append(f"{case[0]}: exited with {code} and no missed row to explain it")
+    if samples:
+        figures = sample_figures(folder, case[1])
+        if not figures:
+            found.append(f"{case[0]}: no sample's figures were kept")
+        found += [f"{case[0]}: sample {number} gave no figure" for number, values in sorted(figures.items())
+                  if values is None]
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("name", choices=sorted(SETS))
@@ -224,6 +246,11 @@ def main():
                       ""] + [section(out, case, samples) for case in cases])
     (ROOT / "doc" / f"{arguments.name}.md").write_text(text)
     print(text)
+    found = [line for case in chosen for line in problems(out, case, samples)]
+    if found:
+        print("CASES THAT GAVE NO FIGURE", *found, sep="\n")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

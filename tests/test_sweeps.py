@@ -100,3 +100,43 @@ def test_samples_at_two_points_fail(tmp_path):
     log.write_text("split_mv = 190.0\n")
     with pytest.raises(ValueError):
         sweeps.sample_table(tmp_path, "bitline_split")
+
+
+def case_run(tmp_path, code, stdout):
+    folder = sweeps.folder_of(tmp_path, CASE)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stdout.txt").write_text(stdout)
+    (folder / "exit.txt").write_text(f"{code} 2026-12-26 23:00 UTC signoff sim signoff/luzel.toml bitline_split\n")
+
+
+def test_clean_run_has_no_problem(tmp_path):
+    case_run(tmp_path, 0, "bitline_split ss: split_mv=201.5\nrow bitline_split, met: 201.5 mV\n")
+    assert sweeps.problems(tmp_path, CASE) == []
+
+
+def test_missed_row_alone_is_a_figure(tmp_path):
+    case_run(tmp_path, 1, "checkerboard ss: idd_avg_ua=125.4\nrow supply_current, missed on the schematic: 125.4 uA\n")
+    assert sweeps.problems(tmp_path, CASE) == []
+
+
+def test_run_without_figure_is_a_problem(tmp_path):
+    case_run(tmp_path, 1, "row dip, not measured: no value\nrow supply_current, missed: 125.4 uA\n")
+    assert any("not measured" in line for line in sweeps.problems(tmp_path, CASE))
+
+
+def test_crash_without_missed_row_is_a_problem(tmp_path):
+    case_run(tmp_path, -9, "bitline_split ss: split_mv=201.5\n")
+    assert any("exited with -9" in line for line in sweeps.problems(tmp_path, CASE))
+
+
+def test_case_not_run_is_a_problem(tmp_path):
+    assert sweeps.problems(tmp_path, CASE) == [f"{CASE[0]}: not run"]
+
+
+def test_sample_without_figure_is_a_problem(tmp_path):
+    case_run(tmp_path, 0, "")
+    for number, text in ((0, "split_mv = 201.5\n"), (1, "Traceback (most recent call last)\n")):
+        log = sweeps.folder_of(tmp_path, CASE) / "spec" / "bitline_split" / f"ss_sample_{number}" / "post.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
+    assert sweeps.problems(tmp_path, CASE, samples=True) == [f"{CASE[0]}: sample 1 gave no figure"]

@@ -599,6 +599,11 @@ and sn and sp mirror images of each other. Other changes tried on the channel dr
   circuits of 25 December the same check had raised the current by 2.8 %, so with step marks 200 ps apart the
   bench's step now understates it by under 1 %. The supply current row is missed either way. That run exits
   1 only because supply_current is printed and missed at ss.
+- **Sweeps that ended well after a failed case.** `make timestep` and `make read-mismatch` exited 0 on
+  26 December 2026 although the out-of-memory killer had ended cases in both, because benches/sweeps.py
+  wrote the failure into the document and returned nothing. A sweep now exits 1 when a chosen case did not
+  run, gave no figure, left a mismatch sample without figures, or exited non-zero with no missed row to
+  explain it. A checkerboard case that exits 1 only for the missed supply current row still counts as run.
 - **Split benches at reltol 1e-4.** The model's offset search at reltol 1e-4 (Read-error model) added
   about 50 s of CPU to every model run, which put CI close to its CPU budget. The three decks that read the
   split from a 10 or 12 ns start at `uic` (bitline_split, the column bench and the model's column run) spend
