@@ -117,32 +117,32 @@ The figures come from the CI run named in the README (Results), on the circuits 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | read access, CLK rising to valid DOUT at the flip-flop input | at most 5 ns at ss, 1.62 V, -40 and 85 C | 3.865 ns (3.580 ns at 85 C) | ss, -40 C | extracted slice |
-| RBL/RBLB split at SAE, every unselected cell holding the opposite data | at least 120 mV at every corner | 241.12 mV | ss | extracted slice |
+| RBL/RBLB split at SAE, every unselected cell holding the opposite data | at least 120 mV at every corner | 240.70 mV | ss | extracted slice |
 | cell written within a 2 ns WWL pulse, 100 mismatch samples | every sample | 100 of 100 | ss | schematic |
 | butterfly hold SNM, 100 mismatch samples a corner | at least 200 mV | 610.64 mV | sf | schematic |
 | sense amplifier offset sigma, 100 samples, untrimmed | at most 15 mV | 12.75 mV | tt | schematic |
 | checkerboard and inverse in all sixteen words at 40 MHz, 512 bit reads | no error, typical and every corner | 512 of 512 at tt, ss, ff, fs and sf | every corner | extracted slice |
 | average supply current at 40 MHz, alternating checkerboard reads and writes | at most 100 uA | 146.43 uA, missed | tt | extracted slice |
-| model split against the extracted column's | within 15 % at every corner | 7.93 % | ss | model and extracted slice |
+| model split against the extracted column's | within 15 % at every corner | 8.165 % | ss | model and extracted slice |
 | standby current, clock stopped (stretch) | at most 250 nA at ff, 1.98 V, 85 C | 808.8 nA, missed | ff | extracted slice |
-| model read margin, the smaller of a stored 0 and a stored 1 over its total spread (stretch row read_fail_rate) | at most 1e-6 Gaussian rate at 1.62 V | 13.8 sigma | fs | model |
+| model read margin, the smaller of a stored 0 and a stored 1 over its total spread (stretch row read_fail_rate) | at most 1e-6 Gaussian rate at 1.62 V | 14.64 sigma | fs | model |
 | sense amplifier input noise, an estimate from .noise | none | 0.55 to 0.99 mV | ss (largest) | model bench, schematic |
-| swing at release, every unselected cell holding the same data (project row) | at most 450 mV | 362.26 mV (420.52 mV at ff, -40 C) | ff | extracted slice |
-| dip of the read cell's high node (project rows) | at most 150 mV at ss, fs and at -40 C, 400 mV elsewhere | 143.86 mV (101.98 mV at ss) | ff, -40 C | extracted slice |
-| split at sf and ff, -40 C (project row) | at least 120 mV | 288.58 mV | sf, -40 C | extracted slice |
-| lowest RWLB of the read row (project rows) | within 10 % of VDD | 1.77 % | sf, -40 C | extracted slice |
-| SAE at 50 % after RWLB is back at 90 % (project rows) | positive | 117.84 ps | ff | extracted slice |
-| split when the latch has decided, the smaller of a stored 0 and a stored 1 (project row) | at least 90 mV | 188.0 mV (216.1 mV for a stored 0) | ss | extracted slice |
+| swing at release, every unselected cell holding the same data (project row) | at most 450 mV | 361.10 mV (419.08 mV at ff, -40 C) | ff | extracted slice |
+| dip of the read cell's high node (project rows) | at most 150 mV at ss, fs and at -40 C, 400 mV elsewhere | 142.04 mV (102.23 mV at ss) | ff, -40 C | extracted slice |
+| split at sf and ff, -40 C (project row) | at least 120 mV | 290.50 mV | sf, -40 C | extracted slice |
+| lowest RWLB of the read row (project rows) | within 10 % of VDD | 1.79 % | sf, -40 C | extracted slice |
+| SAE at 50 % after RWLB is back at 90 % (project rows) | positive | 118.41 ps | ff | extracted slice |
+| split when the latch has decided, the smaller of a stored 0 and a stored 1 (project row) | at least 90 mV | 187.7 mV (215.7 mV for a stored 0) | ss | extracted slice |
 | highest RBL or RBLB above VDD during writes (project row) | at most 100 mV | 32.6 mV | tt | extracted slice |
 
 The sense amplifier's input noise is an estimate from .noise at a mid-integration bias (SAE set so that SN
 and SP sit at half VDD), integrated to 1 / (2 T) with T the time from SAE to the decision. A clocked latch
 has no periodic noise analysis in ngspice, so the figure is labelled as an estimate wherever it appears.
 
-signoff still prints the stretch row read_fail_rate as the Gaussian tail of the model's margin (1.1e-43 at
-fs). No sample count can confirm a rate that far out, so the margin in sigma is the figure to read. The CI
-run predates the model's offset search at reltol 1e-4 (design notes, Read-error model), so its model
-margin and failure rate will change with the next CI run.
+The stretch row read_fail_rate is judged at ss, fs and sf, the three 1.62 V corners. signoff's table prints
+it as 4.886e-55 at ss, which is the least of the three, while the largest is 3.937e-49 at fs, where the
+margin is smallest. Each is the Gaussian tail of the model's margin, and no sample count can confirm a rate
+that far out, so the margin in sigma is the figure to read.
 
 ## Energy and leakage
 
@@ -159,6 +159,9 @@ Leakage is the standby bench's current with the clock stopped, at ff in the CI r
 | ff, 1.98 V, 85 C | 9.407 | 8.177 | 177.63 | 808.8 |
 | fs, 1.62 V, -40 C | 5.768 | 4.529 | 127.13 | |
 | sf, 1.62 V, 85 C | 5.811 | 4.166 | 123.17 | |
+
+The average currents at ss, ff, fs and sf are from the earlier CI run on commit 5a93b2f (18:09 to 19:07 UTC,
+26 December 2026), whose read and write energies match those of the CI run at every corner.
 
 At ff, 85 C the cells alone leak about 360 nA (design notes, Standby current), and the rest has not been
 split by block on these circuits.
@@ -177,11 +180,11 @@ blocks and the extracted slice, against the extracted column in the macro):
 
 | corner | split at decision, 0 / 1, model | same, extracted column | error | offset mean / sigma | noise estimate | margin | failure rate per bit |
 |---|---|---|---|---|---|---|---|
-| tt | 245.4 / 247.0 mV | 250.1 / 244.3 mV | 2.5 % | -2.58 / 15.75 mV | 0.58 mV | 15.1 sigma | 8.1e-52 |
-| ss | 198.9 / 201.2 mV | 216.1 / 188.0 mV | 7.9 % | 3.34 / 11.48 mV | 0.99 mV | 16.1 sigma | 4.1e-59 |
-| ff | 296.6 / 297.7 mV | 300.4 / 294.1 mV | 2.1 % | -2.34 / 15.20 mV | 0.59 mV | 18.9 sigma | 8.5e-80 |
-| fs | 196.8 / 198.9 mV | 199.4 / 198.4 mV | 2.3 % | -2.17 / 13.69 mV | 0.55 mV | 13.8 sigma | 1.1e-43 |
-| sf | 231.5 / 232.4 mV | 232.8 / 227.2 mV | 2.3 % | -2.46 / 15.32 mV | 0.71 mV | 14.6 sigma | 8.6e-49 |
+| tt | 244.4 / 246.0 mV | 248.9 / 243.1 mV | 2.4 % | -2.37 / 14.86 mV | 0.58 mV | 15.86 sigma | 3.2e-57 |
+| ss | 198.1 / 200.4 mV | 215.7 / 187.7 mV | 8.2 % | -1.67 / 12.13 mV | 0.99 mV | 15.54 sigma | 4.9e-55 |
+| ff | 295.8 / 297.0 mV | 299.7 / 293.4 mV | 2.1 % | -2.84 / 17.66 mV | 0.59 mV | 16.26 sigma | 4.9e-60 |
+| fs | 195.5 / 197.7 mV | 198.4 / 197.4 mV | 2.5 % | -2.08 / 12.73 mV | 0.55 mV | 14.64 sigma | 3.9e-49 |
+| sf | 231.4 / 232.3 mV | 233.0 / 227.4 mV | 2.2 % | -2.34 / 15.23 mV | 0.71 mV | 14.67 sigma | 2.5e-49 |
 
 The error is the worst over columns 0 to 7 of two comparisons, at SAE and at the decision. The offset comes
 from the model's own 32 samples, so it differs from the 100-sample sense_offset row (12.75 mV at tt). The
@@ -191,11 +194,11 @@ the kickback. At ss the column still decides a stored 1 on 28 mV less than a sto
 built from symmetric blocks, does not predict; that is the largest error. The margin is the smaller of the
 two split margins over the total spread.
 
-The offset sigma, margin and failure rate in this table come from the offset search before it ran at
-reltol 1e-4, and will change with the next CI run. The split and error columns do not depend on the offset.
-`make model-sweep` (21:39 to 22:14 UTC on 26 December 2026) ran the same bench on the present model at ss,
-fs and sf with the corners' own supply of 1.62 V. It gave offset sigmas of 12.13, 12.73 and 15.23 mV and
-margins of 15.60, 14.73 and 14.68 sigma, all model figures.
+The worst margin is 14.64 sigma at fs, a failure rate of 3.9e-49 per bit, with sf close behind at
+14.67 sigma. `make model-sweep` (21:39 to 22:14 UTC on 26 December 2026) ran the same offset search at ss,
+fs and sf at 1.62 V, before the split benches and the model's column run moved to 20 ps steps at reltol
+1e-4. It gave the same offset sigmas and margins of 15.60, 14.73 and 14.68 sigma, within 0.09 sigma of
+these, so its worst point is sf. All of these are model figures.
 
 ## Curves
 
