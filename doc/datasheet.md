@@ -160,9 +160,6 @@ Leakage is the standby bench's current with the clock stopped, at ff in the CI r
 | fs, 1.62 V, -40 C | 5.768 | 4.529 | 127.13 | |
 | sf, 1.62 V, 85 C | 5.811 | 4.166 | 123.17 | |
 
-The average currents at ss, ff, fs and sf are from the earlier CI run on commit 5a93b2f (18:09 to 19:07 UTC,
-26 December 2026), whose read and write energies match those of the CI run at every corner.
-
 At ff, 85 C the cells alone leak about 360 nA (design notes, Standby current), and the rest has not been
 split by block on these circuits.
 
