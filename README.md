@@ -129,11 +129,9 @@ so a read gives an unknown DOUT and a write may leave the word unknown.
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 18:09 to 19:07
-UTC on 26 December 2026), named here the CI run, on commit 5a93b2f. Its circuits and layout are those of
-this commit. Since then the model bench's offset search has moved to reltol 1e-4 with a longer SAE pulse
-(design notes, Read-error model), so the read failure rate row and the model's CPU time below will change
-with the next CI run. Every macro bench (checkerboard, read_access,
+The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test`, from 00:27 to 01:28 UTC on
+27 December 2026), named here the CI run, on commit 333b013. Its circuits, benches and layout are those of
+this commit. Every macro bench (checkerboard, read_access,
 bitline_split, standby, the model's column run and the slice's own column bench) simulates the drawn slice's
 extraction (Magic, capacitance only) in all sixteen columns, with the decoder, control, delay and data I/O as
 schematics; signoff labels such runs "on the schematic" because part of them is. The cell, sense amplifier and
@@ -144,33 +142,37 @@ SIGNOFF PASS for luzel_column.
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
 | read access, CLK to valid DOUT at the flip-flop input | at most 5 ns | 3.865 ns | ss, -40 C (3.580 ns at 85 C) | extracted slice | met |
-| RBL/RBLB split at SAE, opposite background | at least 120 mV | 241.12 mV (358.0 mV at ff) | ss | extracted slice | met |
-| column split, the slice's own configuration | at least 120 mV | 239.29 mV (358.19 mV at ff) | ss | extracted slice | met; DRC, LVS and extraction pass |
+| RBL/RBLB split at SAE, opposite background | at least 120 mV | 240.70 mV (356.86 mV at ff) | ss | extracted slice | met |
+| column split, the slice's own configuration | at least 120 mV | 240.56 mV (356.59 mV at ff) | ss | extracted slice | met; DRC, LVS and extraction pass |
 | write within a 2 ns WWL pulse, 100 mismatch samples | 1 in every sample | 1 in all 100 | ss | schematic cell, decoder and write driver | met |
 | hold SNM, 100 mismatch samples a corner | at least 200 mV | 610.6 mV | sf | schematic cell | met |
 | sense amplifier offset sigma, 100 samples | at most 15 mV | 12.75 mV | tt | schematic | met |
 | checkerboard and inverse, 512 bit reads, typical | 512 | 512 | tt | extracted slice | met |
 | checkerboard and inverse, 512 bit reads, every corner | 512 | 512 at tt, ss, ff, fs and sf | every corner | extracted slice | met |
 | average supply current at 40 MHz | at most 100 uA | 146.43 uA | tt | extracted slice | missed, pending |
-| model split against the extracted column | at most 15 % | 7.93 % | ss (2.1 to 2.5 % elsewhere) | model and extracted slice | met |
+| model split against the extracted column | at most 15 % | 8.17 % | ss (2.1 to 2.5 % elsewhere) | model and extracted slice | met |
 | March C- bench, wrong verdicts | 0 | 0 | | RTL in Icarus | met |
 | March C- reset test, unknown outputs | 0 | 0 | | RTL in Icarus | met |
 | March C- setup slack, slow and fast, 5 % derate | at least 0 ns | 17.29 ns | ss 100 C 1.60 V | routed sky130_fd_sc_hd block | met |
 | March C- hold slack, slow and fast, 5 % derate | at least 0 ns | 0.25 ns | ff -40 C 1.95 V | routed sky130_fd_sc_hd block | met |
 | March C- detailed-route violations | 0 | 0 | | routed sky130_fd_sc_hd block | met |
 | standby current (stretch) | at most 250 nA | 808.8 nA | ff | extracted slice | missed, gates nothing, pending |
-| read failure rate (stretch) | at most 1e-6 | 1.1e-43, a margin of 13.8 sigma | fs | model | met, gates nothing |
-| swing at release, same background (project row) | at most 450 mV | 362.3 mV | ff | extracted slice | met |
-| storage-node dip, ss and fs (project row) | at most 150 mV | 102.0 mV | ss | extracted slice | met |
-| storage-node dip, every corner (project row) | at most 400 mV | 135.0 mV | ff | extracted slice | met |
-| split at sf and ff, -40 C (project row) | at least 120 mV | 288.6 mV | sf, -40 C | extracted slice | met |
-| dip at sf and ff, -40 C (project rows) | at most 150 mV | 143.9 mV | ff, -40 C | extracted slice | met |
-| lowest RWLB level of the read row (project row) | within 10 % of VDD | 1.39 % | ss | extracted slice | met |
-| lowest RWLB level at sf and ff, -40 C (project row) | within 10 % of VDD | 1.77 % | sf, -40 C | extracted slice | met |
-| RWLB back at 90 % to SAE at 50 % (project row) | positive | 117.8 ps | ff | extracted slice | met |
-| RWLB back at 90 % to SAE at 50 %, sf and ff, -40 C (project row) | positive | 136.2 ps | ff, -40 C | extracted slice | met |
-| split at the latch's decision, the smaller of a stored 0 and a stored 1 (project row) | at least 90 mV | 188.0 mV (216.1 mV for a stored 0) | ss | extracted slice | met |
+| read failure rate (stretch) | at most 1e-6 | 3.9e-49, a margin of 14.6 sigma | fs | model | met, gates nothing |
+| swing at release, same background (project row) | at most 450 mV | 361.1 mV | ff | extracted slice | met |
+| storage-node dip, ss and fs (project row) | at most 150 mV | 102.2 mV | ss | extracted slice | met |
+| storage-node dip, every corner (project row) | at most 400 mV | 137.3 mV | ff | extracted slice | met |
+| split at sf and ff, -40 C (project row) | at least 120 mV | 290.5 mV | sf, -40 C | extracted slice | met |
+| dip at sf and ff, -40 C (project rows) | at most 150 mV | 142.0 mV | ff, -40 C | extracted slice | met |
+| lowest RWLB level of the read row (project row) | within 10 % of VDD | 1.46 % | ss | extracted slice | met |
+| lowest RWLB level at sf and ff, -40 C (project row) | within 10 % of VDD | 1.79 % | sf, -40 C | extracted slice | met |
+| RWLB back at 90 % to SAE at 50 % (project row) | positive | 118.4 ps | ff | extracted slice | met |
+| RWLB back at 90 % to SAE at 50 %, sf and ff, -40 C (project row) | positive | 136.9 ps | ff, -40 C | extracted slice | met |
+| split at the latch's decision, the smaller of a stored 0 and a stored 1 (project row) | at least 90 mV | 187.7 mV (215.7 mV for a stored 0) | ss | extracted slice | met |
 | highest read bitline above VDD during writes (project row) | at most 100 mV | 32.6 mV | tt | extracted slice | met |
+
+signoff names 4.886e-55 at ss as the worst of the stretch row read_fail_rate, although that is the least
+of its three values. The largest, 3.937e-49 at fs, is in the table. All three are far inside the limit, so
+the verdict does not depend on it.
 
 The planted faults are caught: the left pass gate typed 1.5 um long fails the write row, the WWL via left
 out of the drawn slice fails LVS, the right read device of the cell schematic typed 0.65 um long fails the
@@ -191,32 +193,31 @@ extraction edited to the floor plan's wiring aims, with 1 um cell pull-ups as we
 with its best figure.
 
 Outside CI, doc/crossings.md holds the crossing runs, doc/read_mismatch.md the split over mismatch and
-doc/timestep.md the time-step check, each written by its make target with the day of each run. Every
-crossing was run again on the final circuits: the six bitline_split points (13:27 to 13:40 UTC, all met; the
-least split 223.0 mV at fs, 85 C, the most swing 420.5 mV and dip 143.9 mV at ff, -40 C), the write and hold
-points (17:04 to 17:22 UTC, every sample written, the least hold SNM 565.2 mV at sf, -40 C) and the
-checkerboard at sf and ff, -40 C (17:29 and 17:50 UTC, 512 bits each, 118.86 and 160.55 uA, read bitlines at
-most 39.7 mV above VDD). doc/timing.md was run again on the final circuits (16:41 to 17:16 UTC, with the
-clock to DOUT on the extracted slice), and so were the datasheet's curves (17:46 to 18:13 UTC).
-doc/model_sweep.md was run again after the change to the offset search (`make model-sweep`, 21:39 to
-22:14 UTC, model figures), and the failure-rate curve was redrawn from it. Its worst margin is 14.68 sigma
-at sf, 1.62 V. The read mismatch and time-step runs were made again on the final circuits (commit 85dbe22, before the
-split benches moved to 20 ps steps at reltol 1e-4) in the evening of
-26 December 2026, on the extracted slice. Over 30 mismatch samples the split at SAE has a mean of 282.8 mV
-and a sigma of 17.6 mV at sf, -40 C (least 251.2 mV), and 236.0 and 13.8 mV at ss (least 208.5 mV), against
-218.8 and 11.3 mV and 197.8 and 10.5 mV on the circuits of 25 December, and the split at the latch's decision
-is at least 159.1 mV in every sample (`make read-mismatch JOBS=2`, 21:50 to 22:48 UTC). The out-of-memory
-killer ended 12 of the samples at sf, -40 C in that run, so the case was run again (`python3
-benches/sweeps.py read_mismatch --sample-jobs 2 --title "sf, -40 C"`, 22:48 to 23:17 UTC). With
-every step at most 20 ps and reltol 1e-4 (`make timestep JOBS=3`, from 21:09 UTC), bitline_split at sf,
--40 C and read_access at ss, -40 C moved by less than 1 %, and the checkerboard at ss read all 512 bits
-at 125.39 uA against 124.64 uA in the CI run (run again alone from 21:45 to 23:49 UTC, after the
-out-of-memory killer had ended two attempts). `make supply-split-extracted`,
-`make margin` and `make edge-coupling` were run again on 85dbe22 too. Their figures are in the
-design notes (Ledger of the extracted macro, Periphery, Layout), where the loss of split
-beside neighbours holding all ones came out about twice that of the first drawing. Scratch runs of the
-checkerboard on an edited extraction show what the drawn slice can still give to the supply current (design
-notes, What the drawn slice can still give).
+doc/timestep.md the time-step check, each written by its make target with the day of each run. Each was run
+on the final circuits (commit 85dbe22) on 26 December 2026, on the extracted slice, before the split benches
+moved to 20 ps steps at reltol 1e-4:
+
+- Crossings (13:27 to 17:50 UTC): the six bitline_split points are met, with the least split 223.0 mV at
+  fs, 85 C and the most swing 420.5 mV and dip 143.9 mV at ff, -40 C. Every write sample was written, and
+  the least hold SNM is 565.2 mV at sf, -40 C. The checkerboard at sf and ff, -40 C read 512 bits each at
+  118.86 and 160.55 uA, with the read bitlines at most 39.7 mV above VDD.
+- Read mismatch (`make read-mismatch JOBS=2`, 21:50 to 23:17 UTC, the sf, -40 C case run again after the
+  out-of-memory killer ended 12 of its samples): over 30 samples the split at SAE has a mean of 282.8 mV and
+  a sigma of 17.6 mV at sf, -40 C (least 251.2 mV), and 236.0 and 13.8 mV at ss (least 208.5 mV). The split
+  at the latch's decision is at least 159.1 mV in every sample.
+- Time step (`make timestep JOBS=3`, 21:09 to 23:49 UTC, every step at most 20 ps and reltol 1e-4):
+  bitline_split at sf, -40 C and read_access at ss, -40 C moved by less than 1 %, and the checkerboard at ss
+  read all 512 bits at 125.39 uA against 124.64 uA in CI.
+- doc/timing.md (16:41 to 17:16 UTC), the datasheet's curves (17:46 to 18:13 UTC), `make
+  supply-split-extracted`, `make margin` and `make edge-coupling` (design notes, Ledger of the extracted
+  macro, Periphery and Layout). Beside neighbours that hold all ones, a slice now loses about twice the split
+  that the first drawing lost.
+- doc/model_sweep.md was run again after the change to the offset search (`make model-sweep`, 21:39 to
+  22:14 UTC, model figures), and the failure-rate curve was redrawn from it. Its worst margin is 14.68 sigma
+  at sf, 1.62 V.
+
+Scratch runs of the checkerboard on an edited extraction show what the drawn slice can still give to the
+supply current (design notes, What the drawn slice can still give).
 
 ## Commands
 
@@ -249,32 +250,38 @@ Runs outside CI, each with its result in doc/ or the design notes:
 ## CPU time
 
 CPU minutes of each bench in the CI run, summed over all its runs by `.ci/usage.py` (user and system
-time of the processes under build/, sampled every 0.25 s):
+time of the processes under build/, sampled every 0.25 s), with the clean-clone run of e5eb3e6 (23:27 to
+00:26 UTC, the same circuits and benches, every figure the same) beside it:
 
-| bench | runs | CPU min |
-|---|---|---|
-| checkerboard | 5 corners | 88.9 |
-| bitline_split | 5 corners, sf and ff at -40 C | 11.4 |
-| model | 5 corners | 10.8 |
-| planted fault in the cell schematic (model row at 5 corners) | 5 | 10.1 |
-| read_access | ss at -40 C and 85 C | 8.3 |
-| column (the slice's configuration) | 5 corners | 7.3 |
-| write | 100 samples at ss | 7.3 |
-| planted fault in the cell (write row, 100 samples at ss) | 100 | 6.9 |
-| sense_offset | 100 samples at tt | 5.1 |
-| standby | ff | 2.6 |
-| hold_snm | 100 samples at each of 5 corners | 1.3 |
-| march_flow (the controller through OpenROAD) | 1 | 1.1 |
-| march, the planted logic fault, DRC, LVS, extraction and the planted layout fault | | 0.1 |
-| in all | | 161.4 |
+| bench | runs | CPU min | CPU min, e5eb3e6 |
+|---|---|---|---|
+| checkerboard | 5 corners | 96.2 | 95.8 |
+| model | 5 corners | 11.5 | 10.1 |
+| planted fault in the cell schematic (model row at 5 corners) | 5 | 10.9 | 9.4 |
+| read_access | ss at -40 C and 85 C | 10.7 | 9.4 |
+| write | 100 samples at ss | 9.7 | 7.1 |
+| bitline_split | 5 corners, sf and ff at -40 C | 8.9 | 7.9 |
+| planted fault in the cell (write row, 100 samples at ss) | 100 | 8.3 | 6.9 |
+| column (the slice's configuration) | 5 corners | 5.4 | 5.1 |
+| sense_offset | 100 samples at tt | 4.5 | 4.0 |
+| standby | ff | 3.8 | 2.3 |
+| hold_snm | 100 samples at each of 5 corners | 1.1 | 1.0 |
+| march_flow (the controller through OpenROAD) | 1 | 1.1 | 0.9 |
+| march, the planted logic fault, DRC, LVS, extraction and the planted layout fault | | 0.1 | 0.1 |
+| in all | | 172.2 | 160.2 |
 
-`make test` took 56 minutes on 8 cores with four runs at once, and 167.7 CPU minutes by the shell's `times`
-(162.0 user, 5.7 system), which also counts signoff's own work. That is within the project's 180-minute
-budget and over our aim of 150, because the five checkerboards still take 89 minutes. On two cores it would
-take about 85 minutes. The watched processes held at most 13.6 GiB together. The machine peaked at 21.1 GiB,
-with the datasheet's access runs (outside CI) beside it for the first few minutes. A second clean-clone run
-of commit a985372, with nothing beside it (19:09 to 20:05 UTC), took 55 minutes, 159.9 CPU minutes by the
-sampler and 166.1 by `times`, and the machine peaked at 14.2 GiB. A checkerboard run takes
-about 18 CPU minutes, since its step is held near 100 ps only through the reads, by step marks 200 ps apart
-(design notes, Benches). Marks 100 ps apart had cost 100 CPU minutes for the five corners, and a 0.1 ns cap
-throughout 174.
+`make test` took 60 minutes on 8 cores with four runs at once, and 179.0 CPU minutes by the shell's `times`
+(172.2 user, 6.8 system), which also counts signoff's own work. The run of e5eb3e6 took 56 minutes and 166.3
+CPU minutes (161.3 user, 5.0 system), with the time-step checkerboard outside CI beside it for its first
+22 minutes. Nothing else ran beside the CI run, yet most benches took 5 to 65 % more CPU than in the
+run of e5eb3e6, so the machine itself was slower. Both are within the project's 180-minute budget, the CI run
+only just, and both are over our aim of 150. On two cores it would take about 90 minutes. The watched
+processes held at most 13.6 GiB together, and the machine peaked at 14.1 GiB.
+
+The model's offset search now runs at reltol 1e-4 (design notes, Read-error model), about 40 s more a model
+run. The split benches and the model's column run moved to 20 ps steps at reltol 1e-4, which more than paid
+for it (bitline_split 11.4, column 7.3 and model with its fault 20.9 CPU minutes in the run of 5a93b2f).
+A checkerboard run takes about 19 CPU minutes, since its step is held near 100 ps only through the reads, by
+step marks 200 ps apart (design notes, Benches). Marks 100 ps apart had cost 100 CPU minutes for the five
+corners, and a 0.1 ns cap throughout 174. Device bypass and a looser voltage tolerance, which would have made
+it cheaper, lost bits in the bench's own input flip-flops.
