@@ -278,7 +278,7 @@ run of e5eb3e6, so the machine itself was slower. Both are within the project's 
 only just, and both are over our aim of 150. On two cores it would take about 90 minutes. The watched
 processes held at most 13.6 GiB together, and the machine peaked at 14.1 GiB.
 
-The model's offset search now runs at reltol 1e-4 (design notes, Read-error model), about 40 s more a model
+The model's offset search now runs at reltol 1e-4 (design notes, Read-error model), 40 to 50 s more a model
 run. The split benches and the model's column run moved to 20 ps steps at reltol 1e-4, which more than paid
 for it (bitline_split 11.4, column 7.3 and model with its fault 20.9 CPU minutes in the run of 5a93b2f).
 A checkerboard run takes about 19 CPU minutes, since its step is held near 100 ps only through the reads, by
