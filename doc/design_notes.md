@@ -543,7 +543,8 @@ and sn and sp mirror images of each other. Other changes tried on the channel dr
   0.249 ns and a sample takes 4 s, so the 100 samples of the write row cost about 7 CPU minutes instead
   of 25.
 - **Split overstated by coarse steps.** With 50 ps steps the split at ss was 176 mV, against 150 mV at
-  10 ps and at 4 ps. The split bench now steps at 10 ps, and so does the column bench.
+  10 ps and at 4 ps. The split bench then stepped at 10 ps, and so did the column bench (both now step at
+  20 ps with reltol 1e-4, below).
 - **Operating point stuck at ff, -40 C.** The macro's operating point was still in gmin stepping after
   13 minutes. The split benches start from the stored cell states with `uic`, which lands within 5 mV of an
   operating-point start at ss and runs 3.3 times faster.
@@ -621,7 +622,9 @@ and sn and sp mirror images of each other. Other changes tried on the channel dr
 
   With 50 ps steps the RWLB window at ss grew by 4.6 ps and the split by 5.5 mV, so that setting was not
   kept. At 20 ps every figure is within 1.4 mV of the reference, so the three decks now run at 20 ps and
-  reltol 1e-4. The time-step check's 20 ps and reltol 1e-4 are now the bitline_split bench's own. On the
+  reltol 1e-4. The time-step check's 20 ps and reltol 1e-4 are now the bitline_split bench's own, so that
+  case of `make timestep` no longer tests the bench's step, and the 10 ps runs at reltol 1e-4 above stand in
+  for it. On the
   new decks bitline_split at ff, -40 C gave 406.14 mV of split and 142.04 mV of dip (407.54 and 143.86 mV
   before), and the model at ss gave 8.165 % of disagreement and 15.54 sigma (7.932 % and 15.60 sigma in
   `make model-sweep` at ss, 1.62 V, which ran before the change), 22:55 to 23:03 UTC.
