@@ -222,3 +222,9 @@ sign-off configuration, and their latest figures are in the README results table
        access unknown on a violation. The macro's layout, LEF and Liberty are later work.
      - ``checkerboard.read_energy_pj`` and ``write_energy_pj``, ``standby`` at tt and ff, and the late-input
        cases of the ``march`` bench.
+   * - 27
+     - Writes at ss, 85 C and sf failed with CLK from a clkbuf_4 and every input at the timing table's setup,
+       bisected under a 1.3 to 2.8 ns CLK edge.
+     - serious
+     - Setups stated for slow edges only.
+     - ``make timing``, slow edges only.

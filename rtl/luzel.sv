@@ -6,8 +6,11 @@ module luzel #(
     parameter real DOUT_CHANGE_NS = 1.0,   // earliest DOUT change after CLK rises on a read
     parameter real DOUT_VALID_NS  = 5.0,   // latest time DOUT is valid after CLK rises on a read
 
-    // Input setup and hold against CLK rising, each the worst over the corners of doc/timing.md. A negative
-    // hold lets the input change that long before CLK rises and still be captured with its old value.
+    // Input setup and hold against CLK rising, each the worst over the corners of the datasheet's timing
+    // table. A negative hold lets the input change that long before CLK rises and still be captured with its
+    // old value. The setups hold only for CLK and input edges as slow as the timing bench's. With a clock
+    // buffer driving CLK, writes at ss, 85 C and at sf failed with every input at these setups, so a faster
+    // CLK edge needs more setup, and these checks do not report it.
     parameter real CSB_SETUP_NS   = 1.660,
     parameter real CSB_HOLD_NS    = -0.216,
     parameter real WEB_SETUP_NS   = 1.700,

@@ -122,10 +122,13 @@ Setup and hold are taken against CLK rising at the pins (`make timing`, doc/timi
 delay and data I/O, and the loads that stand for the columns carry the extracted slice's wire. Every hold
 time is negative at every corner, the least being -108 ps (DIN rising, fs), so inputs launched by a dfxtp_1
 on the same edge are safe with at least 383 ps to spare (ff, -40 C). Setup is at most 1.70 ns (WEB falling,
-ss, 85 C).
+ss, 85 C) for CLK and input edges as slow as the timing bench's (CLK takes 1.3 to 2.8 ns from 10 to 90 %).
+With a clock buffer driving CLK, writes at ss, 85 C and at sf failed with every input at these setups, so a
+faster CLK edge needs more setup than these figures (datasheet, Timing).
 The behavioural model holds each input to the worst setup and hold of its pin over these corners. A change
 inside that window is reported as a timing violation naming the pin, and the pin is unknown for that access,
-so a read gives an unknown DOUT and a write may leave the word unknown.
+so a read gives an unknown DOUT and a write may leave the word unknown. An input that misses its latch only
+because the CLK edge is fast is not reported.
 
 ## Results
 
@@ -156,7 +159,7 @@ SIGNOFF PASS for luzel_column.
 | March C- setup slack, slow and fast, 5 % derate | at least 0 ns | 17.29 ns | ss 100 C 1.60 V | routed sky130_fd_sc_hd block | met |
 | March C- hold slack, slow and fast, 5 % derate | at least 0 ns | 0.25 ns | ff -40 C 1.95 V | routed sky130_fd_sc_hd block | met |
 | March C- detailed-route violations | 0 | 0 | | routed sky130_fd_sc_hd block | met |
-| standby current (stretch) | at most 250 nA | 808.8 nA | ff | extracted slice | missed, gates nothing, pending |
+| standby current, CLK stopped low (stretch) | at most 250 nA | 808.8 nA | ff | extracted slice | missed, gates nothing, pending |
 | read failure rate (stretch) | at most 1e-6 | 3.9e-49, a margin of 14.6 sigma | fs | model | met, gates nothing |
 | swing at release, same background (project row) | at most 450 mV | 361.1 mV | ff | extracted slice | met |
 | storage-node dip, ss and fs (project row) | at most 150 mV | 102.2 mV | ss | extracted slice | met |
@@ -181,9 +184,10 @@ late fails its bench.
 
 The slice is 9.8 x 89.56 um as `make layout` draws it (layout/luzel_column.py), 877.7 um2 for sixteen bits
 or 54.9 um2 a bit before the decoder and control (9.8 x 101.7 um and 62.3 um2 a bit before the redraw). At
-tt the CI run's checkerboard spends 7.230 pJ on a read of all sixteen bits and 5.948 pJ on a write of all
-sixteen, on the extracted slice, against 9.70 and 7.38 pJ for the first drawing (a checkerboard run at tt of
-commit 4d9fab6). doc/datasheet.md gives both at every corner, with the leakage.
+tt the CI run's checkerboard, alternating reads and writes, spends 7.230 pJ on a read of all sixteen bits
+and 5.948 pJ on a write of all sixteen, on the extracted slice, against 9.70 and 7.38 pJ for the first
+drawing (a checkerboard run at tt of commit 4d9fab6). doc/datasheet.md gives both at every corner, with the
+leakage.
 
 The supply current came down from 189.8 uA to 146.4 uA at tt and still misses its 100 uA limit. The design
 notes hold the ledger by block before and after (Supply current, Ledger of the extracted macro), the three

@@ -105,6 +105,14 @@ Each figure is the worse of the rising and the falling input, in ns.
 | sf | 1.586 / -0.793 | 1.606 / -0.903 | 1.317 / -0.734 | 1.028 / -0.646 | 2.659 | 2.825 |
 | every corner | 1.660 / -0.216 | 1.700 / -0.285 | 1.382 / -0.146 | 1.028 / -0.108 | 1.449 | 3.865 |
 
+These setup times hold only for CLK and input edges as slow as the timing bench's. In whole-macro runs on
+the extracted slice outside CI, with CLK from a sky130_fd_sc_hd__clkbuf_4 (an edge under 0.1 ns at the pin)
+and every input at the setup of the last line, a write at ss, 85 C was lost and one at sf kept the old 1 in
+every bit that should have fallen. A fast CLK edge closes the input latches sooner after CLK crosses 50 %, so
+it needs more setup than the table gives. At ss, 85 C, DIN alone was written with 0.30 ns more setup than
+the last line gives and CSB, WEB and ADDR with 0.40 ns more, and no other corner was searched. The behavioural
+model checks against the table's figures, so it does not report an input that misses with a fast CLK edge.
+
 The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, fs 1.62 V
 -40 C, sf 1.62 V 85 C), with ss at 85 C and ff at -40 C added. A dfxtp_1 on the same CLK pin takes at least
 0.151 ns from clock to Q (ff, -40 C), so the least hold margin is 0.383 ns there (DIN). No mismatch was run
@@ -124,7 +132,7 @@ The figures come from the CI run named in the README (Results), on the circuits 
 | checkerboard and inverse in all sixteen words at 40 MHz, 512 bit reads | no error, typical and every corner | 512 of 512 at tt, ss, ff, fs and sf | every corner | extracted slice |
 | average supply current at 40 MHz, alternating checkerboard reads and writes | at most 100 uA | 146.43 uA, missed | tt | extracted slice |
 | model split against the extracted column's | within 15 % at every corner | 8.165 % | ss | model and extracted slice |
-| standby current, clock stopped (stretch) | at most 250 nA at ff, 1.98 V, 85 C | 808.8 nA, missed | ff | extracted slice |
+| standby current, CLK stopped low (stretch) | at most 250 nA at ff, 1.98 V, 85 C | 808.8 nA, missed | ff | extracted slice |
 | model read margin, the smaller of a stored 0 and a stored 1 over its total spread (stretch row read_fail_rate) | at most 1e-6 Gaussian rate at 1.62 V | 14.64 sigma | fs | model |
 | sense amplifier input noise, an estimate from .noise | none | 0.55 to 0.99 mV | ss (largest) | model bench, schematic |
 | swing at release, every unselected cell holding the same data (project row) | at most 450 mV | 361.10 mV (419.08 mV at ff, -40 C) | ff | extracted slice |
@@ -147,10 +155,14 @@ that far out, so the margin in sigma is the figure to read.
 ## Energy and leakage
 
 Read and write energy are the checkerboard's mean supply energy over the reads and over the writes of its
-alternating section, each from one CLK rise to the next, in the CI run, on the extracted slice. Every checkerboard read returns the
-inverse of the last word and every write flips every bit, so these are the energies of the busiest pattern.
-Leakage is the standby bench's current with the clock stopped, at ff in the CI run and at tt in a separate
-`signoff sim signoff/luzel.toml standby --corner tt` run on the same circuits (26 December 2026, 13:13 UTC).
+alternating section, each from one CLK rise to the next, in the CI run, on the extracted slice. They hold
+for alternating reads and writes, in which every read returns the inverse of the last word and every write
+flips every bit. Back-to-back writes take more energy a write, because the charge that a cycle draws depends
+on the access before it. In a checkerboard run outside CI whose sixteen back-to-back writes each flipped every
+bit, a write took 7.09 pJ at tt and 15 to 33 % more than the table at the other corners.
+Leakage is the standby bench's current with CLK stopped low and CSB high, at ff in the CI run and at tt in a
+separate `signoff sim signoff/luzel.toml standby --corner tt` run on the same circuits (26 December 2026,
+13:13 UTC). It is higher with CLK stopped high, by about 28 % at ff, 1.98 V, 85 C in standby runs outside CI.
 
 | corner | read energy (pJ) | write energy (pJ) | average current at 40 MHz (uA) | leakage (nA) |
 |---|---|---|---|---|
