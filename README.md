@@ -285,8 +285,9 @@ processes held at most 13.6 GiB together, and the machine peaked at 14.1 GiB.
 A later clean-clone run of 559d9dd, whose changes against 333b013 are in documents and a comment only,
 took 71 minutes and 211.2 CPU minutes by `times` (203.5 user, 7.6 system), 204.1 sampled, with nothing else
 of ours running beside it (27 December 2026, 09:43 to 10:54 UTC). Its checkerboard took 114.1 CPU minutes
-and most other benches 10 to 40 % more than in the table. The same decks are therefore over the 180-minute
-budget when the machine is slow, and the budget needs cheaper benches, the checkerboard first.
+and most other benches 10 to 40 % more than in the table. Memory peaked at 14.1 GiB, as before. The same
+decks are therefore over the 180-minute budget when the machine is slow, and the budget needs cheaper
+benches, the checkerboard first.
 
 The model's offset search now runs at reltol 1e-4 (design notes, Read-error model), 40 to 50 s more a model
 run. The split benches and the model's column run moved to 20 ps steps at reltol 1e-4, which more than paid

@@ -105,13 +105,14 @@ Each figure is the worse of the rising and the falling input, in ns.
 | sf | 1.586 / -0.793 | 1.606 / -0.903 | 1.317 / -0.734 | 1.028 / -0.646 | 2.659 | 2.825 |
 | every corner | 1.660 / -0.216 | 1.700 / -0.285 | 1.382 / -0.146 | 1.028 / -0.108 | 1.449 | 3.865 |
 
-These setup times hold only for CLK and input edges as slow as the timing bench's. In whole-macro runs on
-the extracted slice outside CI, with CLK from a sky130_fd_sc_hd__clkbuf_4 (an edge under 0.1 ns at the pin)
-and every input at the setup of the last line, a write at ss, 85 C was lost and one at sf kept the old 1 in
-every bit that should have fallen. A fast CLK edge closes the input latches sooner after CLK crosses 50 %, so
-it needs more setup than the table gives. At ss, 85 C, DIN alone was written with 0.30 ns more setup than
-the last line gives and CSB, WEB and ADDR with 0.40 ns more, and no other corner was searched. The behavioural
-model checks against the table's figures, so it does not report an input that misses with a fast CLK edge.
+These setup times hold only for CLK and input edges as slow as the timing bench's. In whole-macro runs on the
+extracted slice, outside CI and not kept in the project, with CLK from a sky130_fd_sc_hd__clkbuf_4 (an edge
+under 0.1 ns at the pin) and every input at the setup of the last line, a write at ss, 85 C was lost and one
+at sf kept the old 1 in every bit that should have fallen. A fast CLK edge closes the input latches sooner
+after CLK crosses 50 %, so it needs more setup than the table gives. At ss, 85 C, DIN alone was written with
+0.30 ns more setup than the last line gives and CSB, WEB and ADDR with 0.40 ns more, and no other corner was
+searched. The behavioural model checks against the table's figures, so it does not report an input that misses
+with a fast CLK edge.
 
 The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, fs 1.62 V
 -40 C, sf 1.62 V 85 C), with ss at 85 C and ff at -40 C added. A dfxtp_1 on the same CLK pin takes at least
@@ -157,12 +158,11 @@ that far out, so the margin in sigma is the figure to read.
 Read and write energy are the checkerboard's mean supply energy over the reads and over the writes of its
 alternating section, each from one CLK rise to the next, in the CI run, on the extracted slice. They hold
 for alternating reads and writes, in which every read returns the inverse of the last word and every write
-flips every bit. Back-to-back writes take more energy a write, because the charge that a cycle draws depends
-on the access before it. In a checkerboard run outside CI whose sixteen back-to-back writes each flipped every
-bit, a write took 7.09 pJ at tt and 15 to 33 % more than the table at the other corners.
+flips every bit. Back-to-back writes take more energy a write than the table gives, because the charge that
+a cycle draws depends on the access before it.
 Leakage is the standby bench's current with CLK stopped low and CSB high, at ff in the CI run and at tt in a
 separate `signoff sim signoff/luzel.toml standby --corner tt` run on the same circuits (26 December 2026,
-13:13 UTC). It is higher with CLK stopped high, by about 28 % at ff, 1.98 V, 85 C in standby runs outside CI.
+13:13 UTC). The leakage is higher with CLK stopped high.
 
 | corner | read energy (pJ) | write energy (pJ) | average current at 40 MHz (uA) | leakage (nA) |
 |---|---|---|---|---|
