@@ -282,12 +282,12 @@ run of e5eb3e6, so the machine itself was slower. Both are within the project's 
 only just, and both are over our aim of 150. On two cores it would take about 90 minutes. The watched
 processes held at most 13.6 GiB together, and the machine peaked at 14.1 GiB.
 
-A later clean-clone run of 559d9dd, whose changes against 333b013 are in documents and a comment only,
-took 71 minutes and 211.2 CPU minutes by `times` (203.5 user, 7.6 system), 204.1 sampled, with nothing else
-of ours running beside it (27 December 2026, 09:43 to 10:54 UTC). Its checkerboard took 114.1 CPU minutes
-and most other benches 10 to 40 % more than in the table. Memory peaked at 14.1 GiB, as before. The same
-decks are therefore over the 180-minute budget when the machine is slow, and the budget needs cheaper
-benches, the checkerboard first.
+Two later clean-clone runs, whose changes against 333b013 are in documents and a comment only, took more on
+the same decks, with nothing else of ours running beside them. The run of 559d9dd (27 December 2026, 09:43
+to 10:54 UTC) took 71 minutes and 211.2 CPU minutes by `times` (203.5 user, 7.6 system), its checkerboard
+114.1. The run of 416dd85 (10:55 to 12:12 UTC) took 76 minutes and 232.1 CPU minutes (224.2 user, 7.9
+system), its checkerboard 125.4. Both peaked at 14.1 GiB. The same decks are therefore over the 180-minute
+budget when the machine is slow, and the budget needs cheaper benches, the checkerboard first.
 
 The model's offset search now runs at reltol 1e-4 (design notes, Read-error model), 40 to 50 s more a model
 run. The split benches and the model's column run moved to 20 ps steps at reltol 1e-4, which more than paid
